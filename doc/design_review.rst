@@ -1,0 +1,159 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it and reported only faults that they could
+show. The table keeps each finding, how it was settled, and what covers it now.
+Rows, benches and tests are the ones in this repository. A case marked "not
+upheld" was measured and did not hold, and its guard is kept anyway.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - DR1
+     - At code 127 and 70 C the stack carries 2.55 to 3.41 uA, so a stack of
+       W/L 50 leaves weak inversion (gm/ID share near 0.81 against 0.91).
+     - serious
+     - Stack sized from the gm/ID tables at 3.4 uA and 70 C: 12 units of
+       w=50 l=1 (W/L 600) a device. The inversion bench runs code 127 and
+       prints the stack current it ran at.
+     - weak_inversion row (inversion bench, stack_ua printed)
+   * - DR2
+     - The slope budget used n = 1.35. With the card's n the least slope falls
+       to 2.19 mV/C at sf_hot near code 72.
+     - serious
+     - Slope budgeted at the highest code the trim picks, with the PTAT and
+       resistor shares. W/L 600 gives about 3.2 mV/C at code 127 at tt.
+     - slope row at every corner (trim bench); nonlinearity row
+   * - DR3
+     - A pure weak-inversion model leaves 3 to 7 mV across codes.
+     - serious
+     - All-region EKV law with n depending on V_SB, compared at codes 0, 25,
+       64, 127 and the trimmed code.
+     - model_agreement row, pending until the model exists
+   * - DR4
+     - A dead reference leaves OUT at 0 V, inside its own band from time zero,
+       so start-up and settling would pass.
+     - serious
+     - Final value taken from a separate DC solution, with the reference set
+       by nodesets. No figure prints unless the end of the run is within 1 mV
+       of it and the supply current within 5 % of the DC idle current.
+     - startup and settling rows; fault no_startup_device; tests of
+       measure.settle_time and measure.final_check
+   * - DR5
+     - PMOS bit switches driven straight from CODE make the code active low.
+     - serious
+     - newkel_code, one kit inverter a bit on VDD, so a high bit turns its
+       switch on.
+     - trim search fails unless code 0 gives the lowest and code 127 the
+       highest output; trim_residual rows at fs_cold and sf_hot
+   * - DR6
+     - headroom_mv could not be measured on a drawn core.
+     - serious
+     - dbase and dbit0 to dbit6 are named in newkel_core. The bench reads them
+       by name and takes vdsat from a bench copy of the unit at the same
+       gate, source and drain voltages. A missing net stops the bench.
+     - mirror_headroom row (trim bench)
+   * - DR7
+     - Fixed-temperature runs kept res_xhigh_po at its 25 C value.
+     - serious
+     - Every run sets xhigh_tc from its temperature and the corner's rs, and
+       prints it.
+     - tests of harness.xhigh_tc; xhigh_tc printed in every bench log
+   * - DR8
+     - The supply's share breaks the headline accuracy in use.
+     - serious
+     - Supply budget of 1.0 mV, supply_shift judged at the trimmed code. The
+       reading bench trims at the corner's supply and reads at 1.7 and 1.9 V
+       (case R1 below).
+     - supply_shift row; function and function_tt rows
+   * - DR9
+     - Slew and GBW budgets disagreed.
+     - minor
+     - GBW at least 300 kHz, slew at least 0.15 V/us, second-stage gm at least
+       30 uS at 70 C.
+     - settling and phase_margin rows; buffer_block bench
+   * - DR10
+     - The output range moves down with the wider stack, while pfet_01v8
+       limits the pair's range at 1.7 V.
+     - minor
+     - Buffer input range 0.6 to 1.2 V at 1.7 V, with pfet_01v8_lvt load and
+       second stage.
+     - every row through the buffer at fs_cold and sf_hot
+   * - DR11
+     - The supply bench ran codes that the trim never picks.
+     - minor
+     - The supply bench trims first and sweeps at the trimmed code.
+     - supply_shift row
+   * - DR12
+     - The trim procedure's input rules were loose.
+     - minor
+     - Window 0.3 to 1.6 V, nan and inf rejected, error above 20 mV,
+       non-monotonic data accepted, lower code on a tie.
+     - tests/test_trim.py
+   * - DR13
+     - Span and LSB figures used 150 to 159 mV per e-fold.
+     - minor
+     - Recomputed from the gm/ID tables (about 121 mV per e-fold at 35 C).
+     - trim_residual rows at fs_cold and sf_hot; make sizing
+   * - DR14
+     - The core-alone row reads a steeper slope than the circuit.
+     - minor
+     - That row is only the DRC and LVS vehicle. The binding slope row runs on
+       the whole circuit.
+     - slope row; the core-alone configuration is pending with the layout
+   * - DR15
+     - The corner names contradict the library's comment.
+     - minor
+     - The corners follow the parameter files (fs is slow nfet, fast pfet).
+     - corner table in the design notes
+   * - DR16
+     - Mismatch was said to be redrawn at every reset.
+     - not upheld
+     - Measured to hold. The trim bench still measures 35 C again after its
+       sweep and stops if the output moved by more than 10 uV.
+     - trim bench re-measure
+   * - DR17
+     - Kit reloads were said to blow the CI budget.
+     - not upheld
+     - Measured to cost little. The trim search alters the code sources in
+       place with one reset.
+     - CI run time in the closing figures
+
+Second review
+-------------
+
+A second reading of the plan and the specification gave two more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - A part trimmed at 1.7 V with 1.0 C of trim error and a 2.5 mV supply
+       shift of the same sign reads 1.83 C wrong at 1.9 V, while trim_error,
+       function and supply_shift all pass.
+     - serious
+     - The reading bench trims at the corner's supply and reads at both 1.7
+       and 1.9 V, and error_c is the worst of the six readings, so the
+       function rows hold the accuracy over the supply range.
+     - function and function_tt rows (reading bench)
+   * - R2
+     - Start-up, settling and stability decks at a fixed code miss the slow
+       stack of fs_cold near code 5, which charges 5.5 times more slowly
+       than at code 64.
+     - serious
+     - startup, settle and stability are command benches that run the trim
+       search on the corner's part first and print the code they used.
+     - startup, settling and phase_margin rows

@@ -1,0 +1,225 @@
+"""Testbench circuit and ngspice runner shared by the command benches."""
+
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP_NETLIST = ROOT / "spice" / "newkel.spice"
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+# res_xhigh_po sheet resistance by passive corner, ohm/sq
+SHEET_RESISTANCE = {"low": 1700.0, "typical": 2000.0, "high": 2300.0}
+
+RAMP_S = 10e-6
+SOURCE_OHMS = 10e3
+UNIT_DEVICE = "sky130_fd_pr__pfet_01v8_lvt"
+UNIT_W, UNIT_L = 1, 8
+DRAIN_NETS = ["dbase"] + [f"dbit{bit}" for bit in range(7)]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+    header: Path
+    netlist: Path
+    workdir: Path
+    seed: str
+
+    @property
+    def sheet_resistance(self):
+        return SHEET_RESISTANCE[self.res]
+
+
+def corner_from_env(environ=None):
+    environ = os.environ if environ is None else environ
+    needed = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+              "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [key for key in needed if not environ.get(key)]
+    if missing:
+        raise SimulationError("not run by signoff, missing " + ", ".join(missing))
+    res = environ.get("SIGNOFF_RES") or "typical"
+    if res in ("nom", "typ"):
+        res = "typical"
+    if res not in SHEET_RESISTANCE:
+        raise SimulationError(f"unknown passive corner {res!r}")
+    return Corner(
+        name=environ["SIGNOFF_CORNER"],
+        process=environ["SIGNOFF_PROCESS"],
+        vdd=float(environ["SIGNOFF_VDD"]),
+        temp=float(environ["SIGNOFF_TEMP"]),
+        res=res,
+        header=Path(environ["SIGNOFF_HEADER"]),
+        netlist=Path(environ["SIGNOFF_NETLIST"]),
+        workdir=Path(environ["SIGNOFF_DIR"]),
+        seed=environ.get("SIGNOFF_SEED", ""),
+    )
+
+
+def xhigh_tc(temp_c, sheet_resistance):
+    """Length factor that stands in for res_xhigh_po's dropped TC (tnom 25 C)."""
+    if not (math.isfinite(temp_c) and math.isfinite(sheet_resistance)):
+        raise ValueError("temperature and sheet resistance must be finite")
+    if sheet_resistance <= 0:
+        raise ValueError("sheet resistance must be positive")
+    tc1 = -1.47e-3 - 5e-7 * sheet_resistance
+    delta = temp_c - 25.0
+    return 1.0 + tc1 * delta + 2.7e-6 * delta * delta
+
+
+def code_bits(code):
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 127:
+        raise ValueError(f"code {code!r} is not an integer from 0 to 127")
+    return [(code >> bit) & 1 for bit in range(7)]
+
+
+def set_code_lines(code):
+    """Control lines that put a code on the pins; a reset must follow."""
+    return [f"alterparam b{bit} = {value}" for bit, value in enumerate(code_bits(code))]
+
+
+def alter_code_lines(code, vdd):
+    """Control lines that change the code pins' DC sources in place, with no reset."""
+    return [f"alter Vcode{bit} dc = {vdd * value:g}" for bit, value in enumerate(code_bits(code))]
+
+
+def fixture(code=25, sample_at=None, supply_ramp=True, extra=""):
+    """The whole macro in its testbench.
+
+    The supply, the code pins and the chip's logic supply ramp together over
+    RAMP_S in transient; operating points take the DC values, with SAMPLE
+    high. SAMPLE comes from a kit inverter on the logic supply. In transient
+    it is high from the start with sample_at=None, otherwise it rises at
+    sample_at with a 5 ns edge.
+    """
+    bits = code_bits(code)
+    lines = [".param xhigh_tc = 1"]
+    lines.append(".param " + " ".join(f"b{bit}={value}" for bit, value in enumerate(bits)))
+    ramp = f" pwl(0 0 {RAMP_S:g} {{vdd}})" if supply_ramp else ""
+
+    lines += [
+        "",
+        "* SUPPLY AND LOGIC",
+        f"Vsupply supply 0 dc {{vdd}}{ramp}",
+        "Rsupply supply VDD 1",
+        f"Vlogic logic 0 dc {{vdd}}{ramp}",
+    ]
+    for bit in range(7):
+        code_ramp = f" pwl(0 0 {RAMP_S:g} {{vdd*b{bit}}})" if supply_ramp else ""
+        lines.append(f"Vcode{bit} code{bit}_source 0 dc {{vdd*b{bit}}}{code_ramp}")
+        lines.append(f"Rcode{bit} code{bit}_source CODE{bit} {SOURCE_OHMS:g}")
+
+    if sample_at is None:
+        sample_wave = "dc 0"
+    else:
+        start = f"0 0 {RAMP_S:g} {{vdd}}" if supply_ramp else "0 {vdd}"
+        sample_wave = f"dc 0 pwl({start} {sample_at:g} {{vdd}} {sample_at + 5e-9:g} 0)"
+    lines += [
+        f"Vsample_n sample_n_source 0 {sample_wave}",
+        f"Rsample_n sample_n_source sample_n {SOURCE_OHMS:g}",
+        "Xsample_driver sample_n 0 0 logic logic SAMPLE sky130_fd_sc_hd__inv_1",
+        "",
+        "* MACRO",
+        "Xdut VDD 0 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 SAMPLE OUT VBUF VD1 VD2 newkel",
+        "",
+        "* ADC SAMPLING CAPACITOR",
+        "Xload OUT 0 sky130_fd_pr__cap_mim_m3_1 w=49.3 l=49.3",
+        "",
+        "* UNIT COPY FOR HEADROOM",
+        "* Its own supply and gate sources are set to the macro's voltages after",
+        "* each operating point, so it never loads the macro.",
+        "Vcopy_source copy_source 0 dc {vdd}",
+        "Vcopy_gate copy_gate 0 dc {vdd}",
+        "Vcopy_drain copy_drain 0 dc 0",
+        f"Xcopy copy_drain copy_gate copy_source copy_source {UNIT_DEVICE} w={UNIT_W} l={UNIT_L} "
+        "ad=0.29 as=0.29 pd=2.58 ps=2.58",
+    ]
+    if extra:
+        lines += ["", extra]
+    return "\n".join(lines) + "\n"
+
+
+def deck(corner, title, body, control):
+    """A whole deck: title, signoff's corner header and cells, the top level, the bench."""
+    parts = [
+        title,
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {TOP_NETLIST}",
+        body,
+        ".control",
+        control.rstrip(),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(parts) + "\n"
+
+
+ERROR_PATTERNS = [
+    re.compile(r"^\s*Error", re.MULTILINE),
+    re.compile(r"could not find a valid modelname"),
+    re.compile(r"Simulation interrupted"),
+    re.compile(r"doAnalyses: .*"),
+    re.compile(r"no simulations run"),
+    re.compile(r"Timestep too small"),
+    re.compile(r"singular matrix", re.IGNORECASE),
+]
+
+
+def run(corner, name, text, timeout=1800, folder=None):
+    """Runs one deck in the corner's folder, or a subfolder of it, and returns ngspice's output."""
+    workdir = corner.workdir if folder is None else corner.workdir / folder
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    path = workdir / f"{name}.sp"
+    path.write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True,
+                                text=True, timeout=timeout)
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice is not installed") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from error
+    output = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(output)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+    for pattern in ERROR_PATTERNS:
+        found = pattern.search(output)
+        if found:
+            raise SimulationError(f"{name}: ngspice reported '{found.group(0).strip()}', see {name}.log")
+    return output
+
+
+def records(output, tag):
+    """Rows of numbers from lines that start with a tag word, as the decks echo them."""
+    rows = []
+    for line in output.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != tag:
+            continue
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError as error:
+            raise SimulationError(f"unparsed {tag} line: {line!r}") from error
+        if not values or not all(math.isfinite(value) for value in values):
+            raise SimulationError(f"bad {tag} line: {line!r}")
+        rows.append(values)
+    return rows

@@ -1,0 +1,16 @@
+.subckt newkel VDD VSS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 SAMPLE OUT VBUF VD1 VD2
+
+* BLOCKS
+Xbias VDD VSS pbias nbias newkel_bias
+Xcode VDD VSS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 sw0 sw1 sw2 sw3 sw4 sw5 sw6 newkel_code
+Xcore VDD VSS pbias sw0 sw1 sw2 sw3 sw4 sw5 sw6 VD1 VD2 vd3 newkel_core
+Xbuffer VDD VSS nbias vd3 VBUF newkel_buffer
+Xswitch VDD VSS SAMPLE VBUF OUT newkel_switch
+
+* WIRE ESTIMATES
+* Routing between the blocks, from a floorplan of about 250 by 200 um.
+Cwpbias pbias VSS 60f
+Cwnbias nbias VSS 60f
+Cwvd3 vd3 VSS 40f
+Cwvbuf VBUF VSS 50f
+.ends newkel

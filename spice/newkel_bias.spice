@@ -1,0 +1,75 @@
+.subckt newkel_bias vdd vss pbias nbias
+
+* PMOS UNITS
+* Every mirror device gated by pbias is the trim DAC unit, so the array can be laid out common-centroid.
+* The cascodes hold the unit drains of branches a, b and nbias 0.8 to 1.15 V above vss, close to
+* the DAC drains, so these units see the same channel-length modulation with the supply.
+* branch a, nine units to match the whole of branch b
+XMPA pdrain_a pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* branch b, eight units plus the diode
+XMPB pdrain_b pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pbias diode, one unit
+XMPD pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* nbias branch, fifteen units for 250 nA at 27 C
+XMPN pdrain_n pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=15 mult=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascode bias, one unit
+XMPV vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PMOS CASCODES
+* Wide low-threshold devices with the body on the source, about 0.4 V of Vsg in weak inversion
+XMCA nref vcas pdrain_a pdrain_a sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCB sense vcas pdrain_b pdrain_b sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCN nbias vcas pdrain_n pdrain_n sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* CASCODE BIAS
+* Narrow and long, so one unit gives about 0.59 V
+XMNV vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* BETA MULTIPLIER
+* two w=4 l=2 devices keep 160 nA near weak inversion
+XMN1 nref nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* K = 8, sixteen of the same devices
+XMN2 sense nref rtop vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* About 400 kohm for n*U_T*ln(8) at 160 nA. The length carries the temperature coefficient that ngspice drops.
+XR1 rtop vss vss sky130_fd_pr__res_xhigh_po w=0.35 l={54.4*xhigh_tc}
+* Clamps rtop to keep ngspice off a false root. The resistor model turns negative above a few
+* hundred volts, and a dc sweep landed there at fs and 0 C. At 70 mV the clamp leaks about 10 pA.
+XMCL rtop rtop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* PBIAS REGULATION
+* The common-gate device returns the surplus of branch b to the pbias diode, which closes the
+* loop while every mirror unit keeps a ground-referenced drain. It also holds the drain of the
+* degenerated device at vcas - 0.36 V. Long enough to keep DIBL off that node.
+XMNC pbias vcas sense vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* NBIAS DIODE
+* buffer sink unit
+XMNB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* START-UP
+* Pulls pbias down while branch a carries no current. Once running its Vsg is at most 0.75 V.
+* The high-threshold device keeps the leakage below 50 pA at ff and 70 C, because a standard
+* device leaks 0.2 nA there and that current shifts the unit current with the supply.
+XMS vss pdrain_a pbias vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* WIRE LOADS
+* wire estimate
+Cwpbias pbias vss 20f
+* wire estimate
+Cwnbias nbias vss 10f
+* wire estimate
+Cwnref nref vss 10f
+* wire estimate
+Cwsense sense vss 5f
+* wire estimate
+Cwrtop rtop vss 5f
+* wire estimate
+Cwvcas vcas vss 10f
+* wire estimate
+Cwpdrain_a pdrain_a vss 5f
+* wire estimate
+Cwpdrain_b pdrain_b vss 5f
+* wire estimate
+Cwpdrain_n pdrain_n vss 5f
+
+.ends newkel_bias

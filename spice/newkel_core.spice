@@ -1,0 +1,57 @@
+.subckt newkel_core vdd vss pbias sw0 sw1 sw2 sw3 sw4 sw5 sw6 vd1 vd2 vd3
+
+* TRIM MIRROR UNITS
+* Every unit is the reference diode's own device, w=1 l=8. The long channel
+* keeps the output current within 0.4 % over the 200 mV that the supply range
+* moves its drain, and a unit of 8 um2 keeps the array near 0.03 mm2.
+XUbase dbase pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUbit0 dbit0 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUbit1 dbit1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUbit2 dbit2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUbit3 dbit3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUbit4 dbit4 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUbit5 dbit5 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUbit6 dbit6 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=64 mult=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Ring of dummy units, off, so every active unit has a unit beside it
+XUdummy vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=25 mult=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* BIT SWITCHES
+* Gate low is on. The base gets an always-on copy so that it sees the same
+* drop as the bits. At 1.4 uA (bit 6, 70 C) the switch drops a few mV with
+* Vsg near 1 V, so one small size serves every bit.
+XSbase vd3 vss dbase vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSbit0 vd3 sw0 dbit0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSbit1 vd3 sw1 dbit1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSbit2 vd3 sw2 dbit2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSbit3 vd3 sw3 dbit3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSbit4 vd3 sw4 dbit4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSbit5 vd3 sw5 dbit5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSbit6 vd3 sw6 dbit6 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SENSING STACK
+* Each device is 12 units of w=50 l=1 (W/L 600). At code 127 and 70 C
+* (up to 3.4 uA) the lowest device keeps gm/ID at 0.93 of its weak-inversion
+* value, and L=1 keeps each node near 5 pF for start-up at 0.15 uA.
+XN3 vd3 vd3 vd2 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 m=12 mult=12 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XN2 vd2 vd2 vd1 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 m=12 mult=12 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XN1 vd1 vd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 m=12 mult=12 ad=14.5 as=14.5 pd=100.58 ps=100.58
+
+* End dummies of the stack row, off
+XNdummy vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 m=2 mult=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+
+* WIRE ESTIMATES
+* pbias crosses the whole array. The stack taps run to the buffer and the pins.
+Cwpbias pbias vss 120f
+Cwvd3 vd3 vss 80f
+Cwvd2 vd2 vss 40f
+Cwvd1 vd1 vss 40f
+Cwdbase dbase vss 5f
+Cwdbit0 dbit0 vss 5f
+Cwdbit1 dbit1 vss 5f
+Cwdbit2 dbit2 vss 5f
+Cwdbit3 dbit3 vss 5f
+Cwdbit4 dbit4 vss 8f
+Cwdbit5 dbit5 vss 12f
+Cwdbit6 dbit6 vss 20f
+.ends newkel_core

@@ -1,0 +1,157 @@
+import pytest
+
+from newkel import benches, harness, post
+from newkel.harness import SimulationError
+from newkel.measure import MeasureError
+
+
+# RESISTOR TC FACTOR
+
+@pytest.mark.parametrize("temp, rs, expected", [
+    (25.0, 2000.0, 1.0),
+    (70.0, 2300.0, 1 - 2.62e-3 * 45 + 2.7e-6 * 45 ** 2),
+    (0.0, 1700.0, 1 + 2.32e-3 * 25 + 2.7e-6 * 25 ** 2),
+    (37.0, 2000.0, 1 - 2.47e-3 * 12 + 2.7e-6 * 12 ** 2),
+])
+def test_xhigh_tc_known_values(temp, rs, expected):
+    assert harness.xhigh_tc(temp, rs) == pytest.approx(expected, abs=1e-12)
+
+
+def test_xhigh_tc_falls_with_temperature_and_with_sheet_resistance():
+    assert harness.xhigh_tc(70, 2000) < 1 < harness.xhigh_tc(0, 2000)
+    assert harness.xhigh_tc(70, 2300) < harness.xhigh_tc(70, 1700)
+
+
+def test_xhigh_tc_matches_the_kit_simulation():
+    # 0.35 by 20 um res_xhigh_po at rs 2300 and 70 C, length scaled as the bias cell does
+    assert harness.xhigh_tc(70, 2300) == pytest.approx(0.887567, abs=2e-6)
+
+
+def test_xhigh_tc_rejects_garbage():
+    with pytest.raises(ValueError):
+        harness.xhigh_tc(float("nan"), 2000)
+    with pytest.raises(ValueError):
+        harness.xhigh_tc(25, 0)
+
+
+# CORNER FROM THE ENVIRONMENT
+
+def environment(**changes):
+    base = {
+        "SIGNOFF_CORNER": "sf_hot", "SIGNOFF_PROCESS": "sf", "SIGNOFF_VDD": "1.7",
+        "SIGNOFF_TEMP": "70", "SIGNOFF_RES": "high", "SIGNOFF_HEADER": "/h.spice",
+        "SIGNOFF_NETLIST": "/n.spice", "SIGNOFF_DIR": "/tmp/run", "SIGNOFF_SEED": "",
+    }
+    base.update(changes)
+    return {key: value for key, value in base.items() if value is not None}
+
+
+def test_corner_from_environment():
+    corner = harness.corner_from_env(environment())
+    assert (corner.name, corner.vdd, corner.temp, corner.sheet_resistance) == ("sf_hot", 1.7, 70.0, 2300.0)
+    assert harness.corner_from_env(environment(SIGNOFF_RES=None)).sheet_resistance == 2000.0
+    assert harness.corner_from_env(environment(SIGNOFF_RES="low")).sheet_resistance == 1700.0
+
+
+@pytest.mark.parametrize("changes", [
+    {"SIGNOFF_HEADER": None},
+    {"SIGNOFF_TEMP": ""},
+    {"SIGNOFF_RES": "nokit"},
+])
+def test_corner_from_a_broken_environment_fails(changes):
+    with pytest.raises(SimulationError):
+        harness.corner_from_env(environment(**changes))
+
+
+# CODE PINS
+
+def test_code_bits():
+    assert harness.code_bits(0) == [0] * 7
+    assert harness.code_bits(127) == [1] * 7
+    assert harness.code_bits(64) == [0, 0, 0, 0, 0, 0, 1]
+    assert harness.code_bits(5) == [1, 0, 1, 0, 0, 0, 0]
+
+
+@pytest.mark.parametrize("code", [-1, 128, 2.0, True, "5"])
+def test_code_bits_rejects(code):
+    with pytest.raises(ValueError):
+        harness.code_bits(code)
+
+
+def test_fixture_puts_the_code_on_the_pins():
+    text = harness.fixture(5)
+    assert ".param b0=1 b1=0 b2=1 b3=0 b4=0 b5=0 b6=0" in text
+    assert "newkel" in text and "cap_mim_m3_1" in text
+
+
+# OUTPUT PARSING
+
+def test_records():
+    output = "noise\nsearch 0 0.74 -1e-6\nsearch 1 0.75 -1e-6\nother 3\n"
+    assert harness.records(output, "search") == [[0, 0.74, -1e-6], [1, 0.75, -1e-6]]
+    assert harness.records(output, "missing") == []
+
+
+@pytest.mark.parametrize("line", ["search 0 abc", "search", "search 0 nan"])
+def test_records_garbled(line):
+    with pytest.raises(SimulationError):
+        harness.records(line, "search")
+
+
+# LOOP BREAK FOR THE STABILITY BENCH
+
+BUFFER = """.subckt newkel_buffer vdd vss nbias inp out
+XMP1 n1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2
+XMP2 n2 out tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2
+XM7 out n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1
+.ends newkel_buffer
+"""
+
+
+def test_open_buffer_moves_the_inverting_gate_alone():
+    text = benches.open_buffer(BUFFER)
+    assert ".subckt newkel_buffer_open vdd vss nbias inp out inn" in text
+    assert "XMP2 n2 inn tail vss" in text
+    assert "XMP1 n1 inp tail vss" in text
+    assert "XM7 out n2 vdd vdd" in text
+
+
+@pytest.mark.parametrize("netlist", [
+    BUFFER.replace("XMP2 n2 out", "XMP2 n2 n1"),
+    BUFFER.replace("XMP1 n1 inp", "XMP1 n1 out"),
+    "",
+])
+def test_open_buffer_fails_without_exactly_one_inverting_gate(netlist):
+    with pytest.raises(SimulationError):
+        benches.open_buffer(netlist)
+
+
+def test_open_top():
+    top = harness.TOP_NETLIST.read_text()
+    text = benches.open_top(top)
+    assert "newkel_buffer_open" in text and ".ends newkel_open" in text
+
+
+# DECK POST-PROCESSING
+
+def test_linearity_post(tmp_path, capsys):
+    lines = [f"point {t} 1.0 {1.0 - 3e-3 * t + 1e-6 * t * t:.9f}" for t in range(71)]
+    (tmp_path / "linearity.txt").write_text("\n".join(lines) + "\n")
+    post.linearity(tmp_path)
+    printed = capsys.readouterr().out
+    value = float(printed.split("nonlinearity_c = ")[1].split()[0])
+    assert value == pytest.approx(0.2747, abs=0.001)
+
+
+@pytest.mark.parametrize("content", [
+    None,
+    "",
+    "point 0 1.0\n",
+    "\n".join(f"point {t} 1.0 0.9" for t in range(70)),
+    "\n".join(f"point {t} 1.0 abc" for t in range(71)),
+])
+def test_linearity_post_garbled(tmp_path, content):
+    if content is not None:
+        (tmp_path / "linearity.txt").write_text(content)
+    with pytest.raises(MeasureError):
+        post.linearity(tmp_path)
