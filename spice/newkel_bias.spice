@@ -47,12 +47,23 @@ XMNC pbias vcas sense vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd
 XMNB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * START-UP
-* Pulls pbias down while branch a carries no current. Once running its Vsg is at most 0.75 V.
-* The high-threshold device keeps the leakage below 50 pA at ff and 70 C, because a standard
-* device leaks 0.2 nA there and that current shifts the unit current with the supply.
-XMS vss pdrain_a pbias vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* kick is held high by a weak pull-up while the reference is off, and
+* XMST then pours current from pbias into nref. Once nbias carries about a
+* fifth of its current, XMSD pulls kick low and XMST sits at Vgs < 0, so no
+* start-up current reaches the loop in operation.
+XMST nref kick pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Four in series make one l=80 pull-up of about 50 nA, the only standby cost
+* of the start-up. The kit has no pfet_01v8 bin longer than l=20.
+XMSU1 pull1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSU2 pull2 vss pull1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSU3 pull3 vss pull2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSU4 kick vss pull3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* a buffer sink unit, sinks 250 nA once running, six times the pull-up
+XMSD kick nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRE LOADS
+* wire estimate
+Cwkick kick vss 5f
 * wire estimate
 Cwpbias pbias vss 20f
 * wire estimate
