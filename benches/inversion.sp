@@ -2,8 +2,14 @@
 .include spice/newkel.spice
 
 * RESISTOR TC AT THE RUN TEMPERATURE
-.param xhigh_tc = {1 + (-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(temper-25) + 2.7e-6*(temper-25)**2}
-.csparam xhigh_tc_used = {xhigh_tc}
+.param xhigh_tc = 1
+.csparam rs_sheet = {sw_sky130_fd_pr__res_xhigh_po_rs}
+
+* RUN TEMPERATURE
+* A parameter cannot read temper here, so a source outside the macro
+* carries it into the control block.
+Btemp run_temp 0 V={temper}
+Rtemp run_temp 0 1meg
 
 * SUPPLY AND CODE 127
 Vsupply supply 0 {vdd}
@@ -41,9 +47,23 @@ Vdrain3 drain3 0 0
 Vsource3 source3 0 0
 Xcopy3 drain3 gate3 source3 0 sky130_fd_pr__nfet_01v8_lvt w=50 l=1 m=12 mult=12 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
+* RUNNING STATE
+* The reference also has a zero-current solution; the start-up device leaves
+* it in a transient, but a DC solution can land in it. These nodesets steer
+* every DC solution to the running state.
+.nodeset v(xdut.pbias)={vdd-0.52} v(xdut.nbias)=0.6 v(xdut.xbias.nref)=0.39 v(xdut.xbias.vcas)=0.6
+
 .control
 echo "code = 127"
-print xhigh_tc_used
+* xhigh_tc follows the run temperature (a parameter that reads temper
+* cannot be passed into a subcircuit, so it is set here)
+op
+let run_temp = v(run_temp)
+let dt = run_temp - 25
+let xhigh_tc = 1 + (-1.47e-3-5e-7*rs_sheet)*dt + 2.7e-6*dt*dt
+alterparam xhigh_tc = $&xhigh_tc
+reset
+print run_temp xhigh_tc
 op
 let node = v(VD1)
 set node1 = "$&node"

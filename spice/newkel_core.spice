@@ -18,16 +18,18 @@ XUdummy vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=25 mult=25 ad=0.29
 
 * BIT SWITCHES
 * Gate low is on. The base gets an always-on copy so that it sees the same
-* drop as the bits. At 1.4 uA (bit 6, 70 C) the switch drops a few mV with
-* Vsg near 1 V, so one small size serves every bit.
-XSbase vd3 vss dbase vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSbit0 vd3 sw0 dbit0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSbit1 vd3 sw1 dbit1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSbit2 vd3 sw2 dbit2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSbit3 vd3 sw3 dbit3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSbit4 vd3 sw4 dbit4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSbit5 vd3 sw5 dbit5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSbit6 vd3 sw6 dbit6 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* drop as the bits. Switches are standard-Vt because an off lvt switch at
+* Vsg = 0 leaks up to 40 nA at fs and 70 C, more than two code steps, which
+* bent the slope at low codes. On, Vsg is near 1.6 V and bit 6 (1.4 uA at
+* 70 C) drops a few mV, so one small size serves every bit.
+XSbase vd3 vss dbase vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSbit0 vd3 sw0 dbit0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSbit1 vd3 sw1 dbit1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSbit2 vd3 sw2 dbit2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSbit3 vd3 sw3 dbit3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSbit4 vd3 sw4 dbit4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSbit5 vd3 sw5 dbit5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSbit6 vd3 sw6 dbit6 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SENSING STACK
 * Each device is 12 units of w=50 l=1 (W/L 600). At code 127 and 70 C
