@@ -9,7 +9,7 @@ all: unit
 
 # WHOLE CIRCUIT AT ONE CORNER
 sim:
-	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER) --samples 0
 	$(PYTHON) -m newkel.report curve build/signoff/newkel.sim.trim/spec/trim/$(CORNER)/sweep.log
 
 bench:

@@ -29,7 +29,9 @@ upheld" was measured and did not hold, and its guard is kept anyway.
        to 2.19 mV/C at sf_hot near code 72.
      - serious
      - Slope budgeted at the highest code the trim picks, with the PTAT and
-       resistor shares. W/L 600 gives about 3.2 mV/C at code 127 at tt.
+       resistor shares. With W/L 600, sf_hot trims at code 83 and its least
+       slope is 3.05 mV/C (trim bench, schematic); the design notes derive
+       the W/L from it.
      - slope row at every corner (trim bench); nonlinearity row
    * - DR3
      - A pure weak-inversion model leaves 3 to 7 mV across codes.
@@ -42,8 +44,10 @@ upheld" was measured and did not hold, and its guard is kept anyway.
        so start-up and settling would pass.
      - serious
      - Final value taken from a separate DC solution, with the reference set
-       by nodesets. No figure prints unless the end of the run is within 1 mV
-       of it and the supply current within 5 % of the DC idle current.
+       by nodesets. A run that ends more than 1 mV from it, or with a supply
+       current more than 5 % from the DC idle current, never reached its DC
+       state: the bench prints the run's length, twice the row's limit, as a
+       lower bound, so the row fails.
      - startup and settling rows; fault no_startup_device; tests of
        measure.settle_time and measure.final_check
    * - DR5
@@ -117,13 +121,17 @@ upheld" was measured and did not hold, and its guard is kept anyway.
      - Mismatch was said to be redrawn at every reset.
      - not upheld
      - Measured to hold. The trim bench still measures 35 C again after its
-       sweep and stops if the output moved by more than 10 uV.
+       sweep and stops if the output moved by more than 10 uV. Every search
+       point is solved from a reset, the same start as the sweep's, and
+       echoed to about 1 nV, so the re-measure reads 0.000 uV at every
+       corner.
      - trim bench re-measure
    * - DR17
      - Kit reloads were said to blow the CI budget.
      - not upheld
-     - Measured to cost little. The trim search alters the code sources in
-       place with one reset.
+     - Measured to cost little. The trim search resets before each code,
+       which took its deck from 15 s to 24 s at tt; a whole trim run takes
+       about 40 s.
      - CI run time in the closing figures
 
 Second review

@@ -43,17 +43,23 @@ def at_temperature(corner, temp, before=()):
 
 def search(corner, title="trim search"):
     """Output at every code at 35 C, on the corner's part and supply."""
-    # One reset, then the code sources are altered in place, which keeps the
-    # mismatch sample and saves a reload a code.
-    control = at_temperature(corner, trim.TRIM_TEMP_C)
+    # A reset before every code, so each operating point is solved from the
+    # same start as the trim sweep's. Solved from the previous code's point
+    # instead, the output landed up to 7.4 uV away, close to the re-measure
+    # limit. The mismatch sample holds through a reset.
+    control = []
     for code in trim.CODES:
+        control += at_temperature(corner, trim.TRIM_TEMP_C)
         control += harness.alter_code_lines(code, corner.vdd)
-        control += ["op", f"echo search {code} $&v(OUT) $&i(Vsupply)"]
+        lines, out = harness.precise_lines("v(OUT)", "out")
+        control += ["op", *lines, f"echo search {code} {out} $&i(Vsupply) {harness.state_echo()}"]
     text = harness.deck(corner, f"* {title}", harness.fixture(), "\n".join(control))
     rows = harness.records(harness.run(corner, "search", text), "search")
     if [int(row[0]) for row in rows] != list(trim.CODES):
         raise SimulationError(f"search returned {len(rows)} of 128 codes")
-    pairs = [(int(row[0]), row[1]) for row in rows]
+    for row in rows:
+        harness.check_rails(row[4:], corner.vdd, f"search at code {int(row[0])}")
+    pairs = [(int(row[0]), harness.join_precise(row[1], row[2])) for row in rows]
     lowest = min(pairs, key=lambda pair: pair[1])[0]
     highest = max(pairs, key=lambda pair: pair[1])[0]
     if lowest != 0 or highest != 127:
@@ -124,8 +130,10 @@ def trim_bench(corner):
 
     control = []
     for temp in SWEEP_TEMPS:
-        control += at_temperature(corner, temp) + ["op", f"echo sweep {temp:g} $&v(OUT)"]
-    control += at_temperature(corner, trim.TRIM_TEMP_C) + ["op", "echo again $&v(OUT)"]
+        lines, out = harness.precise_lines("v(OUT)", "out")
+        control += at_temperature(corner, temp) + ["op", *lines, f"echo sweep {temp:g} {out} {harness.state_echo()}"]
+    lines, out = harness.precise_lines("v(OUT)", "out")
+    control += at_temperature(corner, trim.TRIM_TEMP_C) + ["op", *lines, f"echo again {out}"]
     control += at_temperature(corner, corner.temp)
     lines, nets = headroom_lines(code)
     control += lines
@@ -136,12 +144,16 @@ def trim_bench(corner):
     sweep = harness.records(output, "sweep")
     if len(sweep) != len(SWEEP_TEMPS):
         raise SimulationError(f"sweep returned {len(sweep)} of {len(SWEEP_TEMPS)} points")
+    for row in sweep:
+        harness.check_rails(row[3:], corner.vdd, f"sweep at {row[0]:g} C")
     temps = np.array([row[0] for row in sweep])
-    volts = np.array([row[1] for row in sweep])
+    volts = np.array([harness.join_precise(row[1], row[2]) for row in sweep])
     again = harness.records(output, "again")
     if len(again) != 1:
         raise SimulationError("the 35 C output was not measured again")
-    moved = abs(again[0][0] - v35)
+    if len(again[0]) != 2:
+        raise SimulationError("the 35 C re-measure has the wrong fields")
+    moved = abs(harness.join_precise(again[0][0], again[0][1]) - v35)
     note(f"35 C output moved by {moved * 1e6:.3f} uV between search and sweep")
     if moved > REMEASURE_LIMIT_V:
         raise SimulationError(f"35 C output moved by {moved * 1e6:.1f} uV, so the part changed "
@@ -212,12 +224,13 @@ def supply_bench(corner):
     control = []
     for vdd in supplies:
         control += at_temperature(corner, corner.temp, [f"alterparam vdd = {vdd:g}"])
-        control += ["op", f"echo supply {vdd:g} $&v(OUT)"]
+        lines, out = harness.precise_lines("v(OUT)", "out")
+        control += ["op", *lines, f"echo supply {vdd:g} {out}"]
     text = harness.deck(corner, "* supply sweep", harness.fixture(code), "\n".join(control))
     rows = harness.records(harness.run(corner, "supply", text), "supply")
     if len(rows) != len(supplies):
         raise SimulationError(f"supply sweep returned {len(rows)} of {len(supplies)} points")
-    volts = [row[1] for row in rows]
+    volts = [harness.join_precise(row[1], row[2]) for row in rows]
     figure("shift_mv", (max(volts) - min(volts)) * 1e3)
 
 
@@ -263,13 +276,19 @@ def timed_run(corner, name, code, fixture, extra_control, start):
         raise SimulationError(f"{name}: final value or end current missing")
     dc_value, dc_current = final[0][0], -final[0][1]
     times, values, currents = read_waveform(corner)
-    measure.final_check(values[-1], dc_value, -transient[0][0], dc_current)
     note(f"final value {dc_value:.6f} V at DC, {values[-1]:.6f} V at the end; "
-         f"supply {dc_current * 1e6:.4f} uA at DC")
-    return measure.settle_time(times, values, dc_value, 1e-3, start)
+         f"supply {dc_current * 1e6:.4f} uA at DC, {-transient[0][0] * 1e6:.4f} uA at the end")
+    seconds, settled = measure.timed_figure(times, values, dc_value, -transient[0][0], dc_current,
+                                            1e-3, start)
+    if not settled:
+        note(f"{name}: the run ended away from its DC state, so the figure is the run's "
+             "length from the start, a lower bound")
+    return seconds
 
 
 def settle_bench(corner, sample_at=1e-6, stop=41e-6):
+    # 40 us after SAMPLE, twice the settling row's limit, so a run that never
+    # settles prints a lower bound that fails the row
     print_corner(corner, corner.temp)
     code, _, _ = trimmed(corner, "settle trim")
     # OUT is held at 0 V through the initial operating point, so the ADC's
@@ -280,6 +299,8 @@ def settle_bench(corner, sample_at=1e-6, stop=41e-6):
 
 
 def startup_bench(corner, stop=200e-6):
+    # twice the startup row's limit, so a circuit that never starts prints a
+    # lower bound that fails the row
     print_corner(corner, corner.temp)
     code, _, _ = trimmed(corner, "startup trim")
     fixture = harness.fixture(code)

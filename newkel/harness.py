@@ -162,6 +162,62 @@ def fixture(code=25, sample_at=None, supply_ramp=True, extra=""):
     return "\n".join(lines) + "\n"
 
 
+# Nets whose operating point shows the reference's state. A solution with one
+# of them outside the rails is a false root: no net of the macro can leave
+# them by more than a junction drop.
+STATE_NETS = ["xdut.pbias", "xdut.nbias", "xdut.xbias.nref", "xdut.xbias.rtop",
+              "xdut.xbias.sense", "xdut.vd3"]
+RAIL_MARGIN_V = 0.05
+
+# ngspice's dynamic gmin stepping, which it tries when a direct solution
+# fails, landed on a false root at one mismatch sample (pbias at -0.93 V,
+# the resistor top at -8.2 V, 85 uA from the supply). Source stepping from
+# the nodesets found the running state there, so gmin stepping is skipped.
+# A netlist line, because a control-line option is lost at each reset.
+SOLVER_LINES = [".options gminsteps=0"]
+
+
+def precise_lines(expr, name):
+    """Control lines and echo fields that carry a voltage to about 1 nV.
+
+    ngspice's echo prints six digits, 10 uV on a 1 V output, which is as
+    coarse as the trim bench's re-measure limit. The value goes out in mV as
+    a whole part and a remainder in millionths; join_precise() puts it back.
+    """
+    lines = [f"let {name}_mv = ({expr}) * 1e3",
+             f"let {name}_hi = floor({name}_mv)",
+             f"let {name}_lo = ({name}_mv - {name}_hi) * 1e6"]
+    return lines, f"$&{name}_hi $&{name}_lo"
+
+
+def join_precise(whole, remainder):
+    """Volts from the two fields that precise_lines() echoes."""
+    if not (math.isfinite(whole) and math.isfinite(remainder)):
+        raise SimulationError("a precise value is not finite")
+    if whole != math.floor(whole) or not -0.5 <= remainder < 1e6 + 0.5:
+        raise SimulationError(f"fields {whole!r} and {remainder!r} are not a whole part and a remainder")
+    return (whole + remainder * 1e-6) * 1e-3
+
+
+def state_echo():
+    """Echo fields that carry the state nets after an operating point."""
+    return " ".join(f"$&v({net})" for net in STATE_NETS)
+
+
+def check_rails(values, vdd, where):
+    """Raises unless every state net lies within the rails, with RAIL_MARGIN_V to spare."""
+    if len(values) != len(STATE_NETS):
+        raise SimulationError(f"{where}: {len(values)} state nets read, expected {len(STATE_NETS)}")
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise SimulationError(f"{where}: supply {vdd!r} is not a positive number")
+    for net, value in zip(STATE_NETS, values):
+        if not math.isfinite(value):
+            raise SimulationError(f"{where}: {net} is not finite")
+        if value < -RAIL_MARGIN_V or value > vdd + RAIL_MARGIN_V:
+            raise SimulationError(f"{where}: {net} at {value:.4f} V lies outside the rails, "
+                                  "so the operating point is a false root")
+
+
 def deck(corner, title, body, control):
     """A whole deck: title, signoff's corner header and cells, the top level, the bench."""
     parts = [
@@ -169,6 +225,7 @@ def deck(corner, title, body, control):
         f".include {corner.header}",
         f".include {corner.netlist}",
         f".include {TOP_NETLIST}",
+        *SOLVER_LINES,
         body,
         ".control",
         control.rstrip(),

@@ -9,6 +9,10 @@ class MeasureError(ValueError):
     pass
 
 
+class NotSettled(MeasureError):
+    """The run ended away from the circuit's DC state."""
+
+
 def _arrays(xs, ys, least=2):
     xs = np.asarray(xs, dtype=float)
     ys = np.asarray(ys, dtype=float)
@@ -80,7 +84,7 @@ def settle_time(times, values, final, band, start=0.0):
         raise MeasureError("start lies outside the run")
     error = np.abs(values - final)
     if error[-1] > band:
-        raise MeasureError(f"still {error[-1] * 1e3:.3f} mV from final at the end of the run")
+        raise NotSettled(f"still {error[-1] * 1e3:.3f} mV from final at the end of the run")
     after = times >= start
     outside = np.nonzero(after & (error > band))[0]
     if len(outside) == 0:
@@ -99,10 +103,31 @@ def final_check(end_value, dc_value, end_current, dc_current, band=1e-3, current
                         ("end current", end_current), ("DC current", dc_current)):
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not finite")
+    if dc_current <= 0:
+        raise MeasureError(f"DC current {dc_current * 1e6:.4f} uA, so the DC solution is not running")
     if abs(end_value - dc_value) > band:
-        raise MeasureError(f"end of run {end_value:.6f} V against DC {dc_value:.6f} V")
-    if dc_current <= 0 or abs(end_current - dc_current) > current_share * dc_current:
-        raise MeasureError(f"end current {end_current * 1e6:.4f} uA against DC {dc_current * 1e6:.4f} uA")
+        raise NotSettled(f"end of run {end_value:.6f} V against DC {dc_value:.6f} V")
+    if abs(end_current - dc_current) > current_share * dc_current:
+        raise NotSettled(f"end current {end_current * 1e6:.4f} uA against DC {dc_current * 1e6:.4f} uA")
+
+
+def timed_figure(times, values, dc_value, end_current, dc_current, band, start):
+    """Time from start until values stay within band of the DC value, and whether they did.
+
+    A run that ends away from its DC state, in value or in supply current,
+    never reached it, so its time is at least the run's length from start:
+    that lower bound is returned with False. A bench keeps its runs longer
+    than its limit, so the bound fails the row, where a crash would only
+    void it. Garbled input still raises.
+    """
+    times, values = _arrays(times, values)
+    try:
+        final_check(values[-1], dc_value, end_current, dc_current, band)
+        return settle_time(times, values, dc_value, band, start), True
+    except NotSettled:
+        if start < times[0] or start > times[-1]:
+            raise MeasureError("start lies outside the run") from None
+        return float(times[-1] - start), False
 
 
 # LOOP GAIN

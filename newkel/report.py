@@ -13,7 +13,10 @@ def curve(log):
         raise harness.SimulationError(f"{log} holds no sweep")
     print(" T (C)   OUT (V)   dV/dT (mV/C)")
     previous = None
-    for temp, volts in rows:
+    for row in rows:
+        if len(row) < 3:
+            raise harness.SimulationError(f"{log}: a sweep line has {len(row)} fields")
+        temp, volts = row[0], harness.join_precise(row[1], row[2])
         slope = "" if previous is None else f"{(volts - previous[1]) / (temp - previous[0]) * 1e3:9.3f}"
         print(f"{temp:6.1f}  {volts:8.5f}  {slope}")
         previous = (temp, volts)

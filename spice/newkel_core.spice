@@ -19,9 +19,10 @@ XUdummy vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=25 mult=25 ad=0.29
 * BIT SWITCHES
 * Gate low is on. The base gets an always-on copy so that it sees the same
 * drop as the bits. Switches are standard-Vt because an off lvt switch at
-* Vsg = 0 leaks up to 40 nA at fs and 70 C, more than two code steps, which
-* bent the slope at low codes. On, Vsg is near 1.6 V and bit 6 (1.4 uA at
-* 70 C) drops a few mV, so one small size serves every bit.
+* Vsg = 0 leaks 3 nA at 0 C and 64 nA at 70 C at fs (switch_leak bench),
+* against about 18 nA a unit, which bent the slope at low codes; the
+* standard device leaks under 1 pA. On, Vsg is near 1.6 V and bit 6 (1.4 uA
+* at 70 C) drops a few mV, so one small size serves every bit.
 XSbase vd3 vss dbase vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSbit0 vd3 sw0 dbit0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSbit1 vd3 sw1 dbit1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

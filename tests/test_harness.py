@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from newkel import benches, harness, post
@@ -155,3 +157,65 @@ def test_linearity_post_garbled(tmp_path, content):
         (tmp_path / "linearity.txt").write_text(content)
     with pytest.raises(MeasureError):
         post.linearity(tmp_path)
+
+
+# FALSE ROOTS
+
+RUNNING = [1.34, 0.59, 0.37, 0.063, 0.24, 1.05]
+
+
+def test_check_rails_accepts_the_running_state():
+    harness.check_rails(RUNNING, 1.8, "code 105")
+
+
+@pytest.mark.parametrize("index, value", [(0, -0.93), (3, -8.2), (5, 1.9), (1, 1.86)])
+def test_check_rails_refuses_a_net_outside_the_rails(index, value):
+    values = list(RUNNING)
+    values[index] = value
+    with pytest.raises(SimulationError, match="outside the rails"):
+        harness.check_rails(values, 1.8, "code 106")
+
+
+def test_check_rails_keeps_its_margin_at_both_rails():
+    harness.check_rails([-0.04] + RUNNING[1:], 1.7, "low edge")
+    harness.check_rails(RUNNING[:5] + [1.74], 1.7, "high edge")
+    with pytest.raises(SimulationError):
+        harness.check_rails([-0.06] + RUNNING[1:], 1.7, "below")
+    with pytest.raises(SimulationError):
+        harness.check_rails(RUNNING[:5] + [1.76], 1.7, "above")
+
+
+@pytest.mark.parametrize("values", [[], RUNNING[:5], RUNNING + [0.5], RUNNING[:5] + [float("nan")]])
+def test_check_rails_refuses_garbled_input(values):
+    with pytest.raises(SimulationError):
+        harness.check_rails(values, 1.8, "garbled")
+
+
+# PRECISE ECHO
+
+@pytest.mark.parametrize("volts", [1.0549912345, 0.3000000007, 1.6, 0.9049999999])
+def test_join_precise_round_trip_to_a_nanovolt(volts):
+    millivolts = volts * 1e3
+    whole = float(math.floor(millivolts))
+    remainder = float(f"{(millivolts - whole) * 1e6:.6g}")   # as ngspice's echo prints it
+    assert harness.join_precise(whole, remainder) == pytest.approx(volts, abs=1e-9)
+
+
+def test_join_precise_tells_neighbouring_microvolts_apart():
+    low = harness.join_precise(1054.0, 990000.0)
+    high = harness.join_precise(1054.0, 998000.0)
+    assert high - low == pytest.approx(8e-6, abs=1e-12)
+    assert harness.join_precise(1055.0, 0.0) - low == pytest.approx(10e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("whole, remainder", [(1054.5, 100.0), (1054.0, -3.0), (1054.0, 2e6),
+                                              (float("nan"), 0.0), (1054.0, float("inf"))])
+def test_join_precise_refuses_garbled_fields(whole, remainder):
+    with pytest.raises(SimulationError):
+        harness.join_precise(whole, remainder)
+
+
+def test_precise_lines_name_their_vectors():
+    lines, fields = harness.precise_lines("v(OUT)", "out")
+    assert lines[0] == "let out_mv = (v(OUT)) * 1e3"
+    assert fields == "$&out_hi $&out_lo"

@@ -123,14 +123,75 @@ def test_settled_from_the_start_is_zero():
 
 def test_final_check():
     measure.final_check(0.9004, 0.9, 5.0e-6, 5.1e-6)
-    with pytest.raises(MeasureError):
+    with pytest.raises(measure.NotSettled):
         measure.final_check(0.9012, 0.9, 5.0e-6, 5.0e-6)
-    with pytest.raises(MeasureError):
+    with pytest.raises(measure.NotSettled):
+        measure.final_check(0.8988, 0.9, 5.0e-6, 5.0e-6)
+    with pytest.raises(measure.NotSettled):
         measure.final_check(0.9, 0.9, 4.0e-6, 5.0e-6)
+    with pytest.raises(measure.NotSettled):
+        measure.final_check(0.9, 0.9, 6.0e-6, 5.0e-6)
+
+
+@pytest.mark.parametrize("args", [
+    (0.9, 0.9, 0.1e-6, 0.0),
+    (float("nan"), 0.9, 5e-6, 5e-6),
+    (0.9, float("inf"), 5e-6, 5e-6),
+])
+def test_final_check_refuses_a_dead_dc_solution_or_garbage(args):
+    with pytest.raises(MeasureError) as caught:
+        measure.final_check(*args)
+    assert not isinstance(caught.value, measure.NotSettled)
+
+
+# TIMED FIGURE
+
+def test_timed_figure_of_a_settling_run():
+    final, tau = 0.9, 2e-6
+    times, values = exponential(final, 0.0, tau)
+    seconds, settled = measure.timed_figure(times, values, final, 5e-6, 5e-6, 1e-3, 1e-6)
+    assert settled
+    assert seconds == pytest.approx(tau * math.log(0.9 / 1e-3), rel=0.01)
+
+
+def test_timed_figure_of_a_dead_circuit_is_the_run_length():
+    # the reference never starts, OUT rests far from the running DC value
+    times = np.linspace(0, 200e-6, 2001)
+    values = np.full_like(times, 1.61)
+    seconds, settled = measure.timed_figure(times, values, 1.029, 0.2e-6, 5.1e-6, 1e-3, 0.0)
+    assert not settled
+    assert seconds == pytest.approx(200e-6)
+
+
+def test_timed_figure_counts_the_bound_from_its_start():
+    times = np.linspace(0, 41e-6, 411)
+    values = np.zeros_like(times)
+    seconds, settled = measure.timed_figure(times, values, 0.9, 5e-6, 5e-6, 1e-3, 1e-6)
+    assert not settled
+    assert seconds == pytest.approx(40e-6)
+
+
+def test_timed_figure_with_the_value_right_but_the_current_wrong_is_a_bound():
+    final = 0.9
+    times, values = exponential(final, 0.0, 2e-6)
+    seconds, settled = measure.timed_figure(times, values, final, 2.5e-6, 5e-6, 1e-3, 1e-6)
+    assert not settled
+    assert seconds == pytest.approx(39e-6)
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "dead_dc"])
+def test_timed_figure_refuses_garbage(case):
+    times, values = exponential(0.9, 0.0, 2e-6)
+    dc_current = 5e-6
+    if case == "nan":
+        values = values.copy()
+        values[-1] = float("nan")
+    elif case == "short":
+        times, values = times[:1], values[:1]
+    else:
+        dc_current = 0.0
     with pytest.raises(MeasureError):
-        measure.final_check(0.9, 0.9, 0.1e-6, 0.0)
-    with pytest.raises(MeasureError):
-        measure.final_check(float("nan"), 0.9, 5e-6, 5e-6)
+        measure.timed_figure(times, values, 0.9, 5e-6, dc_current, 1e-3, 1e-6)
 
 
 # PHASE MARGIN

@@ -1,0 +1,187 @@
+Newkel design notes
+===================
+
+How the sizes of the macro follow from the kit's card and the gm/ID tables.
+Figures marked *sizing* come from ``make sizing`` (gm/ID tables built by
+newkel/gmid.py from ngspice sweeps of the kit's tt models at 0, 27 and 70 C),
+run on 2026-12-25. Figures marked *slope table* come from newkel/slopes.csv
+(``make slopes``, tt, 1.8 V, 20 to 50 C fit). Figures marked *diagnostic*
+come from ``signoff sim signoff/newkel.toml BENCH --corner CORNER --samples 0``
+on the schematic, run on 2026-12-25 on the commit that added these notes.
+
+Stack voltage
+-------------
+
+Device k of the stack (k = 1 at the bottom) is diode-connected, its source
+on the node below, V_(k-1), and its body on the substrate. In weak inversion
+the bulk-referenced EKV law gives
+
+::
+
+    I = I_s exp((V_k - V_T0) / (n_k U_T)) exp(-V_(k-1) / U_T)
+    V_k = V_T0 + n_k V_(k-1) + n_k U_T ln(I / I_s),   I_s = 2 n mu C_ox U_T^2 W/L
+
+so, with V_0 = 0,
+
+::
+
+    V_d3 = A V_T0 + B U_T ln(I / I_s)
+    A = 1 + n_3 + n_3 n_2
+    B = n_3 + n_3 n_2 + n_3 n_2 n_1
+
+The card's slope factor, from the plateau of gm/ID in the nfet_01v8_lvt table
+at l=1 and 27 C, is n = 1.270 at V_SB = 0, 1.225 at 0.3 V and 1.198 at 0.6 V
+(*sizing*). Each device takes n at its own source voltage, so A = 3.67 and
+B = 4.53: Vd3 moves 3.67 times a common threshold shift and 120.3 mV for
+each e-fold of current at 35 C (*sizing*).
+
+Slope
+-----
+
+Let V_T0 fall with temperature at k_T = dV_T0/dT, mobility go as T^(-m), so
+that I_s goes as T^(2-m), and the stack current follow the reference,
+I = N I_u with I_u proportional to U_T / R(T), N = 8 + code units and R's
+first-order coefficient alpha_R. Then
+
+::
+
+    dV_d3/dT = A k_T + B (k/q) [ ln(I/I_s) + (m - 1) - T alpha_R ]
+
+Every term of the bracket but the first is the same at every code. Two
+consequences size the stack:
+
+* The slope magnitude falls by B k/q = 0.390 mV/C for each e-fold of stack
+  current. From code 0 (8 units) to code 127 (135 units) that is
+  ln(135/8) x 0.390 = 1.10 mV/C; the slope table gives 4.096 - 2.943 = 1.15
+  mV/C. So the least slope belongs to the highest code the trim picks.
+* The slope magnitude rises by the same 0.390 mV/C for each e-fold of W/L,
+  since I_s grows with W/L.
+
+The absolute slope needs the whole temperature model of the card (the kit's
+kt1 alone, -0.85 mV/C at tnom, does not close it), so the design anchors it on
+the transistor runs and uses the equation for its change with code and W/L.
+
+Stack W/L from the slope (DR2)
+------------------------------
+
+sf_hot has the fastest stack and the least reference current, so it trims at
+the highest code: code 83, where the least slope over 0 to 70 C is
+3.048 mV/C at W/L 600 (*diagnostic*, trim, sf_hot). Every e-fold less W/L
+takes 0.390 mV/C off that. At W/L 50 the slope would be
+3.048 - 0.390 ln 12 = 2.08 mV/C, below the 2.5 mV/C of the slope row, which
+is the fault that DR2 found. W/L must be at least 600 e^(-(3.048 - 2.5)/0.390)
+= 147 to meet the row with no margin; a 0.3 mV/C margin for mismatch and the
+drawn core's wiring asks for W/L of at least 320.
+
+Stack W/L from weak inversion (DR1)
+-----------------------------------
+
+At code 127 the stack carries 135 units of 17.8 nA, 2.40 uA at 35 C, and the
+reference current rises about 1.2 times from 35 to 70 C: 2.88 uA at tt and
+3.40 uA at the corner with the most reference current (*sizing*). gm/ID of a
+device, as a share of its weak-inversion value, at 3.4 uA and 70 C, l=1
+(*sizing*):
+
+====== ============== ============== ==============
+W/L    I per square   bottom, V_SB 0 top, V_SB 0.6
+====== ============== ============== ==============
+200    17.00 nA       0.908          0.896
+400     8.50 nA       0.932          0.922
+600     5.67 nA       0.945          0.935
+800     4.25 nA       0.953          0.943
+====== ============== ============== ==============
+
+The architecture budgets 0.93 for each device, against the row's 0.91, so
+W/L 600 is the smallest that holds the top device. It is built as 12 units
+of w=50 l=1. l=1 keeps each stack node near 5 pF, which start-up charges at
+the 0.15 uA of code 0. The inversion bench, on the whole circuit at code 127
+and 70 C, prints a least share of 0.927 at fs_cold and ff_hot (3.40 and
+3.41 uA) and 0.931 at tt (2.90 uA) (*diagnostic*, inversion).
+
+Curvature
+---------
+
+Differentiating the slope again, with alpha_R taken as constant and A, B and
+k_T as constants,
+
+::
+
+    d2V_d3/dT2 = B (k/q) [ (m - 1)/T - 2 alpha_R ]
+
+With m = 1.08 (the card's ute of -1.08), alpha_R = -2.47e-3 /C
+(res_xhigh_po at the typical sheet resistance) and T = 308 K this is
+2.0 uV/C^2. A parabola of that curvature over 0 to 70 C sits 0.83 mV from its
+best-fit line at the ends, 0.26 C at 3.2 mV/C. The linearity bench prints
+0.41 C at code 64 at tt (*diagnostic*, linearity), so about a third of the
+bow comes from terms this form leaves out: n's drift with temperature and
+the reference pair, which runs near moderate inversion rather than in weak
+inversion. The nonlinearity row's 0.6 C is met at every corner; the stretch
+row's 0.3 C is not.
+
+Trim DAC
+--------
+
+The unit is the reference diode's own device, pfet_01v8_lvt w=1 l=8, at
+17.8 nA (35 C). The base of 8 units plus code units sets 142 nA to 2.40 uA.
+With 120.3 mV per e-fold, one LSB moves Vd3 by 14.2 mV at code 0, 3.6 mV at
+code 25 and 0.9 mV at code 127, and the span around code 25 is -170 mV to
++169 mV (*sizing*). The nearest code is then within 7.1 mV of the target
+everywhere, against the 20 mV of trim_residual. The unit's saturation
+voltage is near 130 to 145 mV from 0 to 70 C (*sizing*), and the trim bench's
+least headroom above it is 460 mV at sf_hot (*diagnostic*, trim).
+
+The bit switches are pfet_01v8, not lvt: see the design failures.
+
+Reference
+---------
+
+A beta multiplier with K = 8 on res_xhigh_po, cascoded so that every mirror
+unit's drain sits near the DAC drains. n U_T ln K is 67.0 mV at 35 C in weak
+inversion, which would need 419 kohm at 160 nA; the pair runs nearer moderate
+inversion, and the resistor is l=54.4 at w=0.35 (*sizing*). ngspice drops the
+resistor's temperature coefficient, so its length is scaled by xhigh_tc,
+which every bench sets from its temperature and the corner's sheet resistance
+and prints (DR7). A kick start-up pours current into the loop until nbias
+runs, then turns itself off.
+
+Buffer and switch
+-----------------
+
+Two-stage Miller amplifier in unity gain. The nfet_01v8_lvt input pair, w=12
+l=4, runs at 0.375 uA each for gm 9.0 uS, which with 1.94 pF gives 736 kHz of
+GBW, and the 0.75 uA tail slews 0.39 V/us (*sizing*). The second stage,
+pfet_01v8_lvt w=30 l=1.5 at 3 uA, gives about 45 uS at 27 C and 49 uS at
+70 C (*sizing*, from the l=2 table), above the 30 uS budget. The stability
+bench prints at least 71.2 deg of phase margin (fs_cold), and the settle
+bench at most 1.38 us (ss_cold) (*diagnostic*). The transmission gate is
+nfet_01v8 w=4 and pfet_01v8 w=8, both l=0.15, driven through a kit inverter.
+
+Corners
+-------
+
+The corners follow the kit's parameter files: fs is slow nfet, fast pfet,
+and sf the reverse (DR15). fs_cold therefore has the slowest
+nfet_01v8_lvt, the highest Vd3 and the lowest trim codes (code 4), and
+sf_hot the fastest nfet_01v8_lvt and the highest codes (code 83)
+(*diagnostic*, trim).
+
+========= ======= ====== ============ ========== ==========
+Corner    Process VDD    Temperature  Passives   Trim code
+========= ======= ====== ============ ========== ==========
+tt        tt      1.8 V  27 C         typical    25
+ss_cold   ss      1.7 V  0 C          high       13
+ff_hot    ff      1.9 V  70 C         low        44
+fs_cold   fs      1.7 V  0 C          low        4
+sf_hot    sf      1.7 V  70 C         high       83
+========= ======= ====== ============ ========== ==========
+
+Benches
+-------
+
+trim, reading, supply, settle, startup and stability are command benches in
+newkel/benches.py. Each repeats the production trim at 35 C on the corner's
+own part first and prints the code it used, so start-up, settling and phase
+margin are judged at the output voltage and stack current of the trimmed
+part (second review, case R2). The reading bench trims at the corner's supply
+and reads at 1.7 and 1.9 V (case R1). linearity and inversion are decks at a
+fixed code (64 and 127), as their rows state.

@@ -1,0 +1,140 @@
+Design failures
+===============
+
+Each failure met while building the macro, with its cause and its fix. Where
+a figure is given, the run that printed it is named. Failures found while a
+block was first built, before the whole circuit ran, kept no figure.
+
+Reference start-up too slow with the trim array as load
+-------------------------------------------------------
+
+:Seen: startup bench at tt, 0 C, commit 5659289: startup_us = 148.7 against
+       at most 100.
+:Cause: The first start-up device, a long pfet_01v8_hvt from pbias to ground
+        gated by branch a, only pulled pbias down by a weak-inversion current.
+        pbias carries the gates of the whole trim array, the reference's
+        mirror units and about 120 fF of wire, so the reference took most of
+        the budget before the stack even began to charge.
+:Fix: A kick start-up (commit 7b8d3e3). A four-device l=80 pull-up holds
+      kick high while the reference is off, and an nfet pours current from
+      pbias into nref until nbias carries about a fifth of its current. Then
+      a buffer sink unit pulls kick low and the kick device sits at Vgs < 0.
+      The startup bench at tt now prints 41.1 us (diagnostic run of
+      2026-12-25, startup, tt, no mismatch).
+
+Low-threshold bit switches leaked when off
+------------------------------------------
+
+:Seen: trim bench at fs_cold, commit 7b8d3e3: the trim picked code 0 with a
+       residual of 11.8 mV, the least slope was 1.84 mV/C and error_c was
+       6.51 C.
+:Cause: The bit switches were pfet_01v8_lvt. Off, at Vsg = 0 and 0.8 V
+        across, one such switch leaks 3.2 nA at 0 C and 64 nA at 70 C at fs
+        (switch_leak bench at fs_cold), against about 18 nA a mirror unit.
+        At low codes the off bits then added a current that grows steeply
+        with temperature, which flattened the slope and pushed fs_cold's
+        part below code 0.
+:Fix: The switches are pfet_01v8 w=1 l=0.5, which leak under 1 pA there
+      (same bench). At fs_cold the trim bench now picks code 4 with a
+      4.53 mV residual, a least slope of 3.75 mV/C and error_c 0.38 C
+      (diagnostic run of 2026-12-25, trim, fs_cold, no mismatch).
+
+The kit has no pfet_01v8 longer than l=20
+-----------------------------------------
+
+:Seen: ngspice stopped with "could not find a valid modelname" on the
+       start-up pull-up drawn as one l=100 device.
+:Cause: The pfet_01v8 bins end at l=20.
+:Fix: Four l=20 devices in series.
+
+Resistor model on a false operating point
+-----------------------------------------
+
+:Seen: While the reference was first built, a dc sweep at fs and 0 C
+       converged with the top of the beta-multiplier resistor near a million
+       volts.
+:Cause: The res_xhigh_po model turns its current negative above a few
+        hundred volts, so the solver found a second root there.
+:Fix: A diode-connected nfet_01v8 clamp on that node. At the 70 mV the node
+      has in operation it leaks about 10 pA.
+
+Cascode threshold raised by body effect
+---------------------------------------
+
+:Seen: While the reference was first built, with the cascode bodies on vdd,
+       the cascodes took too much of the 1.7 V supply (no figure kept).
+:Cause: Body effect of the source above the body.
+:Fix: Each cascode has its body on its own source, in its own well.
+
+Buffer slew at the lowest bias
+------------------------------
+
+:Seen: While the buffer was first built, a 0.5 uA tail gave too little slew
+       at the corner with the least reference current (no figure kept).
+:Cause: Slew is the tail current over the Miller capacitor.
+:Fix: The tail is three sink units, 0.75 uA at 27 C, which the sizing report
+      puts at 0.39 V/us into 1.94 pF.
+
+Buffer systematic offset
+------------------------
+
+:Seen: While the buffer was first built, with a second-stage pfet of l=0.5,
+       the buffer's output sat off its input by more than its budget (no
+       figure kept).
+:Cause: The second-stage device needed a different Vsg from the mirror
+        devices at its current.
+:Fix: l=1.5 and w=30 bring stage1 close to the mirror node at 3 uA.
+
+False operating point at one mismatch sample
+--------------------------------------------
+
+:Seen: signoff run of 2026-12-25, trim_error_mismatch, tt sample 17: at code
+       106 the trim search solved OUT at 1.518 V with 85 uA from the supply,
+       pbias at -0.93 V and the resistor top at -8.2 V. The bench stopped,
+       because code 106 then gave the highest output.
+:Cause: ngspice's dynamic gmin stepping, which it runs when the direct
+        solution fails (at every point of these benches), converged to a
+        false root with nets below ground. No net of the macro can leave the
+        rails by more than a junction drop.
+:Fix: ``.options gminsteps=0`` in every deck the harness writes, so source
+      stepping from the nodesets runs instead. It found the running state at
+      that sample (code 24, error_c 0.13 C, the sample's deck run again by
+      hand through the bench). Every search and sweep point now also checks
+      that the reference's nets lie within the rails, and stops the bench if
+      one does not.
+
+Operating point hung on its start
+---------------------------------
+
+:Seen: With source stepping, the trim bench's 35 C re-measure moved by 7 uV
+       at tt (trim bench, no mismatch), against its 10 uV limit.
+:Cause: The search solved each code from the previous code's point, and the
+        sweep from a reset. The two starts land 7.4 uV apart at the output,
+        with the reference's nets some 6 uV apart, and tighter tolerances
+        (reltol 1e-6, abstol 1e-15, vntol 1e-10) did not move either
+        solution. ngspice's echo also prints six digits, 10 uV on a 1 V
+        output, as coarse as the limit.
+:Fix: The search resets before each code, the same start as the sweep's,
+      and the benches echo OUT to about 1 nV. The re-measure reads 0.000 uV
+      at every corner (diagnostic runs of 2026-12-25).
+
+Bench faults
+------------
+
+These broke benches, not the circuit, and are kept because they cost runs.
+
+- ngspice drops a ``let`` vector once the next analysis runs, so a later
+  ``echo`` printed nothing. Values that outlive an analysis are now copied
+  into control variables with ``set name = "$&vector"``.
+- signoff places the deck's header before the deck, and a ``.param`` or
+  ``.csparam`` built on ``temper`` did not see the run's temperature there.
+  The inversion bench reads its temperature from a behavioural source on
+  ``temper`` after an operating point, and then sets xhigh_tc with
+  ``alterparam`` and ``reset``.
+- ngspice read ``$t-25`` in a control expression as one token. Arithmetic
+  in control lines now has spaces round its operators.
+- The planted fault that removes the reference's start-up device was not
+  caught (signoff run of 2026-12-25): the dead circuit made the startup bench
+  exit with an error, which voids a run instead of failing the row. A run
+  that ends away from its DC state now prints the run's length from its
+  start, twice the row's limit, as a lower bound on the time.
