@@ -52,13 +52,15 @@ XMNB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 * fifth of its current, XMSD pulls kick low and XMST sits at Vgs < 0, so no
 * start-up current reaches the loop in operation.
 XMST nref kick pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* Four in series make one l=80 pull-up of about 50 nA, the only standby cost
-* of the start-up. The kit has no pfet_01v8 bin longer than l=20.
+* Four in series make one l=80 pull-up. With kick held low it draws about
+* 135 nA at tt and 27 C (operating point of one tt mismatch sample), the
+* start-up's standby cost. The kit has no pfet_01v8 bin longer than l=20.
 XMSU1 pull1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSU2 pull2 vss pull1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSU3 pull3 vss pull2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSU4 kick vss pull3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* a buffer sink unit, sinks 250 nA once running, six times the pull-up
+* a buffer sink unit, good for about 250 nA once running, nearly twice the
+* pull-up, so kick rests near 30 mV
 XMSD kick nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRE LOADS
