@@ -127,7 +127,7 @@ With 120.3 mV per e-fold, one LSB moves Vd3 by 14.2 mV at code 0, 3.6 mV at
 code 25 and 0.9 mV at code 127, and the span around code 25 is -170 mV to
 +169 mV (*sizing*). The nearest code is then within 7.1 mV of the target
 everywhere, against the 20 mV of trim_residual. The unit's saturation
-voltage is near 130 to 145 mV from 0 to 70 C (*sizing*), and the trim bench's
+voltage is near 126 to 144 mV from 0 to 70 C (*sizing*), and the trim bench's
 least headroom above it is 460 mV at sf_hot (*diagnostic*, trim).
 
 The bit switches are pfet_01v8, not lvt: see the design failures.

@@ -30,7 +30,8 @@ upheld" was measured and did not hold, and its guard is kept anyway.
      - serious
      - Slope budgeted at the highest code the trim picks, with the PTAT and
        resistor shares. With W/L 600, sf_hot trims at code 83 and its least
-       slope is 3.05 mV/C (trim bench, schematic); the design notes derive
+       slope is 3.05 mV/C (trim bench, signoff run of 2026-12-25, schematic);
+       the design notes derive
        the W/L from it.
      - slope row at every corner (trim bench); nonlinearity row
    * - DR3
@@ -124,14 +125,15 @@ upheld" was measured and did not hold, and its guard is kept anyway.
        sweep and stops if the output moved by more than 10 uV. Every search
        point is solved from a reset, the same start as the sweep's, and
        echoed to about 1 nV, so the re-measure reads 0.000 uV at every
-       corner.
+       corner (trim bench, diagnostic runs of 2026-12-25).
      - trim bench re-measure
    * - DR17
      - Kit reloads were said to blow the CI budget.
      - not upheld
      - Measured to cost little. The trim search resets before each code,
-       which took its deck from 15 s to 24 s at tt; a whole trim run takes
-       about 40 s.
+       which took the search deck of tt mismatch sample 17, run by hand, from
+       15 s to 24 s. A whole trim run at tt takes 34 s on one thread
+       (signoff sim, trim, tt, no mismatch, 2026-12-25).
      - CI run time in the closing figures
 
 Second review

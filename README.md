@@ -2,11 +2,15 @@
 
 Newkel is a body-temperature sensor hard macro for a wearable patch chip on
 SKY130. Three diode-connected nfet_01v8_lvt, stacked in weak inversion with
-their bodies on the substrate, give a voltage that falls by about 3.4 mV/C.
+their bodies on the substrate, give a voltage that falls with temperature
+(at least 3.05 mV/C at the trimmed code at every corner, in the results
+below).
 A 7-bit PMOS mirror DAC above a fixed base sets the stack current from a
 beta-multiplier reference, and a two-stage Miller buffer drives the chip's
-ADC through a transmission gate. After one trim at 35 C the chip reads
-within 1.5 C from 20 to 50 C, on a 1.7 to 1.9 V supply, drawing about 5 uA.
+ADC through a transmission gate. The specification asks that after one
+trim at 35 C the chip reads within 1.5 C from 20 to 50 C, on a 1.7 to 1.9 V
+supply, drawing at most 12 uA; the results below give 0.40 C and 5.15 uA at
+worst on the schematic.
 
 ```
             VDD
