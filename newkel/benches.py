@@ -8,8 +8,10 @@ steps see the code that the trim picks there.
 
 import argparse
 import math
+import os
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -258,6 +260,8 @@ def read_waveform(corner):
     lines = path.read_text().splitlines()
     if len(lines) < 3:
         raise SimulationError("the waveform is empty")
+    if lines[0].lower().split() != ["time", "v(out)", "i(vsupply)"]:
+        raise SimulationError(f"the waveform has columns {lines[0].split()}, expected time v(OUT) i(Vsupply)")
     data = np.loadtxt(lines[1:], ndmin=2)
     if data.shape[1] != 3:
         raise SimulationError("the waveform has the wrong columns")
@@ -265,7 +269,7 @@ def read_waveform(corner):
     return times, data[indices, 1], data[indices, 2]
 
 
-def timed_run(corner, name, code, fixture, extra_control, start):
+def timed_run(corner, name, code, fixture, extra_control, start, wake=False):
     control = at_temperature(corner, corner.temp) + dc_reference_lines()
     control += at_temperature(corner, corner.temp) + extra_control
     text = harness.deck(corner, f"* {name}", fixture, "\n".join(control))
@@ -283,6 +287,18 @@ def timed_run(corner, name, code, fixture, extra_control, start):
     if not settled:
         note(f"{name}: the run ended away from its DC state, so the figure is the run's "
              "length from the start, a lower bound")
+
+    # A run that never woke prints no wake-up figures, because its peaks and
+    # charge would read as a cheap wake-up.
+    if wake and not settled:
+        note(f"{name}: no wake-up figures, because the run never reached its DC state")
+    elif wake:
+        drawn = -currents
+        coulombs, charged = measure.wake_charge(times, values, drawn, dc_value, 1e-3)
+        note(f"{name}: wake-up charge counted over {charged * 1e6:.3f} us from the start of the ramp")
+        figure("peak_supply_ua", measure.peak(times, drawn) * 1e6)
+        figure("wake_charge_nc", coulombs * 1e9)
+        figure("out_peak_v", measure.peak(times, values))
     return seconds
 
 
@@ -304,7 +320,7 @@ def startup_bench(corner, stop=200e-6):
     print_corner(corner, corner.temp)
     code, _, _ = trimmed(corner, "startup trim")
     fixture = harness.fixture(code)
-    startup = timed_run(corner, "startup", code, fixture, waveform_lines(stop, 100e-9), 0.0)
+    startup = timed_run(corner, "startup", code, fixture, waveform_lines(stop, 100e-9), 0.0, wake=True)
     figure("startup_us", startup * 1e6)
 
 
@@ -449,12 +465,49 @@ BENCHES = {
 }
 
 
+# BLOCKS BESIDE A DRAWN ONE
+
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" \
+    / "sky130_fd_sc_hd.spice"
+LOGIC_CELL = "sky130_fd_sc_hd__inv_1"
+
+
+def kit_subcircuit(name, library=KIT_CELLS):
+    text = library.read_text()
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends.*?$", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise SimulationError(f"{name} is not in {library}")
+    return match.group(0)
+
+
+def with_blocks(corner, blocks):
+    """Points the corner at a netlist of its own cells plus the named blocks' schematics.
+
+    A drawn block's own configuration hands over its extraction alone, so
+    the other blocks of the macro come from their schematics here.
+    """
+    parts = [corner.netlist.read_text()]
+    for block in blocks:
+        path = harness.ROOT / "spice" / f"{block}.spice"
+        if not path.exists():
+            raise SimulationError(f"no schematic for {block}")
+        parts.append(path.read_text())
+    parts.append(kit_subcircuit(LOGIC_CELL))
+    combined = corner.workdir / "cells_with_blocks.spice"
+    combined.write_text("\n".join(parts) + "\n")
+    corner.netlist = combined
+    return corner
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--blocks", default="", help="schematic blocks to add, with commas between them")
     args = parser.parse_args(argv)
     try:
         corner = harness.corner_from_env()
+        if args.blocks:
+            corner = with_blocks(corner, [block for block in args.blocks.split(",") if block])
         BENCHES[args.bench](corner)
     except (SimulationError, measure.MeasureError, trim.TrimError, ValueError, OSError) as error:
         print(f"{args.bench} failed: {error}".replace("=", ":"), file=sys.stderr)

@@ -130,6 +130,37 @@ def timed_figure(times, values, dc_value, end_current, dc_current, band, start):
         return float(times[-1] - start), False
 
 
+# WAKE-UP
+
+def peak(times, values):
+    """Largest value of a waveform."""
+    times, values = _arrays(times, values)
+    return float(np.max(values))
+
+
+def charge(times, currents, stop):
+    """Trapezoidal integral of currents from the first point to stop, on the given time steps."""
+    times, currents = _arrays(times, currents)
+    if not times[0] <= stop <= times[-1]:
+        raise MeasureError("stop lies outside the run")
+    inside = times < stop
+    edges = np.append(times[inside], stop)
+    levels = np.append(currents[inside], np.interp(stop, times, currents))
+    return float(np.sum(np.diff(edges) * (levels[1:] + levels[:-1]) / 2))
+
+
+def wake_charge(times, values, currents, final, band):
+    """Charge drawn from the first point until values stay within band of final, and that time.
+
+    The end is the last entry into the band, so a waveform that leaves the
+    band again counts the charge until it comes back for good.
+    """
+    times, values = _arrays(times, values)
+    _, currents = _arrays(times, currents)
+    settled = settle_time(times, values, final, band, start=times[0])
+    return charge(times, currents, times[0] + settled), settled
+
+
 # LOOP GAIN
 
 def phase_margin(freqs, gain):

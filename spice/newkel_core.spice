@@ -13,8 +13,8 @@ XUbit4 dbit4 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=16 mult=16 ad=0
 XUbit5 dbit5 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUbit6 dbit6 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=64 mult=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Ring of dummy units, off, so every active unit has a unit beside it
-XUdummy vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=25 mult=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Ring of dummy units, off, so every active unit has a unit beside it (7 rows of 29 less 135)
+XUdummy vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=68 mult=68 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BIT SWITCHES
 * Gate low is on. The base gets an always-on copy so that it sees the same
@@ -40,21 +40,7 @@ XN3 vd3 vd3 vd2 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 m=12 mult=12 ad=14.5 as
 XN2 vd2 vd2 vd1 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 m=12 mult=12 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XN1 vd1 vd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 m=12 mult=12 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
-* End dummies of the stack row, off
-XNdummy vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 m=2 mult=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* End dummies of the stack's three segments, off
+XNdummy vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 m=6 mult=6 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
-* WIRE ESTIMATES
-* pbias crosses the whole array. The stack taps run to the buffer and the pins.
-Cwpbias pbias vss 120f
-Cwvd3 vd3 vss 80f
-Cwvd2 vd2 vss 40f
-Cwvd1 vd1 vss 40f
-Cwdbase dbase vss 5f
-Cwdbit0 dbit0 vss 5f
-Cwdbit1 dbit1 vss 5f
-Cwdbit2 dbit2 vss 5f
-Cwdbit3 dbit3 vss 5f
-Cwdbit4 dbit4 vss 8f
-Cwdbit5 dbit5 vss 12f
-Cwdbit6 dbit6 vss 20f
 .ends newkel_core

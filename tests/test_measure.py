@@ -194,6 +194,110 @@ def test_timed_figure_refuses_garbage(case):
         measure.timed_figure(times, values, 0.9, 5e-6, dc_current, 1e-3, 1e-6)
 
 
+# WAKE-UP
+
+def test_peak_in_either_order():
+    times = np.array([0.0, 1e-6, 3e-6, 4e-6])
+    values = np.array([0.2, 1.67, 0.9, 0.95])
+    assert measure.peak(times, values) == pytest.approx(1.67)
+    assert measure.peak(times, values[::-1]) == pytest.approx(1.67)
+
+
+def test_peak_of_a_negative_waveform_keeps_its_sign():
+    assert measure.peak([0.0, 1.0, 2.0], [-3e-6, -1e-6, -2e-6]) == pytest.approx(-1e-6)
+
+
+def test_charge_of_a_constant_current():
+    times = np.linspace(0, 10e-6, 11)
+    assert measure.charge(times, np.full(11, 3e-6), 10e-6) == pytest.approx(30e-12)
+    assert measure.charge(times, np.full(11, -3e-6), 10e-6) == pytest.approx(-30e-12)
+    # stop between two points
+    assert measure.charge(times, np.full(11, 3e-6), 4.5e-6) == pytest.approx(13.5e-12)
+
+
+def test_charge_of_a_ramp_on_unequal_steps():
+    # a linear current integrates exactly, Q = k t^2 / 2
+    times = np.array([0.0, 0.1e-6, 0.3e-6, 1.7e-6, 2.0e-6, 6.5e-6, 10e-6])
+    currents = 2.0 * times
+    assert measure.charge(times, currents, 10e-6) == pytest.approx(1e-10)
+    assert measure.charge(times, currents, 5e-6) == pytest.approx(25e-12)
+
+
+def test_charge_weighs_each_step_by_its_length():
+    # 4 uA for 1 us, down to zero over the next 1 us, then a long idle step
+    times = np.array([0.0, 1e-6, 2e-6, 10e-6])
+    currents = np.array([4e-6, 4e-6, 0.0, 0.0])
+    assert measure.charge(times, currents, 10e-6) == pytest.approx(6e-12)
+    assert measure.charge(times[::-1] * -1 + 10e-6, currents[::-1], 10e-6) == pytest.approx(6e-12)
+
+
+def test_wake_charge_counts_until_the_last_entry_into_the_band():
+    # in the band from 10 to 20 us, out again, back for good at 30 us
+    times = np.linspace(0, 50e-6, 501)
+    values = np.where(times < 10e-6, 0.0, 0.9)
+    values = np.where((times > 20e-6) & (times < 30e-6), 1.2, values)
+    currents = np.full_like(times, 3e-6)
+    coulombs, seconds = measure.wake_charge(times, values, currents, 0.9, 1e-3)
+    assert seconds == pytest.approx(30e-6, abs=0.11e-6)
+    assert coulombs == pytest.approx(90e-12, rel=0.005)
+
+
+def test_wake_charge_of_an_exponential_with_a_falling_current():
+    final, tau = 0.9, 2e-6
+    times, values = exponential(final, 0.0, tau, start=0.0)
+    currents = 5e-6 + 20e-6 * np.exp(-times / tau)
+    coulombs, seconds = measure.wake_charge(times, values, currents, final, 1e-3)
+    expected_time = tau * math.log(0.9 / 1e-3)
+    expected = 5e-6 * expected_time + 20e-6 * tau * (1 - math.exp(-expected_time / tau))
+    assert seconds == pytest.approx(expected_time, rel=0.01)
+    assert coulombs == pytest.approx(expected, rel=0.01)
+
+
+def test_wake_charge_of_a_run_that_never_settles_fails():
+    times, values = exponential(0.9, 0.0, 20e-6)
+    with pytest.raises(measure.NotSettled):
+        measure.wake_charge(times, values, np.full_like(times, 5e-6), 0.9, 1e-3)
+
+
+@pytest.mark.parametrize("case", ["missing", "empty", "short_currents", "short_values",
+                                  "repeated_time", "falling_time", "nan_current", "nan_value"])
+def test_wake_figures_refuse_garbage(case):
+    times = np.linspace(0, 10e-6, 11)
+    values = np.full(11, 0.9)
+    currents = np.full(11, 5e-6)
+    if case == "missing":
+        currents = None
+    elif case == "empty":
+        times, values, currents = np.array([]), np.array([]), np.array([])
+    elif case == "short_currents":
+        currents = currents[:-1]
+    elif case == "short_values":
+        values = values[:-1]
+    elif case == "repeated_time":
+        times[5] = times[4]
+    elif case == "falling_time":
+        times = times[::-1]
+    elif case == "nan_current":
+        currents[3] = float("nan")
+    else:
+        values[3] = float("nan")
+    with pytest.raises(MeasureError):
+        measure.wake_charge(times, values, currents, 0.9, 1e-3)
+    if case != "short_values" and case != "nan_value":
+        with pytest.raises(MeasureError):
+            measure.charge(times, currents, 5e-6)
+        with pytest.raises(MeasureError):
+            measure.peak(times, currents)
+
+
+def test_charge_refuses_a_stop_outside_the_run():
+    times = np.linspace(0, 10e-6, 11)
+    with pytest.raises(MeasureError):
+        measure.charge(times, np.full(11, 5e-6), 11e-6)
+    with pytest.raises(MeasureError):
+        measure.charge(times, np.full(11, 5e-6), -1e-6)
+
+
 # PHASE MARGIN
 
 def two_pole(freqs, gain, pole1, pole2):
