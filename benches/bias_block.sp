@@ -7,8 +7,17 @@ newkel_bias block testbench
 Bxtc xtc 0 V={1 + (-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(temper-25) + 2.7e-6*(temper-25)**2}
 
 * SUPPLY
-* The operating point and the sweep use the dc value, the transient starts from zero.
-Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+* The operating points use the dc value, vdd. In transient the supply ramps
+* from zero, or with hold = 1 starts at vdd. With stair = 1 it then climbs
+* from 1.7 to 1.9 V in 50 mV steps, and with step = 50m it dips and rises by
+* that much at 100 us and 150 us.
+.param hold = 0 stair = 0 step = 0 latch = 0
+Vramp ramp 0 dc {vdd} pwl(0 {hold*vdd} 10u {vdd})
+Vstair stair ramp dc 0 pwl(0 {stair*(1.7-vdd)} 100u {stair*(1.7-vdd)} 101u {stair*(1.75-vdd)}
++ 150u {stair*(1.75-vdd)} 151u {stair*(1.8-vdd)} 200u {stair*(1.8-vdd)} 201u {stair*(1.85-vdd)}
++ 250u {stair*(1.85-vdd)} 251u {stair*(1.9-vdd)})
+Vstep vdd stair dc 0 pwl(0 0 100u 0 100.1u {-step} 101u {-step} 101.1u 0 150u 0 150.1u {step}
++ 151u {step} 151.1u 0)
 Vidd vdd vdd_bias 0
 
 Xdut vdd_bias 0 pbias nbias newkel_bias
@@ -24,6 +33,16 @@ Vsink sink_drain 0 0.9
 XMN sink_drain nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB vdd nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 m=18 mult=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* REFERENCE STATE
+* latch = 0 starts every DC solution near the running state. latch = 1 starts
+* it near the second state that the solver found at ss and sf at 0 C, with kick
+* high, vcas some 0.5 V and pbias some 1.3 V below the supply. ngspice's gmin
+* stepping landed there from the running nodesets too, so it is skipped (a
+* netlist line, because a control-line option is lost at each reset).
+.nodeset v(pbias)={vdd-0.52-0.8*latch} v(nbias)={0.6-0.1*latch} v(xdut.nref)={0.39+0.08*latch}
++ v(xdut.vcas)={0.6+latch*(vdd-1.1)} v(xdut.kick)={latch*(vdd-0.15)}
+.options gminsteps=0
+
 .control
 op
 let xhigh_tc = v(xtc)
@@ -35,13 +54,9 @@ reset
 op
 let unit_na = i(vunit)*1e9
 let nbias_na = -i(vsink)*1e9
-print unit_na nbias_na
-
-* SUPPLY SENSITIVITY
-dc vdd 1.7 1.9 0.02
-let unit = i(vunit)
-let supply_pct = 100*(vecmax(unit) - vecmin(unit))/mean(unit)
-print supply_pct
+let kick_mv = v(xdut.kick)*1e3
+print unit_na nbias_na kick_mv
+set op_unit = "$&unit_na"
 
 * START-UP FROM ZERO
 tran 20n 200u
@@ -52,7 +67,41 @@ meas tran startup_s when error=0.01 cross=last
 meas tran idd_a avg i(vidd) from=180u to=200u
 let startup_us = startup_s*1e6
 let idd_ua = idd_a*1e6
-print startup_us idd_ua
+let settled_na = settled*1e9
+let op_error_pct = 100*abs($op_unit/settled_na - 1)
+print startup_us idd_ua settled_na op_error_pct
+
+* SUPPLY SENSITIVITY
+* A staircase in transient, so the reference follows its own state. Operating
+* points solved afresh at each supply landed on the second state at some of
+* them, at sf and 0 C even from the running nodesets.
+alterparam stair = 1
+reset
+tran 20n 300u
+meas tran unit_17 avg i(vunit) from=90u to=100u
+meas tran unit_18 avg i(vunit) from=190u to=200u
+meas tran unit_19 avg i(vunit) from=290u to=300u
+let supply_pct = 100*abs(unit_19 - unit_17)/unit_18
+print supply_pct
+alterparam stair = 0
+
+* SECOND STATE
+* Held at the second state's nodesets from a full supply, then stepped by 50 mV
+* either way. A circuit with one running state ends at unit_na.
+alterparam latch = 1
+alterparam hold = 1
+alterparam step = 0.05
+reset
+tran 50n 300u
+meas tran latch_a avg i(vunit) from=280u to=300u
+meas tran latch_idd_a avg i(vidd) from=280u to=300u
+meas tran latch_kick find v(xdut.kick) at=300u
+let latch_unit_na = latch_a*1e9
+let latch_idd_ua = latch_idd_a*1e6
+let latch_kick_mv = latch_kick*1e3
+print latch_unit_na latch_idd_ua latch_kick_mv
+let latch_ratio = latch_unit_na/$op_unit
+print latch_ratio
 .endc
 
 .end

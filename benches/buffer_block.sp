@@ -1,13 +1,24 @@
 * newkel buffer and sampling switch block testbench
 
-.param xhigh_tc = {1 + (-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(temper-25) + 2.7e-6*(temper-25)**2}
+* TEMPERATURE FACTOR
+* Read from a B source and applied with alterparam, because a temper-dependent
+* .param does not parse inside the reference's subcircuit call.
+.param xhigh_tc = 1
+Bxtc xtc 0 V={1 + (-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(temper-25) + 2.7e-6*(temper-25)**2}
 
 * SUPPLIES AND BIAS
+* The reference sits on its own supply, so the supply sweep moves the buffer alone.
 Vdd vdd 0 {vdd}
 Vdds vdds 0 {vdd}
 Vref vref 0 {vdd}
-Ibias vref nbias 250n
-XD nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbias vref 0 pbias nbias newkel_bias
+Cwnbias nbias 0 60f
+
+* REFERENCE STATE
+* The running-state nodesets of the whole-circuit benches, with gmin stepping
+* skipped because it landed on the reference's second state at 0 C.
+.nodeset v(pbias)={vdd-0.52} v(nbias)=0.6 v(xbias.nref)=0.39 v(xbias.vcas)=0.6
+.options gminsteps=0
 
 * INPUT AND SAMPLE DRIVE
 Vin source 0 dc 0.9 ac 1 pwl(0 0.9 24u 0.9 24.005u 0.7 40u 0.7 40.005u 1.05)
@@ -22,6 +33,17 @@ XCL out 0 sky130_fd_pr__cap_mim_m3_1 w=49.3 l=49.3
 .ic v(out)=0
 
 .control
+op
+let xhigh_tc = v(xtc)
+alterparam xhigh_tc = $&xhigh_tc
+reset
+
+* REFERENCE CURRENT
+op
+let bias_ua = -1e6*i(vref)
+let kick_mv = 1000*v(xbias.kick)
+print bias_ua kick_mv
+
 * SETTLING ONTO AN EMPTY 5 PF, THEN INPUT STEPS
 * The switch closes at 2 us and the settling window ends at 24 us, where the
 * input steps down to 0.7 V and at 40 us up to 1.05 V for the slew rate.

@@ -53,6 +53,10 @@ Xcopy3 drain3 gate3 source3 0 sky130_fd_pr__nfet_01v8_lvt w=50 l=1 m=12 mult=12 
 * every DC solution to the running state.
 .nodeset v(xdut.pbias)={vdd-0.52} v(xdut.nbias)=0.6 v(xdut.xbias.nref)=0.39 v(xdut.xbias.vcas)=0.6
 
+* Source stepping only. Dynamic gmin stepping landed on the reference's
+* latched state at sf, 0 C and 1.9 V (crossings record).
+.options gminsteps=0
+
 .control
 echo "code = 127"
 * xhigh_tc follows the run temperature (a parameter that reads temper

@@ -30,6 +30,10 @@ Xload OUT 0 sky130_fd_pr__cap_mim_m3_1 w=49.3 l=49.3
 * every DC solution to the running state.
 .nodeset v(xdut.pbias)={vdd-0.52} v(xdut.nbias)=0.6 v(xdut.xbias.nref)=0.39 v(xdut.xbias.vcas)=0.6
 
+* Source stepping only. Dynamic gmin stepping landed on the reference's
+* latched state at sf, 0 C and 1.9 V (crossings record).
+.options gminsteps=0
+
 .control
 echo "code = 64"
 foreach t 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64 65 66 67 68 69 70

@@ -117,6 +117,92 @@ Operating point hung on its start
 :Fix: The search resets before each code, the same start as the sweep's,
       and the benches echo OUT to about 1 nV. The re-measure reads 0.000 uV
       at every corner (diagnostic runs of 2026-12-25).
+      Both starts of this case went through source stepping. Later runs
+      showed that from a nearby seed the default reltol leaves Newton up to
+      60 uV short of the root, and that reltol 1e-6 closes it to 0.04 uV (see
+      the fs_cold sample 18 entry below).
+
+False operating point at fs_cold sample 18
+------------------------------------------
+
+:Seen: signoff sim signoff/newkel.toml trim --corner fs_cold --samples 40,
+       commit 31ef9a8: sample 18 (seed 18, code 4) printed no figure after
+       the search. The 0 C point of the trim sweep solved with pbias at
+       -1.00 V, nref at -0.78 V and the resistor top at -9.1 V, so the three
+       trim mismatch rows were not measured there.
+:Cause: The solver, not the circuit. A transient of the whole macro from the
+        10 us supply ramp at 0 C, seed 18, code 4, settles by 40 us at OUT
+        1.0460 V, pbias 1.318 V and 4.84 uA, the running state. Newton failed
+        from the fixture's four nodesets at 125 of the 128 search points and
+        at most of the sweep's, because the buffer and the rest of the
+        reference started at 0 V. Nearly every point was then solved by
+        ngspice's source stepping, which starts from zero and ignores the
+        nodesets, and at this sample and 0 C it climbed onto a root with nets
+        a volt and more below ground.
+:Fix: The trim search and sweep start every operating point from the one
+      before. Fifteen nets of the reference, stack and buffer are nodesets
+      on parameters that alterparam moves before each reset. The search's
+      first point starts from a kick, a transient from the old nodesets with
+      the supply already up. The sweep starts from the search's point at the
+      trimmed code. Newton then solves every point directly, and reltol 1e-6
+      with vntol 1 nV keeps the solutions within 0.04 uV of the stepped ones.
+      The rail check stays. Sample 18 now reads code 4, residual 5.24 mV and
+      error_c 0.376 C (make extremes, 2026-12-25), and none of the 123 trim
+      runs at fs_cold, sf_hot and tt fell back on stepping in the search or
+      sweep. The trim run at tt on the extracted core went from 127 s to 79 s.
+
+Second state of the reference at cold, slow-nfet corners
+--------------------------------------------------------
+
+:Seen: make crossings, 2026-12-25, commit 7258c4e: bias_block at ss_cold
+       printed a DAC unit current of 1231 nA (ss, 0 C, passives low) and a
+       supply sensitivity of 179 % (locked ss_cold), against 17 nA and 0.10 %
+       at tt. Started from 72 points, the reference's operating point found
+       three roots at ss_cold and at sf, 0 C, 1.9 V. The latched one held for
+       300 us through 50 mV supply steps, and in the whole macro at sf, 0 C,
+       1.9 V it drew 47.7 uA with OUT at 1.406 V.
+:Cause: A loop that holds itself. With pbias low, the cascode bias unit
+        drives vcas high, which cuts off the cascodes and starves nbias. The
+        one-unit kick sink then could not pull kick down against the
+        pull-up, and the kick device kept pulling pbias low. Every power-up
+        ramp tried (100 ns to 100 us) and every supply dip ended in the
+        running state, so it was a latent hazard rather than a start-up
+        failure. The bench's 179 % came from a dc sweep that landed there.
+:Fix: The kick sink is four sink units, so it pulls kick down from a quarter
+      of the nbias current. From all 72 starting points the reference now
+      reaches the running state at the five corners and the seven crossings.
+      The bias bench starts the reference at the second state's nodesets and
+      prints the ratio of the unit current 300 us later to the running one.
+      The project's own row single_state holds it at 1.01 at every corner; it
+      printed 96.9 at ss_cold on the old sink (bias_block, ss_cold,
+      2026-12-25) and 1.00005 on the new one.
+
+Linearity deck on the latched state at one crossing
+---------------------------------------------------
+
+:Seen: make crossings, 2026-12-25, commit 7258c4e: nonlinearity_c = 81.5 C at
+       sf, 0 C, 1.9 V, passives high.
+:Cause: The deck's operating points fell back on dynamic gmin stepping, which
+        landed on the reference's second state at 5, 9, 11 and 13 C (OUT near
+        1.40 V).
+:Fix: ``.options gminsteps=0`` in the linearity and inversion decks, as in
+      the harness. The linearity deck then read 0.41 C there.
+
+Stack row too far from its substrate taps
+-----------------------------------------
+
+:Seen: First drawn core, ``signoff run signoff/newkel_core.toml --only drc,lvs``
+       of 2026-12-25: LVS matched, but Magic's DRC gave 21 errors of LU.2
+       ("N-diff distance to P-tap must be < 15.0um") along the middle of the
+       stack.
+:Cause: The stack was one unbroken row of 38 fingers, each 50 um tall, inside
+        a p-tap ring. The middle of the row lay some 28 um from the ring's
+        sides and 25 um from its top and bottom.
+:Fix: The row is cut into three equal segments, each D + ABCCBA + ABCCBA + D,
+      with a p-tap column between segments, so no point of the stack is more
+      than about 11 um from a tap. Every segment keeps its own end dummies, so
+      no active finger sits at a diffusion edge, and the segments keep the
+      row common-centroid. The schematic's stack dummies went from 2 to 6.
 
 Bench faults
 ------------

@@ -43,24 +43,35 @@ def at_temperature(corner, temp, before=()):
 
 # TRIM SEARCH
 
-def search(corner, title="trim search"):
-    """Output at every code at 35 C, on the corner's part and supply."""
-    # A reset before every code, so each operating point is solved from the
-    # same start as the trim sweep's. Solved from the previous code's point
-    # instead, the output landed up to 7.4 uV away, close to the re-measure
-    # limit. The mismatch sample holds through a reset.
-    control = []
+def search(corner, title="trim search", seeds=None):
+    """Output at every code at 35 C, on the corner's part and supply.
+
+    Fills seeds, where given, with each code's operating point as a seed.
+    """
+    # Code 0 starts from the kick, and every later code from the code before.
+    # The reset before each code applies the seed, and the mismatch sample
+    # holds through it.
+    control = at_temperature(corner, trim.TRIM_TEMP_C) + harness.kick_lines()
     for code in trim.CODES:
-        control += at_temperature(corner, trim.TRIM_TEMP_C)
+        control += at_temperature(corner, trim.TRIM_TEMP_C) + harness.TIGHT_OP_LINES
         control += harness.alter_code_lines(code, corner.vdd)
         lines, out = harness.precise_lines("v(OUT)", "out")
-        control += ["op", *lines, f"echo search {code} {out} $&i(Vsupply) {harness.state_echo()}"]
-    text = harness.deck(corner, f"* {title}", harness.fixture(), "\n".join(control))
-    rows = harness.records(harness.run(corner, "search", text), "search")
+        control += ["op", *lines, f"echo search {code} {out} $&i(Vsupply) {harness.state_echo()}",
+                    f"echo seed {code} {harness.seed_echo()}", *harness.carry_lines()]
+    fixture = harness.fixture(0, supply_ramp=False, seed=harness.FIRST_SEED, extra=harness.KICK_IC)
+    text = harness.deck(corner, f"* {title}", fixture, "\n".join(control))
+    output = harness.run(corner, "search", text)
+    rows = harness.records(output, "search")
     if [int(row[0]) for row in rows] != list(trim.CODES):
         raise SimulationError(f"search returned {len(rows)} of 128 codes")
     for row in rows:
         harness.check_rails(row[4:], corner.vdd, f"search at code {int(row[0])}")
+    if seeds is not None:
+        for row in harness.records(output, "seed"):
+            seeds[int(row[0])] = harness.seed_from_row(row[1:], corner.vdd, f"seed of code {int(row[0])}")
+        if sorted(seeds) != list(trim.CODES):
+            raise SimulationError(f"search returned seeds for {len(seeds)} of 128 codes")
+    note(f"search: {harness.fallbacks(output)} operating points left Newton for a fallback")
     pairs = [(int(row[0]), harness.join_precise(row[1], row[2])) for row in rows]
     lowest = min(pairs, key=lambda pair: pair[1])[0]
     highest = max(pairs, key=lambda pair: pair[1])[0]
@@ -70,9 +81,9 @@ def search(corner, title="trim search"):
     return pairs
 
 
-def trimmed(corner, title="trim search"):
+def trimmed(corner, title="trim search", seeds=None):
     """Searches and picks. An untrimmable part keeps its nearest code, so its rows still print."""
-    pairs = search(corner, title)
+    pairs = search(corner, title, seeds)
     try:
         code, volts = trim.pick_code(pairs)
     except trim.UntrimmableError as error:
@@ -127,24 +138,43 @@ def tail_current_lines(stop, window):
 
 def trim_bench(corner):
     print_corner(corner, corner.temp)
-    code, v35, _ = trimmed(corner)
+    seeds = {}
+    code, v35, _ = trimmed(corner, seeds=seeds)
     slopes = trim.load_slopes(SLOPE_TABLE)
 
+    # The sweep starts from the search's operating point at the code and
+    # walks out from 35 C both ways, so each point is seeded by its
+    # neighbour. The 35 C and corner temperature points are kept for the
+    # re-measure and the headroom.
+    if trim.TRIM_TEMP_C not in SWEEP_TEMPS:
+        raise SimulationError("the sweep does not pass through the trim temperature")
+    home = min(SWEEP_TEMPS, key=lambda temp: abs(temp - corner.temp))
+    down = [temp for temp in SWEEP_TEMPS if temp <= trim.TRIM_TEMP_C][::-1]
+    up = [temp for temp in SWEEP_TEMPS if temp > trim.TRIM_TEMP_C]
     control = []
-    for temp in SWEEP_TEMPS:
-        lines, out = harness.precise_lines("v(OUT)", "out")
-        control += at_temperature(corner, temp) + ["op", *lines, f"echo sweep {temp:g} {out} {harness.state_echo()}"]
+    for leg in (down, up):
+        if leg is up:
+            control += harness.restore_lines("trim")
+        for temp in leg:
+            saves = [name for name, kept in (("trim", trim.TRIM_TEMP_C), ("home", home)) if temp == kept]
+            lines, out = harness.precise_lines("v(OUT)", "out")
+            control += at_temperature(corner, temp) + harness.TIGHT_OP_LINES
+            control += ["op", *lines, f"echo sweep {temp:g} {out} {harness.state_echo()}",
+                        *harness.carry_lines(saves)]
+
     lines, out = harness.precise_lines("v(OUT)", "out")
-    control += at_temperature(corner, trim.TRIM_TEMP_C) + ["op", *lines, f"echo again {out}"]
-    control += at_temperature(corner, corner.temp)
+    control += harness.restore_lines("trim") + at_temperature(corner, trim.TRIM_TEMP_C) + harness.TIGHT_OP_LINES
+    control += ["op", *lines, f"echo again {out}"]
+    control += harness.restore_lines("home") + at_temperature(corner, corner.temp) + harness.TIGHT_OP_LINES
     lines, nets = headroom_lines(code)
     control += lines
     control += at_temperature(corner, corner.temp) + tail_current_lines(200e-6, 20e-6)
-    text = harness.deck(corner, "* trim sweep", harness.fixture(code), "\n".join(control))
+    text = harness.deck(corner, "* trim sweep", harness.fixture(code, seed=seeds[code]), "\n".join(control))
     output = harness.run(corner, "sweep", text)
+    note(f"sweep: {harness.fallbacks(output)} operating points left Newton for a fallback")
 
-    sweep = harness.records(output, "sweep")
-    if len(sweep) != len(SWEEP_TEMPS):
+    sweep = sorted(harness.records(output, "sweep"))
+    if [row[0] for row in sweep] != SWEEP_TEMPS:
         raise SimulationError(f"sweep returned {len(sweep)} of {len(SWEEP_TEMPS)} points")
     for row in sweep:
         harness.check_rails(row[3:], corner.vdd, f"sweep at {row[0]:g} C")

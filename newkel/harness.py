@@ -100,16 +100,24 @@ def alter_code_lines(code, vdd):
     return [f"alter Vcode{bit} dc = {vdd * value:g}" for bit, value in enumerate(code_bits(code))]
 
 
-def fixture(code=25, sample_at=None, supply_ramp=True, extra=""):
+def fixture(code=25, sample_at=None, supply_ramp=True, extra="", seed=None):
     """The whole macro in its testbench.
 
     The supply, the code pins and the chip's logic supply ramp together over
     RAMP_S in transient; operating points take the DC values, with SAMPLE
     high. SAMPLE comes from a kit inverter on the logic supply. In transient
     it is high from the start with sample_at=None, otherwise it rises at
-    sample_at with a 5 ns edge.
+    sample_at with a 5 ns edge. With a seed (net to value, see SEED_NETS),
+    the nodesets are parameters that carry_lines() and restore_lines() move.
     """
     bits = code_bits(code)
+    reference = seed_lines(seed) if seed is not None else [
+        "* Operating points of the beta multiplier also have a zero-current",
+        "* solution. These nodesets start every DC solution near the running",
+        "* state. Where Newton fails from them, ngspice steps the sources up from",
+        "* zero, which ignores them.",
+        ".nodeset v(xdut.pbias)={vdd-0.52} v(xdut.nbias)=0.6 v(xdut.xbias.nref)=0.39 v(xdut.xbias.vcas)=0.6",
+    ]
     lines = [".param xhigh_tc = 1"]
     lines.append(".param " + " ".join(f"b{bit}={value}" for bit, value in enumerate(bits)))
     ramp = f" pwl(0 0 {RAMP_S:g} {{vdd}})" if supply_ramp else ""
@@ -137,10 +145,7 @@ def fixture(code=25, sample_at=None, supply_ramp=True, extra=""):
         "Xsample_driver sample_n 0 0 logic logic SAMPLE sky130_fd_sc_hd__inv_1",
         "",
         "* REFERENCE STATE",
-        "* Operating points of the beta multiplier also have a zero-current",
-        "* solution. These nodesets steer every DC solution to the running state,",
-        "* which the timed benches need as their final value.",
-        ".nodeset v(xdut.pbias)={vdd-0.52} v(xdut.nbias)=0.6 v(xdut.xbias.nref)=0.39 v(xdut.xbias.vcas)=0.6",
+        *reference,
         "",
         "* MACRO",
         "Xdut VDD 0 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 SAMPLE OUT VBUF VD1 VD2 newkel",
@@ -162,6 +167,103 @@ def fixture(code=25, sample_at=None, supply_ramp=True, extra=""):
     return "\n".join(lines) + "\n"
 
 
+# SEEDED OPERATING POINTS
+# Newton fails from the fixed nodesets at almost every point, and the source
+# stepping that ngspice falls back on starts from zero and ignores them. At
+# fs_cold sample 18 and 0 C it climbed onto a false root (pbias at -1.0 V,
+# the resistor top at -9.1 V). The trim search and sweep instead start each
+# operating point from the last one, which Newton solves directly. The
+# first comes from a kick: a transient from FIRST_SEED with the supply
+# already up, which settles to the running state with or without the
+# start-up device.
+
+SEED_NETS = ["xdut.pbias", "xdut.nbias", "xdut.xbias.nref", "xdut.xbias.vcas", "xdut.xbias.rtop",
+             "xdut.xbias.sense", "xdut.xbias.kick", "xdut.vd3", "VD1", "VD2", "VBUF", "OUT",
+             "xdut.xbuffer.stage1", "xdut.xbuffer.mirror", "xdut.xbuffer.tail"]
+FIRST_SEED = {
+    "xdut.pbias": "{vdd-0.52}", "xdut.nbias": 0.6, "xdut.xbias.nref": 0.39, "xdut.xbias.vcas": 0.6,
+    "xdut.xbias.rtop": 0.06, "xdut.xbias.sense": 0.24, "xdut.xbias.kick": 0.03, "xdut.vd3": 0.9,
+    "VD1": 0.3, "VD2": 0.6, "VBUF": 0.9, "OUT": 0.9,
+    "xdut.xbuffer.stage1": "{vdd-0.42}", "xdut.xbuffer.mirror": "{vdd-0.55}", "xdut.xbuffer.tail": 0.5,
+}
+KICK_S = 100e-6
+
+# A uic transient starts from the nodesets and the .ic values alike. Without
+# the supplies here they start at 0 V, and the supply's step lifts pbias
+# through the mirror gates to about 3 V.
+KICK_IC = ".ic v(VDD)={vdd} v(logic)={vdd}"
+
+# Newton from a start a few mV away stops up to 60 uV short of the root at
+# ngspice's default reltol, six times the trim's re-measure limit.
+# Control-line options are lost at each reset, so these follow every reset.
+TIGHT_OP_LINES = ["option reltol=1e-6 vntol=1e-9"]
+
+FALLBACK_NOTES = ("Starting source stepping", "Starting dynamic gmin stepping", "Starting true gmin stepping",
+                  "Starting gmin stepping", "Transient op started")
+
+
+def seed_lines(seed):
+    """Parameter and nodeset lines of a seed, a value or a {expression} for each of SEED_NETS."""
+    if set(seed) != set(SEED_NETS):
+        raise SimulationError(f"a seed needs exactly the nets {SEED_NETS}")
+    values = []
+    for net in SEED_NETS:
+        value = seed[net]
+        if isinstance(value, str) and value.startswith("{") and value.endswith("}"):
+            values.append(value)
+        elif isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value):
+            values.append(f"{value:.9g}")
+        else:
+            raise SimulationError(f"seed value {value!r} of {net} is neither a number nor an expression")
+    return [
+        "* Each operating point starts from these, which the bench moves to the",
+        "* last solution with alterparam before the reset.",
+        ".param " + " ".join(f"seed{index}={value}" for index, value in enumerate(values)),
+        ".nodeset " + " ".join(f"v({net})={{seed{index}}}" for index, net in enumerate(SEED_NETS)),
+    ]
+
+
+def carry_lines(saves=(), transient=False):
+    """Control lines that move the seed to the last operating point, or to the end of a transient.
+
+    Each name in saves keeps a copy in control variables for restore_lines().
+    """
+    lines = []
+    for index, net in enumerate(SEED_NETS):
+        last = f"v({net})[length(v({net})) - 1]" if transient else f"v({net})"
+        lines += [f"let seed_value = {last}", f"alterparam seed{index} = $&seed_value"]
+        lines += [f'set {save}{index} = "$&seed_value"' for save in saves]
+    return lines
+
+
+def restore_lines(save):
+    return [f"alterparam seed{index} = ${save}{index}" for index in range(len(SEED_NETS))]
+
+
+def kick_lines():
+    """Control lines of the kick; the fixture needs KICK_IC, and a reset must follow."""
+    return [f"tran 100n {KICK_S:g} uic", *carry_lines(transient=True)]
+
+
+def seed_echo():
+    return " ".join(f"$&v({net})" for net in SEED_NETS)
+
+
+def seed_from_row(values, vdd, where):
+    """A seed from the fields of seed_echo(), refused outside the rails as check_rails() does."""
+    if len(values) != len(SEED_NETS):
+        raise SimulationError(f"{where}: {len(values)} seed nets read, expected {len(SEED_NETS)}")
+    for net, value in zip(SEED_NETS, values):
+        if not math.isfinite(value) or value < -RAIL_MARGIN_V or value > vdd + RAIL_MARGIN_V:
+            raise SimulationError(f"{where}: seed net {net} at {value!r} V lies outside the rails")
+    return dict(zip(SEED_NETS, values))
+
+
+def fallbacks(output):
+    """How many operating points in ngspice's output needed more than Newton from the start."""
+    return sum(output.count(text) for text in FALLBACK_NOTES)
+
+
 # Nets whose operating point shows the reference's state. A solution with one
 # of them outside the rails is a false root: no net of the macro can leave
 # them by more than a junction drop.
@@ -171,8 +273,8 @@ RAIL_MARGIN_V = 0.05
 
 # ngspice's dynamic gmin stepping, which it tries when a direct solution
 # fails, landed on a false root at one mismatch sample (pbias at -0.93 V,
-# the resistor top at -8.2 V, 85 uA from the supply). Source stepping from
-# the nodesets found the running state there, so gmin stepping is skipped.
+# the resistor top at -8.2 V, 85 uA from the supply). Source stepping found
+# the running state there, so gmin stepping is skipped.
 # A netlist line, because a control-line option is lost at each reset.
 SOLVER_LINES = [".options gminsteps=0"]
 

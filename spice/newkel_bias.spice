@@ -59,9 +59,11 @@ XMSU1 pull1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1
 XMSU2 pull2 vss pull1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSU3 pull3 vss pull2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSU4 kick vss pull3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* a buffer sink unit, good for about 250 nA once running, nearly twice the
-* pull-up, so kick rests near 30 mV
-XMSD kick nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Four buffer sink units. One unit let the reference hold a second state at
+* ss and sf, 0 C (1.2 uA a DAC unit): with nbias starved it could not pull
+* kick down against the pull-up, and the kick held pbias low. Four pull kick
+* down from a quarter of the nbias current, and kick rests near 5 mV.
+XMSD kick nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRE LOADS
 * wire estimate

@@ -219,3 +219,71 @@ def test_precise_lines_name_their_vectors():
     lines, fields = harness.precise_lines("v(OUT)", "out")
     assert lines[0] == "let out_mv = (v(OUT)) * 1e3"
     assert fields == "$&out_hi $&out_lo"
+
+
+# SEEDED OPERATING POINTS
+
+SEED = dict(zip(harness.SEED_NETS, [1.32, 0.64, 0.43, 0.6, 0.055, 0.23, 0.025, 1.05, 0.35, 0.7,
+                                    1.05, 1.05, 1.29, 1.12, 0.51]))
+
+
+def test_seeded_fixture_carries_parameters_in_its_nodesets():
+    text = harness.fixture(4, seed=SEED)
+    assert ".param seed0=1.32 seed1=0.64" in text
+    assert ".nodeset v(xdut.pbias)={seed0} v(xdut.nbias)={seed1}" in text
+    assert "v(xdut.xbuffer.tail)={seed14}" in text
+    assert "{vdd-0.52}" not in text
+    assert "v(xdut.pbias)={vdd-0.52}" in harness.fixture(4)
+
+
+def test_first_seed_keeps_its_expressions():
+    lines = harness.seed_lines(harness.FIRST_SEED)
+    assert "seed0={vdd-0.52}" in lines[-2] and "seed12={vdd-0.42}" in lines[-2]
+
+
+@pytest.mark.parametrize("change", [{"xdut.pbias": float("nan")}, {"xdut.pbias": "vdd-0.5"},
+                                    {"xdut.pbias": True}, {"extra": 0.1}])
+def test_seed_lines_refuse_a_bad_seed(change):
+    seed = dict(SEED)
+    seed.update(change)
+    with pytest.raises(SimulationError):
+        harness.seed_lines(seed)
+    with pytest.raises(SimulationError):
+        harness.seed_lines({net: SEED[net] for net in harness.SEED_NETS[1:]})
+
+
+def test_carry_and_restore_name_the_same_parameters():
+    carried = harness.carry_lines(["trim", "home"])
+    assert carried[:4] == ["let seed_value = v(xdut.pbias)", "alterparam seed0 = $&seed_value",
+                           'set trim0 = "$&seed_value"', 'set home0 = "$&seed_value"']
+    assert len(carried) == 4 * len(harness.SEED_NETS)
+    assert harness.restore_lines("trim")[-1] == f"alterparam seed{len(harness.SEED_NETS) - 1} = $trim{len(harness.SEED_NETS) - 1}"
+    assert harness.carry_lines(transient=True)[0] == "let seed_value = v(xdut.pbias)[length(v(xdut.pbias)) - 1]"
+
+
+def test_kick_runs_from_the_seed_with_uic():
+    assert harness.kick_lines()[0] == "tran 100n 0.0001 uic"
+    assert "v(VDD)={vdd}" in harness.KICK_IC
+
+
+def test_seed_from_row():
+    values = [SEED[net] for net in harness.SEED_NETS]
+    assert harness.seed_from_row(values, 1.7, "code 4") == SEED
+
+
+@pytest.mark.parametrize("values", [
+    [SEED[net] for net in harness.SEED_NETS][:-1],
+    [-1.0] + [SEED[net] for net in harness.SEED_NETS][1:],
+    [SEED[net] for net in harness.SEED_NETS][:-1] + [1.76],
+    [SEED[net] for net in harness.SEED_NETS][:-1] + [float("inf")],
+])
+def test_seed_from_row_refuses_garbled_or_false_roots(values):
+    with pytest.raises(SimulationError):
+        harness.seed_from_row(values, 1.7, "code 4")
+
+
+def test_fallbacks_count_every_method():
+    output = ("Note: Starting source stepping\nNote: Source stepping completed\n"
+              "Note: Starting dynamic gmin stepping\nNote: Transient op started\nsearch 0 1 2\n")
+    assert harness.fallbacks(output) == 3
+    assert harness.fallbacks("search 0 1 2\n") == 0

@@ -1,0 +1,6 @@
+* fs_cold sample 1
+.param MC_MM_SWITCH=1
+.param MC_PR_SWITCH=0
+.option seed=1 
+.temp 0
+.param vdd=1.7
