@@ -13,7 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "records/crossings.toml"
-LIMITS = "signoff/newkel.limits.toml"
+LIMITS = ["signoff/newkel.limits.toml", "signoff/newkel.toml"]  # locked rows, then the project's own
 RECORD = "records/crossings.md"
 OUT = "build/crossings"
 MAX_JOBS = 4
@@ -308,14 +308,14 @@ def run_benches(config, benches, names, out, jobs):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default=CONFIG)
-    parser.add_argument("--limits", default=LIMITS)
+    parser.add_argument("--limits", nargs="+", default=LIMITS)
     parser.add_argument("--record", default=RECORD)
     parser.add_argument("--out", default=OUT)
     parser.add_argument("-j", "--jobs", type=int, default=MAX_JOBS, choices=range(1, MAX_JOBS + 1))
     args = parser.parse_args(argv)
     try:
         corners, benches = load_config(ROOT / args.config)
-        rows = load_rows(ROOT / args.limits)
+        rows = [row for path in args.limits for row in load_rows(ROOT / path)]
         names = [corner["name"] for corner in corners]
         date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
         commit = commit_text()
