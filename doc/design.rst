@@ -156,6 +156,42 @@ bench prints at least 71.2 deg of phase margin (fs_cold), and the settle
 bench at most 1.38 us (ss_cold) (*diagnostic*). The transmission gate is
 nfet_01v8 w=4 and pfet_01v8 w=8, both l=0.15, driven through a kit inverter.
 
+Layout of the core
+------------------
+
+layout/newkel_core.py draws newkel_core with gdstk in about 13,100 um2
+(``signoff run signoff/newkel_core.toml``, 2026-12-25). ``make layout``
+writes build/gds/newkel_core.gds and ``make layout_png`` the picture below.
+
+.. image:: newkel_core.png
+   :width: 320
+
+The trim mirror is an array of 7 rows of 29 units, pfet_01v8_lvt w=1 l=8.
+The 135 active units fill the middle 5 by 27, and the ring around them is
+dummies with every terminal on vdd. Units pair up through the array's centre,
+so the base and every bit are common-centroid; bit 0's single unit is the
+centre. Pairs are dealt out to the nets by credit, which spreads each bit
+over the rows and columns. Each row has an n-tap rail of vdd at its foot,
+which also takes the sources, and eight met2 tracks above it, one for each
+drain net. Each unit's drain climbs on met1 to its own track, and met3 straps
+at the right join each net's tracks and carry it to its bit switch below the
+array. pbias reaches every row's gate through one met3 strap.
+
+The stack is a row of 42 nfet_01v8_lvt fingers, w=50 l=1, in three equal
+segments of D, ABCCBA, ABCCBA, D (A, B and C the bottom, middle and top
+device), so each device has 12 fingers and the row is common-centroid. Each
+finger shares its diffusion with its neighbours, and each gate is tied to its
+own drain by li at the foot of the row. p-tap columns between the segments
+and a p-tap ring keep every point of the stack within the kit's 15 um of a
+tap (see the design failures). Four met2 tracks above the row carry vss,
+vd1, vd2 and vd3.
+
+Every port is labelled on metal in the top cell, and so are dbase and dbit0
+to dbit6 (met3 straps), which the headroom figure reads. Magic's extraction
+gives 1.86 pF of wiring in all; the largest share is the parallel drain
+tracks, which couple the drain nets to each other by up to 40 fF and do not
+matter at DC.
+
 Corners
 -------
 

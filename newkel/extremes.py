@@ -11,6 +11,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from newkel import records
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/newkel.toml"
 LIMITS = "signoff/newkel.limits.toml"
@@ -232,15 +234,7 @@ def render(results, rows, header):
 
 
 def commit_text():
-    try:
-        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                capture_output=True, text=True, check=True).stdout
-    except (OSError, subprocess.CalledProcessError) as error:
-        return f"unknown ({error})"
-    changed = sorted(line[3:] for line in status.splitlines() if line.strip())
-    return head + (f" with local changes to {', '.join(changed)}" if changed else "")
+    return records.commit_text(ROOT)
 
 
 def run_corner(corner, samples, out, jobs):

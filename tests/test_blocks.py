@@ -1,0 +1,44 @@
+from pathlib import Path
+
+import pytest
+
+from newkel import benches, harness
+from newkel.harness import SimulationError
+
+CASES = Path(__file__).parent / "cases" / "blocks"
+
+
+def corner(tmp_path, netlist_text):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist_text)
+    return harness.Corner("tt", "tt", 1.8, 27.0, "typical", tmp_path / "header.spice", netlist, tmp_path, "")
+
+
+def test_kit_subcircuit_takes_the_named_cell_alone():
+    text = benches.kit_subcircuit("sky130_fd_sc_hd__inv_1", CASES / "library.spice")
+    assert text.startswith(".subckt sky130_fd_sc_hd__inv_1 ")
+    assert text.count(".subckt") == 1 and text.count("X1 ") == 1
+    assert text.rstrip().endswith(".ends")
+
+
+def test_kit_subcircuit_missing_cell_fails():
+    with pytest.raises(SimulationError):
+        benches.kit_subcircuit("sky130_fd_sc_hd__inv_4", CASES / "library.spice")
+
+
+def test_with_blocks_adds_schematics_after_the_extraction(tmp_path, monkeypatch):
+    monkeypatch.setattr(benches, "KIT_CELLS", CASES / "library.spice")
+    monkeypatch.setattr(benches.kit_subcircuit, "__defaults__", (CASES / "library.spice",))
+    drawn = corner(tmp_path, ".subckt newkel_core vdd vss\n.ends newkel_core\n")
+    benches.with_blocks(drawn, ["newkel_bias", "newkel_switch"])
+    text = drawn.netlist.read_text()
+    assert drawn.netlist == tmp_path / "cells_with_blocks.spice"
+    order = [text.index(".subckt newkel_core"), text.index(".subckt newkel_bias"),
+             text.index(".subckt newkel_switch"), text.index(".subckt sky130_fd_sc_hd__inv_1")]
+    assert order == sorted(order)
+
+
+def test_with_blocks_missing_schematic_fails(tmp_path):
+    drawn = corner(tmp_path, ".subckt newkel_core vdd vss\n.ends newkel_core\n")
+    with pytest.raises(SimulationError):
+        benches.with_blocks(drawn, ["newkel_nothing"])
