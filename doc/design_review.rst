@@ -112,7 +112,9 @@ upheld" was measured and did not hold, and its guard is kept anyway.
      - minor
      - That row is only the DRC and LVS vehicle. The binding slope row runs on
        the whole circuit.
-     - slope row; the core-alone configuration is pending with the layout
+     - slope row on the extracted core in the whole circuit; the core's own
+       configuration (signoff/newkel_core.toml) also reads the slope from
+       the whole circuit, with the extracted core
    * - DR15
      - The corner names contradict the library's comment.
      - minor
@@ -132,8 +134,12 @@ upheld" was measured and did not hold, and its guard is kept anyway.
      - not upheld
      - Measured to cost little. The trim search resets before each code,
        which took the search deck of tt mismatch sample 17, run by hand, from
-       15 s to 24 s. A whole trim run at tt takes 34 s on one thread
-       (signoff sim, trim, tt, no mismatch, 2026-12-25).
+       15 s to 24 s. A whole trim run at tt took 34 s on one thread on the
+       schematic (signoff sim, trim, tt, no mismatch, 2026-12-25). The
+       extracted core has some 250 devices where the schematic had 20
+       multiplied ones, and a trim run at tt took 127 s; seeded operating
+       points brought it to 79 s. The whole CI run took 19.5 minutes on 8
+       cores (commit d5a7b6f).
      - CI run time in the closing figures
 
 Second review
@@ -167,3 +173,60 @@ A second reading of the plan and the specification gave two more cases.
      - startup, settle and stability are command benches that run the trim
        search on the corner's part first and print the code they used.
      - startup, settling and phase_margin rows
+
+Crossings and the drawn core
+----------------------------
+
+Cases met while the corners were closed at their crossings and mismatch
+extremes, and the core was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R3
+     - At fs_cold, mismatch sample 18 (seed 18, code 4), the 0 C point of the
+       trim sweep solved with pbias at -1.0 V, so three trim rows printed no
+       figure (``signoff sim signoff/newkel.toml trim --corner fs_cold
+       --samples 40``, commit 31ef9a8). A transient from the 10 us supply
+       ramp at 0 C reaches the running state at that sample, so only the
+       solver had the second root.
+     - serious
+     - The trim search and sweep seed every operating point from the one
+       before, through nodesets on parameters, with reltol 1e-6, so Newton
+       solves each point directly instead of source stepping from zero.
+       The rail check stays.
+     - records/trim_extremes.md (``make extremes``: sample 18 reads code 4,
+       error_c 0.376 C; 82 runs, none failing); trim rows at every corner
+       and on 40 samples at tt
+   * - R4
+     - The wake-up overshoots. From the 10 us supply ramp at 0 C, OUT peaks
+       at 1.26 to 1.67 V (sf_hot, near the rail) and the supply at 32 to
+       82 uA while the start-up kick is on (CI run of commit d5a7b6f,
+       extracted core). No row judges it, and it is not a fault, but a
+       duty-cycled mode must budget it.
+     - minor
+     - No circuit change. The startup bench prints peak_supply_ua,
+       wake_charge_nc (charge from the start of the ramp until OUT stays
+       within 1 mV) and out_peak_v at every corner, and prints none of them
+       for a run that never reaches its DC state. The charge is at most
+       0.51 nC (sf_hot).
+     - startup bench figures; tests of measure.peak, measure.charge and
+       measure.wake_charge
+   * - R5
+     - At ss and sf at 0 C the reference had a second, latched state, 1.2 uA a
+       DAC unit and 47.7 uA for the macro at sf, 0 C, 1.9 V. It held through
+       50 mV supply steps, although every power-up ramp tried reached the
+       running state (``make crossings``, commit 7258c4e).
+     - serious
+     - The start-up's kick sink is four sink units, so it pulls kick down
+       from a quarter of the nbias current and the kick no longer holds
+       pbias low. The bias bench starts the reference at the latched
+       state's nodesets and prints the ratio to the running current.
+     - project row single_state at every corner (96.9 on the old sink at
+       ss_cold, 1.00005 now); records/crossings.md

@@ -98,6 +98,22 @@ def print_corner(corner, temp):
     note(f"corner {corner.name}, process {corner.process}, vdd {corner.vdd:g} V, "
          f"{temp:g} C, passives {corner.res}, seed {corner.seed or 'none'}")
     figure("xhigh_tc", harness.xhigh_tc(temp, corner.sheet_resistance), 7)
+    note(f"newkel_core from {core_source(corner.netlist.read_text())}")
+
+
+def core_source(netlist_text):
+    """Whether the netlist carries the drawn core's extraction or its schematic.
+
+    signoff's own tables call every figure of this configuration schematic,
+    so each run's log says which core it simulated.
+    """
+    match = re.search(r"^\.subckt\s+newkel_core\b", netlist_text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise SimulationError("newkel_core is not in the netlist")
+    before = netlist_text[:match.start()].rstrip().splitlines()
+    if before and "extracted" in before[-1].lower():
+        return "its layout, " + before[-1].lstrip("* ").strip()
+    return "its schematic"
 
 
 # TRIM BENCH

@@ -42,3 +42,14 @@ def test_with_blocks_missing_schematic_fails(tmp_path):
     drawn = corner(tmp_path, ".subckt newkel_core vdd vss\n.ends newkel_core\n")
     with pytest.raises(SimulationError):
         benches.with_blocks(drawn, ["newkel_nothing"])
+
+
+def test_core_source_reads_the_extraction_header():
+    text = "* newkel_core, extracted by Magic\n.subckt newkel_core vdd vss\n.ends newkel_core\n"
+    assert benches.core_source(text) == "its layout, newkel_core, extracted by Magic"
+
+
+def test_core_source_schematic_and_missing():
+    assert benches.core_source("* other\n.subckt newkel_core vdd vss\n.ends\n") == "its schematic"
+    with pytest.raises(SimulationError):
+        benches.core_source(".subckt newkel_bias vdd vss\n.ends\n")
