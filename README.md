@@ -32,7 +32,9 @@ Two runs are given side by side. The schematic figures are those of the last
 commit before the core was drawn (CI run of commit 31ef9a8, `signoff run
 signoff/newkel.toml`, 2026-12-25), with every block as a hand-written
 schematic. The extracted figures are from `signoff run signoff/newkel.toml`
-in `.ci/run` on a clean clone of commit d5a7b6f (2026-12-25, 09:00 UTC), with
+in `.ci/run` on a clean clone of commit d5a7b6f (2026-12-25, 09:00 UTC; the
+same run on commit 9cd8357, which only adds log notes and text, printed the
+same figures), with
 newkel_core simulated from its Magic extraction (C only) and the other four
 blocks from their schematics. signoff's own table marks both kinds "met on
 the schematic"; each run's netlist and bench log show the extracted core
