@@ -188,7 +188,8 @@ vd1, vd2 and vd3.
 
 Every port is labelled on metal in the top cell, and so are dbase and dbit0
 to dbit6 (met3 straps), which the headroom figure reads. Magic's extraction
-gives 1.86 pF of wiring in all; the largest share is the parallel drain
+gives 1.86 pF of wiring in all (newkel_core.wiring_fF of the same signoff
+run); the largest share is the parallel drain
 tracks, which couple the drain nets to each other by up to 40 fF and do not
 matter at DC.
 
