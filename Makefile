@@ -3,19 +3,34 @@ SIGNOFF ?= signoff
 CONFIG := signoff/newkel.toml
 CONFIGS := signoff/newkel.toml signoff/newkel_core.toml
 PDK_PYTHON ?= $(or $(PYTHON_EXE),python3)
+OPENVAF ?= openvaf
+MODEL := build/model/newkel.osdi
+GDS := build/gds/newkel_core.gds
 CORNER ?= tt
 
-.PHONY: all sim test unit signoff layout layout_png gmid sizing slopes bench crossings extremes clean
+.PHONY: all sim test unit signoff layout layout_png model gmid sizing slopes records plots bench noise \
+	crossings extremes clean
 
 all: unit
 
 # WHOLE CIRCUIT AT ONE CORNER
-sim:
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER) --samples 0
 	$(PYTHON) -m newkel.report curve build/signoff/newkel.sim.trim/spec/trim/$(CORNER)/sweep.log
 
-bench:
+bench: layout model
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Output noise, estimated from .noise, and supply rejection at the trimmed code
+noise: layout
+	$(SIGNOFF) sim $(CONFIG) noise --corner $(CORNER) --out build/noise/$(CORNER)
+
+# BEHAVIOURAL MODEL
+model: $(MODEL)
+
+$(MODEL): model/newkel.va
+	mkdir -p $(dir $@)
+	$(OPENVAF) $< -o $@
 
 # DESIGN TABLES
 gmid:
@@ -24,9 +39,17 @@ gmid:
 sizing: gmid
 	$(PYTHON) -m newkel.sizing --tables build/gmid
 
-# Rewrites the committed table, so review its diff before committing
-slopes:
-	$(SIGNOFF) sim $(CONFIG) slopes --corner tt
+# Rewrites the committed table from the typical model, so review its diff before committing
+slopes: layout model
+	$(SIGNOFF) sim $(CONFIG) slopes --corner tt --out build/slopes
+
+# Every code of every corner's model, 0 to 70 C in 0.5 C steps; rewrites the committed record
+records: layout model
+	$(PYTHON) -m newkel.longrecords
+
+# Rewrites the committed plots from the named runs
+plots: layout model
+	$(PYTHON) -m newkel.plots
 
 # Runs outside CI and rewrites the committed record, so review its diff before committing
 crossings:
@@ -38,18 +61,20 @@ extremes: layout
 	$(PYTHON) -m newkel.extremes -j 4
 
 # LAYOUT
-layout:
-	$(PYTHON) layout/newkel_core.py --out build/gds/newkel_core.gds
+layout: $(GDS)
+
+$(GDS): layout/newkel_core.py
+	$(PYTHON) layout/newkel_core.py --out $@
 
 # Rewrites the committed picture from the GDS, with KLayout's Python module
 layout_png: layout
-	$(PDK_PYTHON) layout/render.py build/gds/newkel_core.gds doc/newkel_core.png
+	$(PDK_PYTHON) layout/render.py $(GDS) doc/newkel_core.png
 
 # CHECKS
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: unit signoff

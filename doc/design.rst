@@ -156,6 +156,81 @@ bench prints at least 71.2 deg of phase margin (fs_cold), and the settle
 bench at most 1.38 us (ss_cold) (*diagnostic*). The transmission gate is
 nfet_01v8 w=4 and pfet_01v8 w=8, both l=0.15, driven through a kit inverter.
 
+Behavioural model
+-----------------
+
+model/newkel.va is the macro's Verilog-A view, with the pins VDD, VSS,
+CODE0 to CODE6, SAMPLE and OUT. OpenVAF compiles it (``make model``, into
+build/model/newkel.osdi). newkel/fit.py holds the same equations in Python
+and fits them at each corner to block runs. The fitted values go to the
+compiled model as a model card. The equations are these.
+
+* Reference. The probe unit's current, a pfet_01v8_lvt w=1 l=8 at a fixed
+  0.9 V of source-drain voltage on the reference's pbias, is
+
+  ::
+
+      I_u = I_u0 exp(a x + b x^2 + s (VDD - 1.8)) / r(T),   x = ln(T / 308.15 K)
+
+  with r(T) the res_xhigh_po length factor of the corner's sheet resistance
+  over its value at 35 C (DR7). a comes out near 0.95 at every corner, so the
+  current is close to U_T / R.
+* Trim DAC. The stack current is ``I = I_u (w_b + sum of w_k b_k) (1 +
+  lambda (VDD - V_d3 - 0.9))``, with lambda linear in T. The weights stay
+  within 0.6 % of 8 and 2^k, below them by each bit switch's drop. lambda,
+  near 1.5 %/V, is the units' output conductance against the probe.
+* Stack. Each device takes the all-region EKV law of the architecture,
+
+  ::
+
+      V_k = V_T0k(T) + n_k V_(k-1) + 2 n_k U_T ln(exp(sqrt(I / I_sk(T))) - 1)
+      n_k = (n_0k + n_1k V_(k-1)) (1 + c_k (T - 308.15 K))
+      I_sk(T) = I_sk0 (T / 308.15 K)^(2 - m_k),   V_T0k(T) quadratic in T
+
+  so n moves with each device's own V_SB (DR3). The equation for V_d3 and
+  the DAC current are solved together by a few substitutions, because the
+  units' current depends on V_d3 through lambda.
+* Buffer. OUT follows V_d3 with an offset of about 1 mV, a cubic in V_d3
+  with linear and square terms in T and linear terms in VDD.
+* Switch. SAMPLE high puts ron, the largest on-resistance that the switch
+  run gave, between the buffer and OUT, and SAMPLE low leaves goff.
+* Supply. The supply current is the stack current plus a multiple of I_u,
+  linear in T and VDD, for the reference and the buffer.
+
+We first gave the three devices one V_T0, one I_s and one n(V_SB) of the
+EKV body-effect form. That left 1 to 3 mV on the stack at tt, from a bow
+against ln I that one shared n cannot follow (see the design failures). With
+each device's own parameters, the worst stack error is 0.13 to 0.16 mV over
+90 nA to 3.8 uA and 0 to 70 C at the five corners (model bench, ``fit:``
+line).
+
+The model bench (``python3 -m newkel.model``) runs the blocks at the corner
+through signoff's header and netlist, so it fits the drawn core's extraction,
+as follows.
+
+========== ==================================================== ===============================
+Block      Run                                                  Fitted
+========== ==================================================== ===============================
+reference  newkel_bias with the probe unit, 0 to 70 C in 10 C    I_u0, a, b, s
+           steps and at 30 C, 1.7, 1.8 and 1.9 V
+stack      newkel_core, every bit on, pbias swept from a source,  each device's V_T0, k_T, n,
+           0 to 70 C in 10 C steps, 90 nA to 3.8 uA               I_s, m
+DAC        newkel_core at the reference's pbias, codes 0, 1, 2,  w_b, w_0 to w_6, lambda
+           4 to 64 and 127, 0, 30 and 70 C, three supplies
+buffer     newkel_buffer and newkel_switch at the reference's    offset terms
+           nbias, over the stack voltages of the DAC run
+switch     newkel_switch, 1 mV across it on, 1.2 V across it off ron, goff
+========== ==================================================== ===============================
+
+It then repeats the trim search on the whole transistor macro, and compares
+the compiled model with the macro at codes 0, 25, 64, 127 and the trimmed
+code, 0 to 70 C in 5 C steps, at 1.7, 1.8 and 1.9 V. Code 25 and the trimmed
+code (unless it is a single bit) and the odd multiples of 5 C were never
+fitted. The worst distance is 0.19 to 0.26 mV against the 1 mV of
+model_agreement (datasheet). The block fits run the code inverters out of
+the loop, so the model takes each CODE pin as its own bit. A slip in
+newkel_code therefore shows in the comparison, which is the model fault.
+
 Layout of the core
 ------------------
 

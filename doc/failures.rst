@@ -204,6 +204,24 @@ Stack row too far from its substrate taps
       no active finger sits at a diffusion edge, and the segments keep the
       row common-centroid. The schematic's stack dummies went from 2 to 6.
 
+One slope factor for the whole stack in the model
+-------------------------------------------------
+
+:Seen: First fit of the model's stack at tt, 2026-12-25 (newkel_core
+       extracted, every bit on, pbias swept, 0 to 70 C): with one V_T0, one
+       I_s and one n(V_SB) of the EKV body-effect form for all three
+       devices, V_d3 missed the transistors by up to 3.3 mV, and by 1.0 to
+       1.3 mV when each device was fitted from its own simulated source.
+:Cause: At one temperature the error against ln I bows by about 1 mV, the
+        same shape on every device but with a different sign and size. One
+        shared n(V_SB) and one I_s cannot follow the card's moderate
+        inversion and its body effect on three devices at three V_SB at
+        once. The 1 mV of model_agreement needs well under half a mV here.
+:Fix: Every device has its own V_T0, k_T, I_s, m and n, with n linear in its
+      own V_SB and in T. Each device's worst error is now under 0.05 mV, and
+      the whole stack's 0.13 to 0.16 mV at the five corners (model bench,
+      ``fit:`` line).
+
 Bench faults
 ------------
 
@@ -224,3 +242,10 @@ These broke benches, not the circuit, and are kept because they cost runs.
   exit with an error, which voids a run instead of failing the row. A run
   that ends away from its DC state now prints the run's length from its
   start, twice the row's limit, as a lower bound on the time.
+- The model bench's first buffer fit kept the reference in the deck and swept
+  the buffer's input with a DC sweep. At sf_hot's corner models, 1.7 V and
+  0 C, three of sixteen sweep points left Newton for source stepping and
+  landed on the reference's second state (2.06 uA from the supply instead of
+  3.30), which put 4.8 mV of false offset into the fit. The buffer is now
+  fitted alone, with nbias from a source at the value that the reference run
+  found, one operating point at a time.

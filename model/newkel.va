@@ -1,0 +1,160 @@
+// Behavioural view of the newkel temperature sensor macro, fitted per corner by newkel/fit.py.
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module newkel(VDD, VSS, CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6, SAMPLE, OUT);
+    inout VDD, VSS, CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6, SAMPLE, OUT;
+    electrical VDD, VSS, CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6, SAMPLE, OUT;
+    electrical vbuf;
+
+    // REFERENCE
+    parameter real tnom = 35.0;        // C, where every fitted value is taken
+    parameter real vnom = 1.8;         // V
+    parameter real rsh = 2000.0;       // res_xhigh_po sheet resistance, ohm/sq
+    parameter real iu0 = 17.5e-9;      // unit current at tnom and vnom
+    parameter real iu_a = 0.15;
+    parameter real iu_b = -0.2;
+    parameter real iu_sv = -0.017;     // 1/V
+
+    // TRIM DAC
+    parameter real vsd0 = 0.9;         // probe unit's source-drain voltage in the fit
+    parameter real wbase = 8.0;
+    parameter real w0 = 1.0;
+    parameter real w1 = 2.0;
+    parameter real w2 = 4.0;
+    parameter real w3 = 8.0;
+    parameter real w4 = 16.0;
+    parameter real w5 = 32.0;
+    parameter real w6 = 64.0;
+    parameter real lam0 = 0.015;       // 1/V
+    parameter real lam1 = 0.0;         // 1/(V K)
+
+    // STACK, DEVICE 1 AT THE BOTTOM
+    parameter real vt01 = 0.43;
+    parameter real kt1 = -0.36e-3;
+    parameter real ktq1 = 0.0;
+    parameter real n01 = 1.27;
+    parameter real n11 = 0.0;
+    parameter real ntc1 = 0.0;
+    parameter real is1 = 1e-4;
+    parameter real mexp1 = -0.5;
+    parameter real vt02 = 0.43;
+    parameter real kt2 = -0.24e-3;
+    parameter real ktq2 = 0.0;
+    parameter real n02 = 1.22;
+    parameter real n12 = -0.05;
+    parameter real ntc2 = 0.0;
+    parameter real is2 = 1e-4;
+    parameter real mexp2 = -1.3;
+    parameter real vt03 = 0.42;
+    parameter real kt3 = -0.22e-3;
+    parameter real ktq3 = 0.0;
+    parameter real n03 = 1.2;
+    parameter real n13 = -0.04;
+    parameter real ntc3 = 0.0;
+    parameter real is3 = 1e-4;
+    parameter real mexp3 = -1.8;
+
+    // BUFFER OFFSET
+    parameter real vmid = 0.85;
+    parameter real os0 = 1e-3;
+    parameter real os_x = 0.0;
+    parameter real os_x2 = 0.0;
+    parameter real os_x3 = 0.0;
+    parameter real os_t = 0.0;
+    parameter real os_t2 = 0.0;
+    parameter real os_xt = 0.0;
+    parameter real os_s = 0.0;
+    parameter real os_xs = 0.0;
+
+    // SWITCH AND SUPPLY CURRENT
+    parameter real ron = 20e3;
+    parameter real goff = 1e-15;
+    parameter real q0 = 300.0;         // reference and buffer current over the unit current
+    parameter real q_t = 0.0;
+    parameter real q_s = 0.0;
+    parameter integer loops = 6 from [1:50];
+
+    real vdd, kelvin, delta, rfactor, iunit, weight, lambda, istack;
+    real v1, v2, v3, x, offset, closed, iquiet;
+    integer k;
+
+    // The code pins and SAMPLE are logic, at a rail, so a steep logistic reads
+    // them as exact bits at DC and keeps the equations smooth for Newton.
+    analog function real bit;
+        input volts, vdd;
+        real volts, vdd;
+        begin
+            bit = 1.0 / (1.0 + exp(-(volts - 0.5 * vdd) / 0.02));
+        end
+    endfunction
+
+    // Gate voltage of one diode-connected device over its source, all-region EKV
+    analog function real device;
+        input source, current, kelvin, vt0, kt, ktq, n0, n1, ntc, isp, mexp, tnomk;
+        real source, current, kelvin, vt0, kt, ktq, n0, n1, ntc, isp, mexp, tnomk;
+        real delta, slope, specific;
+        begin
+            delta = kelvin - tnomk;
+            slope = (n0 + n1 * source) * (1.0 + ntc * delta);
+            specific = isp * pow(kelvin / tnomk, 2.0 - mexp);
+            device = vt0 + kt * delta + ktq * delta * delta + slope * source
+                     + 2.0 * slope * `P_K * kelvin / `P_Q * ln(exp(sqrt(current / specific)) - 1.0);
+        end
+    endfunction
+
+    // res_xhigh_po length factor against 25 C
+    analog function real resistor;
+        input celsius, rsh;
+        real celsius, rsh;
+        begin
+            resistor = 1.0 + (-1.47e-3 - 5e-7 * rsh) * (celsius - 25.0) + 2.7e-6 * (celsius - 25.0) * (celsius - 25.0);
+        end
+    endfunction
+
+    analog begin
+        vdd = V(VDD, VSS);
+        kelvin = $temperature;
+        delta = kelvin - (tnom + `P_CELSIUS0);
+
+        // REFERENCE CURRENT
+        rfactor = resistor(kelvin - `P_CELSIUS0, rsh) / resistor(tnom, rsh);
+        x = ln(kelvin / (tnom + `P_CELSIUS0));
+        iunit = iu0 * exp(iu_a * x + iu_b * x * x + iu_sv * (vdd - vnom)) / rfactor;
+
+        // CODE
+        weight = wbase + w0 * bit(V(CODE0, VSS), vdd) + w1 * bit(V(CODE1, VSS), vdd)
+                + w2 * bit(V(CODE2, VSS), vdd) + w3 * bit(V(CODE3, VSS), vdd)
+                + w4 * bit(V(CODE4, VSS), vdd) + w5 * bit(V(CODE5, VSS), vdd)
+                + w6 * bit(V(CODE6, VSS), vdd);
+        lambda = lam0 + lam1 * delta;
+
+        // STACK
+        // The units' current depends on the stack top through their output
+        // conductance, so the two are solved together by a few substitutions.
+        istack = iunit * weight;
+        v3 = 0.0;
+        for (k = 0; k <= loops; k = k + 1) begin
+            if (k > 0)
+                istack = iunit * weight * (1.0 + lambda * (vdd - v3 - vsd0));
+            v1 = device(0.0, istack, kelvin, vt01, kt1, ktq1, n01, n11, ntc1, is1, mexp1, tnom + `P_CELSIUS0);
+            v2 = device(v1, istack, kelvin, vt02, kt2, ktq2, n02, n12, ntc2, is2, mexp2, tnom + `P_CELSIUS0);
+            v3 = device(v2, istack, kelvin, vt03, kt3, ktq3, n03, n13, ntc3, is3, mexp3, tnom + `P_CELSIUS0);
+        end
+
+        // BUFFER
+        x = v3 - vmid;
+        offset = os0 + os_x * x + os_x2 * x * x + os_x3 * x * x * x + os_t * delta + os_t2 * delta * delta
+                 + os_xt * x * delta + os_s * (vdd - vnom) + os_xs * x * (vdd - vnom);
+        V(vbuf, VSS) <+ v3 + offset;
+
+        // SWITCH
+        closed = bit(V(SAMPLE, VSS), vdd);
+        I(vbuf, OUT) <+ V(vbuf, OUT) * (closed / ron + (1.0 - closed) * goff);
+
+        // SUPPLY
+        iquiet = iunit * (q0 + q_t * delta + q_s * (vdd - vnom));
+        I(VDD, VSS) <+ istack + iquiet;
+    end
+endmodule

@@ -1,0 +1,254 @@
+"""Output noise and supply rejection of the macro at its trimmed code."""
+
+import math
+import re
+import sys
+
+import numpy as np
+
+from newkel import benches, harness, trim
+from newkel.harness import SimulationError
+
+START_HZ = 1.0
+STOP_HZ = 1e9
+POINTS_PER_DECADE = 20
+SPOT_HZ = 1e3
+REJECTION_HZ = {"1k": 1e3, "100k": 1e5, "1m": 1e6}
+WALK_STEP_C = 5.0
+
+RESISTOR_DECK = harness.ROOT / "benches" / "resistor_noise.sp"
+RESISTORS = {
+    "xhigh": "res_xhigh_po of the reference (newkel_bias XR1)",
+    "high": "res_high_po of the Miller zero (newkel_buffer XR1)",
+}
+SILENT_RATIO = 0.5  # below this share of 4kTR a resistor counts as silent
+
+# ngspice's own integration and ours both assume a power law between points
+TOTAL_AGREEMENT = 0.01
+
+
+class NoiseError(ValueError):
+    pass
+
+
+# MEASUREMENT
+
+def _spectrum(freqs, values, least=2):
+    freqs = np.asarray(freqs, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if freqs.ndim != 1 or freqs.shape != values.shape:
+        raise NoiseError("frequency and value series differ in length")
+    if len(freqs) < least:
+        raise NoiseError(f"need at least {least} points, got {len(freqs)}")
+    if not (np.all(np.isfinite(freqs)) and np.all(np.isfinite(values))):
+        raise NoiseError("a point is not finite")
+    if freqs[0] <= 0:
+        raise NoiseError("frequencies must be positive")
+    if np.any(np.diff(freqs) <= 0):
+        raise NoiseError("frequencies must rise strictly")
+    return freqs, values
+
+
+def integrated_rms(freqs, density):
+    """RMS of a density given per root hertz, over the sweep, with a power law between points."""
+    freqs, density = _spectrum(freqs, density)
+    if np.any(density < 0):
+        raise NoiseError("a noise density is negative")
+    power = density ** 2
+    low, high = power[:-1], power[1:]
+    ratio = freqs[1:] / freqs[:-1]
+    widths = freqs[1:] - freqs[:-1]
+    total = 0.0
+    for p0, p1, f0, r, width in zip(low, high, freqs[:-1], ratio, widths):
+        if p0 == 0 or p1 == 0:
+            total += 0.5 * (p0 + p1) * width
+            continue
+        exponent = math.log(p1 / p0) / math.log(r)
+        if abs(exponent + 1) < 1e-9:
+            total += p0 * f0 * math.log(r)
+        else:
+            total += p0 * f0 * (r ** (exponent + 1) - 1) / (exponent + 1)
+    return math.sqrt(total)
+
+
+def magnitude_at(freqs, magnitudes, at):
+    """Magnitude at one frequency, interpolated on log frequency and log magnitude."""
+    freqs, magnitudes = _spectrum(freqs, magnitudes)
+    if np.any(magnitudes <= 0):
+        raise NoiseError("a magnitude is not positive")
+    if not (math.isfinite(at) and freqs[0] <= at <= freqs[-1]):
+        raise NoiseError(f"{at!r} Hz lies outside the sweep, {freqs[0]:g} to {freqs[-1]:g} Hz")
+    return float(np.exp(np.interp(math.log(at), np.log(freqs), np.log(magnitudes))))
+
+
+def rejection_db(magnitude):
+    """Supply rejection in dB from |v(OUT)/v(VDD)|, positive where OUT moves less than the supply."""
+    if isinstance(magnitude, bool) or not (math.isfinite(magnitude) and magnitude > 0):
+        raise NoiseError(f"gain {magnitude!r} is not a positive number")
+    return -20.0 * math.log10(magnitude)
+
+
+def parse_columns(text, names):
+    """Frequency and named columns of ngspice's wrdata with wr_singlescale and wr_vecnames."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise NoiseError("the table has fewer than two rows")
+    header = lines[0].lower().split()
+    expected = ["frequency"] + [name.lower() for name in names]
+    if header != expected:
+        raise NoiseError(f"the table has columns {header}, expected {expected}")
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise NoiseError(f"unparsed row in the table: {error}") from error
+    if data.ndim != 2 or data.shape[1] != len(expected):
+        raise NoiseError("a row of the table has the wrong number of fields")
+    freqs, _ = _spectrum(data[:, 0], data[:, 1])
+    for column in range(1, len(expected)):
+        _spectrum(freqs, data[:, column])
+    return freqs, [data[:, column] for column in range(1, len(expected))]
+
+
+def parse_ratios(output):
+    """Noise ratio of each resistor kind from the resistor deck's printout."""
+    ratios = {}
+    for name in RESISTORS:
+        found = re.findall(rf"^\s*{name}_noise_ratio\s*=\s*(\S+)\s*$", output, re.MULTILINE)
+        if len(found) != 1:
+            raise NoiseError(f"{name}_noise_ratio printed {len(found)} times, expected once")
+        try:
+            value = float(found[0])
+        except ValueError as error:
+            raise NoiseError(f"unparsed {name}_noise_ratio {found[0]!r}") from error
+        if not (math.isfinite(value) and value >= 0):
+            raise NoiseError(f"{name}_noise_ratio {value!r} is not a finite share")
+        ratios[name] = value
+    return ratios
+
+
+# DECKS
+
+def with_supply_ac(fixture):
+    line = "Vsupply supply 0 dc {vdd}"
+    pattern = re.compile(rf"^{re.escape(line)}$", re.MULTILINE)
+    if len(pattern.findall(fixture)) != 1:
+        raise SimulationError("the fixture has no steady supply source to put the ac signal on")
+    return pattern.sub(line + " ac 1", fixture)
+
+
+def walk_temps(start, stop, step=WALK_STEP_C):
+    steps = max(1, math.ceil(abs(stop - start) / step))
+    return [start + (stop - start) * index / steps for index in range(steps + 1)]
+
+
+def sweep_text():
+    return f"dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}"
+
+
+def analysis_lines(corner):
+    # The seed walks from the search's 35 C operating point to the corner
+    # temperature a few degrees at a time, so Newton starts close at each step.
+    control = []
+    for temp in walk_temps(trim.TRIM_TEMP_C, corner.temp):
+        control += benches.at_temperature(corner, temp) + harness.TIGHT_OP_LINES
+        control += ["op", f"echo walk {temp:g} {harness.state_echo()}", *harness.carry_lines()]
+
+    control += benches.at_temperature(corner, corner.temp)
+    control += [
+        f"noise v(OUT) Vsupply {sweep_text()}",
+        "echo total $&onoise_total",
+        # plot numbers run on across analyses, so the spectrum is found by order
+        "setplot previous",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata noise_density.txt onoise_spectrum",
+    ]
+    control += benches.at_temperature(corner, corner.temp)
+    control += [
+        f"ac {sweep_text()}",
+        "let supply_gain = mag(v(OUT)/v(VDD))",
+        "wrdata supply_gain.txt supply_gain",
+    ]
+    return control
+
+
+def read_table(corner, name, column):
+    path = corner.workdir / name
+    if not path.exists():
+        raise SimulationError(f"ngspice wrote no {name}")
+    freqs, (values,) = parse_columns(path.read_text(), [column])
+    if freqs[0] > START_HZ * 1.001 or freqs[-1] < STOP_HZ * 0.999:
+        raise SimulationError(f"{name} covers {freqs[0]:g} to {freqs[-1]:g} Hz, "
+                              f"short of {START_HZ:g} to {STOP_HZ:g} Hz")
+    return freqs, values
+
+
+def resistor_ratios(corner):
+    lines = RESISTOR_DECK.read_text().splitlines()
+    text = "\n".join([lines[0], f".include {corner.header}", *lines[1:]]) + "\n"
+    return parse_ratios(harness.run(corner, "resistor_noise", text))
+
+
+# BENCH
+
+def noise_bench(corner):
+    benches.print_corner(corner, corner.temp)
+    seeds = {}
+    code, _, _ = benches.trimmed(corner, "noise trim", seeds)
+    slope = trim.load_slopes(benches.SLOPE_TABLE)[code]
+
+    fixture = with_supply_ac(harness.fixture(code, supply_ramp=False, seed=seeds[code]))
+    fixture += "\n* Sparse, because ngspice refuses .noise with KLU\n.options sparse\n"
+    text = harness.deck(corner, "* noise and supply rejection", fixture, "\n".join(analysis_lines(corner)))
+    output = harness.run(corner, "noise", text)
+    fallback_count = harness.fallbacks(output)
+    walk = harness.records(output, "walk")
+    if len(walk) != len(walk_temps(trim.TRIM_TEMP_C, corner.temp)):
+        raise SimulationError(f"the walk to {corner.temp:g} C returned {len(walk)} operating points")
+    for row in walk:
+        harness.check_rails(row[1:], corner.vdd, f"walk at {row[0]:g} C")
+    benches.note(f"walk: {fallback_count} operating points left Newton for a fallback")
+
+    freqs, density = read_table(corner, "noise_density.txt", "onoise_spectrum")
+    rms = integrated_rms(freqs, density)
+    totals = harness.records(output, "total")
+    if len(totals) != 1 or len(totals[0]) != 1:
+        raise SimulationError("ngspice printed no integrated noise")
+    if abs(totals[0][0] / rms - 1) > TOTAL_AGREEMENT:
+        raise SimulationError(f"ngspice integrates {totals[0][0] * 1e6:.3f} uV rms and the table "
+                              f"{rms * 1e6:.3f} uV rms, so the table was misread")
+
+    benches.note("These noise figures are an estimate from .noise with the switch held on. ngspice "
+                 "has no periodic noise analysis, so the sampling of OUT onto the 5 pF load is not "
+                 "modelled as such, and the figure is the output noise integrated over the band.")
+    benches.note(f"band {START_HZ:g} Hz to {STOP_HZ / 1e9:g} GHz, {POINTS_PER_DECADE} points a decade, "
+                 f"ngspice's own total {totals[0][0] * 1e6:.3f} uV rms")
+    ratios = resistor_ratios(corner)
+    for name, where in RESISTORS.items():
+        share = ratios[name]
+        if share < SILENT_RATIO:
+            benches.note(f"{where} gives {share:.4g} of 4kTR in .noise, so the noise figures "
+                         "leave that resistor's thermal noise out")
+        else:
+            benches.note(f"{where} gives {share:.4g} of 4kTR in .noise")
+
+    benches.figure("noise_uv_rms", rms * 1e6)
+    benches.figure("noise_c_rms", rms / abs(slope))
+    benches.figure("noise_nv_1k", magnitude_at(freqs, density, SPOT_HZ) * 1e9)
+
+    freqs, gain = read_table(corner, "supply_gain.txt", "supply_gain")
+    for label, at in REJECTION_HZ.items():
+        benches.figure(f"psrr_db_{label}", rejection_db(magnitude_at(freqs, gain, at)))
+
+
+def main():
+    try:
+        noise_bench(harness.corner_from_env())
+    except (SimulationError, trim.TrimError, ValueError, OSError) as error:
+        print(f"noise failed: {error}".replace("=", ":"), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,238 @@
+import math
+import subprocess
+
+import numpy as np
+import pytest
+
+from newkel import fit, model
+
+TEMPS = np.array([0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0])
+
+STACK = {
+    "vt01": 0.43, "kt1": -3.6e-4, "ktq1": 1e-7, "n01": 1.27, "n11": 0.0, "ntc1": -1e-5, "is1": 1.2e-4, "mexp1": -0.5,
+    "vt02": 0.43, "kt2": -2.4e-4, "ktq2": 0.0, "n02": 1.22, "n12": -0.05, "ntc2": 2e-5, "is2": 1.6e-4, "mexp2": -1.3,
+    "vt03": 0.42, "kt3": -2.2e-4, "ktq3": 0.0, "n03": 1.20, "n13": -0.04, "ntc3": 1e-5, "is3": 1.3e-4, "mexp3": -1.8,
+}
+REFERENCE = {"iu0": 17.5e-9, "iu_a": 0.15, "iu_b": -0.2, "iu_sv": -0.017, "rsh": 2000.0}
+DAC = {"wbase": 7.96, "w0": 1.0, "w1": 2.0, "w2": 3.99, "w3": 7.98, "w4": 15.95, "w5": 31.9, "w6": 63.8,
+       "lam0": 0.015, "lam1": -1e-4}
+BUFFER = {"os0": 1e-3, "os_x": 2e-4, "os_x2": 1e-4, "os_x3": 3e-4, "os_t": 4e-6, "os_t2": 1e-9, "os_xt": 1e-6,
+          "os_s": -5e-5, "os_xs": 2e-5}
+OTHER = {"ron": 2.3e3, "goff": 4e-11, "q0": 300.0, "q_t": 0.1, "q_s": 5.0}
+
+
+def whole():
+    return {**STACK, **REFERENCE, **DAC, **BUFFER, **OTHER}
+
+
+# REFERENCE
+
+def test_reference_fit_recovers_its_law():
+    temps, vdds = np.meshgrid(TEMPS, [1.7, 1.8, 1.9])
+    currents = fit.reference_current(REFERENCE, temps.ravel(), vdds.ravel())
+    params, error = fit.fit_reference(temps.ravel(), vdds.ravel(), currents, 2000.0)
+    assert error < 1e-9
+    assert params["iu0"] == pytest.approx(17.5e-9, rel=1e-9)
+    assert params["iu_sv"] == pytest.approx(-0.017, abs=1e-9)
+
+
+def test_reference_current_follows_the_resistor():
+    # at the same law, a resistor that falls faster gives more current when hot
+    cool = fit.reference_current({**REFERENCE, "rsh": 1700.0}, 70.0, 1.8)
+    hot = fit.reference_current({**REFERENCE, "rsh": 2300.0}, 70.0, 1.8)
+    assert hot > cool
+    assert fit.reference_current(REFERENCE, 35.0, 1.8) == pytest.approx(17.5e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), -1e-9])
+def test_reference_fit_refuses_a_bad_current(bad):
+    temps, vdds = np.meshgrid(TEMPS, [1.7, 1.9])
+    currents = np.full(temps.size, 17e-9)
+    currents[3] = bad
+    with pytest.raises(fit.FitError):
+        fit.fit_reference(temps.ravel(), vdds.ravel(), currents, 2000.0)
+
+
+def test_reference_fit_needs_two_supplies():
+    with pytest.raises(fit.FitError):
+        fit.fit_reference(TEMPS, np.full(8, 1.8), np.full(8, 17e-9), 2000.0)
+
+
+# STACK
+
+def stack_data():
+    temps, currents = np.meshgrid(TEMPS, np.geomspace(0.08e-6, 4e-6, 30))
+    temps, currents = temps.ravel(), currents.ravel()
+    return temps, currents, *fit.stack_voltages(STACK, currents, temps)
+
+
+def test_stack_fit_reproduces_a_known_stack():
+    temps, currents, v1, v2, v3 = stack_data()
+    params, worst = fit.fit_stack(temps, currents, v1, v2, v3)
+    assert worst < 20e-6
+    assert fit.stack_voltages(params, 1e-6, 47.0)[2] == pytest.approx(fit.stack_voltages(STACK, 1e-6, 47.0)[2],
+                                                                      abs=20e-6)
+
+
+def test_stack_falls_with_temperature_and_rises_with_current():
+    cold, hot = fit.stack_voltages(STACK, 1e-6, 0.0)[2], fit.stack_voltages(STACK, 1e-6, 70.0)[2]
+    assert 0.15 < cold - hot < 0.35
+    low, high = fit.stack_voltages(STACK, 0.5e-6, 35.0)[2], fit.stack_voltages(STACK, 1e-6, 35.0)[2]
+    # three devices with n near 1.2 give about 4.5 U_T an e-fold
+    assert 0.5 * 4.5 * 0.0265 < high - low < 2 * 4.5 * 0.0265
+
+
+def test_stack_fit_refuses_a_missing_node():
+    temps, currents, v1, v2, v3 = stack_data()
+    with pytest.raises(fit.FitError):
+        fit.fit_stack(temps, currents, v1, v2, v3[:-1])
+    v3 = v3.copy()
+    v3[5] = float("inf")
+    with pytest.raises(fit.FitError):
+        fit.fit_stack(temps, currents, v1, v2, v3)
+
+
+# DAC
+
+def dac_data(codes=model.DAC_CODES):
+    rows = [(temp, vdd, code) for temp in (0.0, 30.0, 70.0) for vdd in (1.7, 1.8, 1.9) for code in codes]
+    temps, vdds, codes = (np.array(column) for column in zip(*rows))
+    units = fit.reference_current(REFERENCE, temps, vdds)
+    v3 = 0.6 + 0.002 * codes - 0.003 * (temps - 35)
+    return temps, vdds, codes, units, fit.dac_current(DAC, units, codes, vdds, v3, temps), v3
+
+
+def test_dac_fit_recovers_the_weights():
+    params, error = fit.fit_dac(*dac_data())
+    assert error < 1e-9
+    assert params["w5"] == pytest.approx(31.9, rel=1e-6)
+    assert params["lam0"] == pytest.approx(0.015, rel=1e-6)
+
+
+def test_dac_units_are_binary_above_the_base():
+    assert fit.dac_units(DAC, 0) == pytest.approx(7.96)
+    assert fit.dac_units(DAC, 1) == pytest.approx(7.96 + 1.0)
+    assert fit.dac_units(DAC, 64) == pytest.approx(7.96 + 63.8)
+    assert fit.dac_units(DAC, 25) == pytest.approx(7.96 + 1.0 + 7.98 + 15.95)
+
+
+def test_dac_fit_needs_every_single_bit():
+    with pytest.raises(fit.FitError):
+        fit.fit_dac(*dac_data([0, 1, 2, 4, 8, 16, 64, 127]))
+
+
+# BUFFER
+
+def test_buffer_fit_recovers_the_offset():
+    vins, temps, vdds = (grid.ravel() for grid in np.meshgrid(np.linspace(0.5, 1.25, 16), TEMPS, [1.7, 1.8, 1.9]))
+    outs = vins + fit.buffer_offset(BUFFER, vins, temps, vdds)
+    params, error = fit.fit_buffer(vins, temps, vdds, outs)
+    assert error < 1e-12
+    assert params["os_s"] == pytest.approx(-5e-5, rel=1e-6)
+    # the offset adds to the input, it does not take away
+    assert fit.buffer_offset(BUFFER, 0.85, 35.0, 1.8)[0] == pytest.approx(1e-3)
+
+
+def test_buffer_fit_refuses_a_garbled_point():
+    vins, temps, vdds = (grid.ravel() for grid in np.meshgrid(np.linspace(0.5, 1.25, 16), TEMPS, [1.7, 1.9]))
+    outs = vins.copy()
+    outs[7] = float("nan")
+    with pytest.raises(fit.FitError):
+        fit.fit_buffer(vins, temps, vdds, outs)
+
+
+# SWITCH AND SUPPLY
+
+def test_switch_takes_the_worst_on_resistance():
+    assert fit.fit_switch([1500.0, 2200.0, 400.0], [1e-12, 3e-11])["ron"] == 2200.0
+    assert fit.fit_switch([2200.0, 1500.0, 400.0], [3e-11, 1e-12])["goff"] == 3e-11
+    with pytest.raises(fit.FitError):
+        fit.fit_switch([0.0], [1e-12])
+
+
+def test_quiescent_fit_recovers_the_ratio():
+    temps, vdds = (grid.ravel() for grid in np.meshgrid(TEMPS, [1.7, 1.8, 1.9]))
+    units = fit.reference_current(REFERENCE, temps, vdds)
+    currents = units * (300 + 0.1 * (temps - 35) + 5 * (vdds - 1.8))
+    params, error = fit.fit_quiescent(temps, vdds, units, currents)
+    assert error < 1e-9
+    assert params["q0"] == pytest.approx(300.0)
+
+
+# WHOLE MODEL
+
+def test_model_out_is_the_stack_plus_the_offset():
+    params = {**whole(), "lam0": 0.0, "lam1": 0.0}
+    unit = fit.reference_current(params, 20.0, 1.8)
+    v3 = fit.stack_voltages(params, unit * fit.dac_units(params, 25), 20.0)[2]
+    expected = v3 + fit.buffer_offset(params, v3, 20.0, 1.8)[0]
+    assert fit.model_out(params, 25, 20.0, 1.8)[0] == pytest.approx(expected, abs=1e-12)
+
+
+def test_model_out_rises_with_code_and_falls_with_temperature():
+    params = whole()
+    assert fit.model_out(params, 26, 35.0, 1.8) > fit.model_out(params, 25, 35.0, 1.8)
+    assert fit.model_out(params, 25, 36.0, 1.8) < fit.model_out(params, 25, 35.0, 1.8)
+
+
+def test_model_card_lists_every_parameter():
+    card = fit.model_card(whole())
+    assert card.startswith(".model newkel_fit newkel")
+    assert card.count("\n+ ") == len(fit.PARAMETER_ORDER)
+    with pytest.raises(fit.FitError):
+        fit.model_card({key: value for key, value in whole().items() if key != "w3"})
+    with pytest.raises(fit.FitError):
+        fit.model_card({**whole(), "os_t": float("nan")})
+
+
+# COMPARISON
+
+def test_compare_finds_the_worst_point_either_way():
+    macro = {(0, 0.0, 1.8): 1.0, (25, 5.0, 1.7): 0.9}
+    for first, second in ((0.0005, 0.0002), (0.0002, 0.0005)):
+        fitted = {(0, 0.0, 1.8): 1.0 + first, (25, 5.0, 1.7): 0.9 - second}
+        worst, where, _ = model.compare(macro, fitted)
+        assert worst == pytest.approx(max(first, second))
+        assert where == ((0, 0.0, 1.8) if first > second else (25, 5.0, 1.7))
+
+
+def test_compare_refuses_different_points():
+    with pytest.raises(model.SimulationError):
+        model.compare({(0, 0.0, 1.8): 1.0}, {(0, 5.0, 1.8): 1.0})
+    with pytest.raises(model.SimulationError):
+        model.compare({}, {})
+
+
+def test_unseen_names_the_code_and_temperature():
+    assert model.unseen(0, 0.0) == ""
+    assert model.unseen(25, 0.0) == "code 25"
+    assert model.unseen(64, 5.0) == "5 C"
+    assert model.unseen(83, 65.0) == "code 83 and 65 C"
+
+
+# COMPILED MODEL AGAINST THE EQUATIONS
+
+def test_compiled_model_matches_the_equations(tmp_path):
+    osdi = tmp_path / "newkel.osdi"
+    subprocess.run(["openvaf", str(model.SOURCE), "-o", str(osdi)], check=True, capture_output=True)
+    params = whole()
+    points = [(0, 0.0, 1.7), (25, 35.0, 1.8), (127, 70.0, 1.9), (83, 12.5, 1.8)]
+    control = []
+    for code, temp, vdd in points:
+        control += [f"alterparam vdd = {vdd:g}", "reset", f"option temp = {temp:g}"]
+        control += [f"alter Vcode{bit} dc = {vdd * value:g}" for bit, value in enumerate(fit.code_bits(code))]
+        control += ["op", "let out_uv = v(OUT) * 1e6", "let supply_na = -i(Vsupply) * 1e9",
+                    f"echo point {code} $&out_uv $&supply_na"]
+    deck = model.model_deck(model.harness.Corner("test", "tt", 1.8, 27.0, "typical", tmp_path, tmp_path, tmp_path,
+                                                 ""), fit.model_card(params), control, osdi=osdi)
+    (tmp_path / "check.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True)
+    rows = [line.split() for line in result.stdout.splitlines() if line.startswith("point ")]
+    assert len(rows) == len(points), result.stdout + result.stderr
+    for (code, temp, vdd), row in zip(points, rows):
+        expected = fit.model_out(params, code, temp, vdd)[0]
+        assert float(row[2]) * 1e-6 == pytest.approx(expected, abs=2e-6)
+        unit = fit.reference_current(params, temp, vdd)
+        assert float(row[3]) > 0 and not math.isnan(float(row[3]))
+        assert float(row[3]) * 1e-9 > unit * fit.dac_units(params, code)
