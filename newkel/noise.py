@@ -23,6 +23,20 @@ RESISTORS = {
 }
 SILENT_RATIO = 0.5  # below this share of 4kTR a resistor counts as silent
 
+# REFERENCE RESISTOR NOISE
+# XR1's current is read at the kit resistor's head rend1, a plain resistor
+# that carries all of it.
+REFERENCE_TOP = "xdut.xbias.rtop"
+REFERENCE_CURRENT = "@r.xdut.xbias.xr1.rend1[i]"
+BOLTZMANN = 1.380649e-23
+ZERO_C_K = 273.15
+LOOP_CURRENT_LIMIT_A = 1e-12
+OUT_SHIFT_LIMIT_V = 1e-6
+OHMS_AGREEMENT = 1e-4  # echoed values carry six digits
+TEMP_AGREEMENT_C = 0.01
+STATE_FIELDS = ["out_whole", "out_remainder", "loop_amps", "top_volts", "reference_amps"]
+INJECTED_FIELDS = STATE_FIELDS + ["noise_ohms", "noise_temp"]
+
 # ngspice's own integration and ours both assume a power law between points
 TOTAL_AGREEMENT = 0.01
 
@@ -88,6 +102,69 @@ def rejection_db(magnitude):
     return -20.0 * math.log10(magnitude)
 
 
+def reference_ohms(volts, amps):
+    """Resistance from the voltage across the resistor and its current, both positive."""
+    for name, value in (("voltage", volts), ("current", amps)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise NoiseError(f"the resistor's {name} {value!r} is not a finite number")
+    if volts <= 0 or amps <= 0:
+        raise NoiseError(f"the resistor has {volts!r} V across it and {amps!r} A through it, "
+                         "where both must be positive")
+    return volts / amps
+
+
+def thermal_current_power(ohms, celsius):
+    """Short-circuit thermal noise current of a resistor, 4kT/R in A^2/Hz."""
+    if isinstance(ohms, bool) or not (math.isfinite(ohms) and ohms > 0):
+        raise NoiseError(f"resistance {ohms!r} is not a positive number")
+    if isinstance(celsius, bool) or not (math.isfinite(celsius) and celsius > -ZERO_C_K):
+        raise NoiseError(f"temperature {celsius!r} C is not above absolute zero")
+    return 4 * BOLTZMANN * (celsius + ZERO_C_K) / ohms
+
+
+def quadrature_share(total, without):
+    """The part of a total rms that a source adds to the rest, in quadrature."""
+    for value in (total, without):
+        if isinstance(value, bool) or not (math.isfinite(value) and value >= 0):
+            raise NoiseError(f"rms {value!r} is not a finite number of at least zero")
+    if total < without:
+        raise NoiseError(f"the total {total!r} lies below {without!r} without the added source")
+    return math.sqrt(total ** 2 - without ** 2)
+
+
+def loop_state(output, tag, fields):
+    """Output, loop current and reference resistance of one echoed operating point."""
+    rows = harness.records(output, tag)
+    if len(rows) != 1:
+        raise NoiseError(f"{tag} printed {len(rows)} times, expected once")
+    if len(rows[0]) != len(fields):
+        raise NoiseError(f"{tag} has {len(rows[0])} fields, expected {len(fields)}")
+    state = dict(zip(fields, rows[0]))
+    state["out"] = harness.join_precise(state["out_whole"], state["out_remainder"])
+    state["ohms"] = reference_ohms(state["top_volts"], state["reference_amps"])
+    return state
+
+
+def check_injection(silent, injected, temp):
+    """Raises unless the noise loop leaves the operating point alone and copies XR1 at the run's temperature."""
+    for name, state in (("without", silent), ("with", injected)):
+        if abs(state["loop_amps"]) >= LOOP_CURRENT_LIMIT_A:
+            raise NoiseError(f"the noise loop carries {state['loop_amps']:.3g} A {name} its copy, "
+                             f"at least {LOOP_CURRENT_LIMIT_A:g} A")
+    shift = injected["out"] - silent["out"]
+    if abs(shift) >= OUT_SHIFT_LIMIT_V:
+        raise NoiseError(f"OUT moves {shift * 1e6:.3f} uV when the noise loop is copied in, "
+                         f"at least {OUT_SHIFT_LIMIT_V * 1e6:g} uV")
+    if abs(injected["ohms"] / silent["ohms"] - 1) > OHMS_AGREEMENT:
+        raise NoiseError(f"XR1 is {silent['ohms']:.6g} ohm without the copy and "
+                         f"{injected['ohms']:.6g} ohm with it")
+    if abs(injected["noise_ohms"] / silent["ohms"] - 1) > OHMS_AGREEMENT:
+        raise NoiseError(f"the noise resistor is {injected['noise_ohms']:.6g} ohm, "
+                         f"and XR1 {silent['ohms']:.6g} ohm")
+    if abs(injected["noise_temp"] - temp) > TEMP_AGREEMENT_C:
+        raise NoiseError(f"the noise resistor is at {injected['noise_temp']:g} C, and the run at {temp:g} C")
+
+
 def parse_columns(text, names):
     """Frequency and named columns of ngspice's wrdata with wr_singlescale and wr_vecnames."""
     lines = [line for line in text.splitlines() if line.strip()]
@@ -136,6 +213,20 @@ def with_supply_ac(fixture):
     return pattern.sub(line + " ac 1", fixture)
 
 
+def injection_lines():
+    return [
+        "* REFERENCE RESISTOR NOISE",
+        "* The kit's res_xhigh_po body is silent in .noise, so a plain resistor of XR1's",
+        "* value stands in for its thermal noise. Vnoise holds Rnoise at 0 V, so the loop",
+        "* carries no DC current, and Fnoise copies Rnoise's noise current across XR1.",
+        "* With noise_gain at 0 the copy is off.",
+        ".param noise_ohms = 1e6 noise_gain = 0",
+        "Vnoise noise_loop 0 dc 0",
+        "Rnoise noise_loop 0 {noise_ohms}",
+        f"Fnoise {REFERENCE_TOP} 0 Vnoise {{noise_gain}}",
+    ]
+
+
 def walk_temps(start, stop, step=WALK_STEP_C):
     steps = max(1, math.ceil(abs(stop - start) / step))
     return [start + (stop - start) * index / steps for index in range(steps + 1)]
@@ -143,6 +234,18 @@ def walk_temps(start, stop, step=WALK_STEP_C):
 
 def sweep_text():
     return f"dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}"
+
+
+def state_lines(tag, extra=""):
+    """An operating point, echoed as the fields of STATE_FIELDS and then extra."""
+    out_lines, out = harness.precise_lines("v(OUT)", "out")
+    return [
+        "op",
+        *out_lines,
+        f"let reference_amps = {REFERENCE_CURRENT}",
+        f"let reference_ohms = v({REFERENCE_TOP})/reference_amps",
+        f"echo {tag} {out} $&i(Vnoise) $&v({REFERENCE_TOP}) $&reference_amps{extra}",
+    ]
 
 
 def analysis_lines(corner):
@@ -153,16 +256,21 @@ def analysis_lines(corner):
         control += benches.at_temperature(corner, temp) + harness.TIGHT_OP_LINES
         control += ["op", f"echo walk {temp:g} {harness.state_echo()}", *harness.carry_lines()]
 
-    control += benches.at_temperature(corner, corner.temp)
-    control += [
-        f"noise v(OUT) Vsupply {sweep_text()}",
-        "echo total $&onoise_total",
-        # plot numbers run on across analyses, so the spectrum is found by order
-        "setplot previous",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata noise_density.txt onoise_spectrum",
-    ]
+    # WITHOUT THE COPY
+    control += benches.at_temperature(corner, corner.temp) + harness.TIGHT_OP_LINES
+    control += state_lines("silent")
+    control += ['set reference_ohms = "$&reference_ohms"']
+    control += benches.at_temperature(corner, corner.temp) + harness.TIGHT_OP_LINES
+    control += noise_lines("silent_total", "silent_density.txt")
+
+    # WITH THE COPY
+    copy_on = ["alterparam noise_ohms = $reference_ohms", "alterparam noise_gain = 1"]
+    control += benches.at_temperature(corner, corner.temp, before=copy_on) + harness.TIGHT_OP_LINES
+    control += state_lines("injected", " $&@rnoise[resistance] $&@rnoise[temp]")
+    control += benches.at_temperature(corner, corner.temp) + harness.TIGHT_OP_LINES
+    control += noise_lines("total", "noise_density.txt")
+
+    # SUPPLY REJECTION
     control += benches.at_temperature(corner, corner.temp)
     control += [
         f"ac {sweep_text()}",
@@ -170,6 +278,18 @@ def analysis_lines(corner):
         "wrdata supply_gain.txt supply_gain",
     ]
     return control
+
+
+def noise_lines(tag, table):
+    return [
+        f"noise v(OUT) Vsupply {sweep_text()}",
+        f"echo {tag} $&onoise_total",
+        # plot numbers run on across analyses, so the spectrum is found by order
+        "setplot previous",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {table} onoise_spectrum",
+    ]
 
 
 def read_table(corner, name, column):
@@ -189,15 +309,34 @@ def resistor_ratios(corner):
     return parse_ratios(harness.run(corner, "resistor_noise", text))
 
 
+def integrated(corner, output, tag, table):
+    """Our integration of a written spectrum, checked against ngspice's own total."""
+    freqs, density = read_table(corner, table, "onoise_spectrum")
+    rms = integrated_rms(freqs, density)
+    totals = harness.records(output, tag)
+    if len(totals) != 1 or len(totals[0]) != 1:
+        raise SimulationError(f"ngspice printed no integrated noise as {tag}")
+    if abs(totals[0][0] / rms - 1) > TOTAL_AGREEMENT:
+        raise SimulationError(f"ngspice integrates {totals[0][0] * 1e6:.3f} uV rms and {table} "
+                              f"{rms * 1e6:.3f} uV rms, so the table was misread")
+    return freqs, density, rms, totals[0][0]
+
+
 # BENCH
 
 def noise_bench(corner):
     benches.print_corner(corner, corner.temp)
+    ratios = resistor_ratios(corner)
+    if ratios["xhigh"] >= SILENT_RATIO:
+        raise SimulationError(f"{RESISTORS['xhigh']} gives {ratios['xhigh']:.4g} of 4kTR in .noise, "
+                              "so the copied resistor noise would count it twice")
+
     seeds = {}
     code, _, _ = benches.trimmed(corner, "noise trim", seeds)
     slope = trim.load_slopes(benches.SLOPE_TABLE)[code]
 
-    fixture = with_supply_ac(harness.fixture(code, supply_ramp=False, seed=seeds[code]))
+    fixture = with_supply_ac(harness.fixture(code, supply_ramp=False, seed=seeds[code],
+                                             extra="\n".join(injection_lines())))
     fixture += "\n* Sparse, because ngspice refuses .noise with KLU\n.options sparse\n"
     text = harness.deck(corner, "* noise and supply rejection", fixture, "\n".join(analysis_lines(corner)))
     output = harness.run(corner, "noise", text)
@@ -209,32 +348,40 @@ def noise_bench(corner):
         harness.check_rails(row[1:], corner.vdd, f"walk at {row[0]:g} C")
     benches.note(f"walk: {fallback_count} operating points left Newton for a fallback")
 
-    freqs, density = read_table(corner, "noise_density.txt", "onoise_spectrum")
-    rms = integrated_rms(freqs, density)
-    totals = harness.records(output, "total")
-    if len(totals) != 1 or len(totals[0]) != 1:
-        raise SimulationError("ngspice printed no integrated noise")
-    if abs(totals[0][0] / rms - 1) > TOTAL_AGREEMENT:
-        raise SimulationError(f"ngspice integrates {totals[0][0] * 1e6:.3f} uV rms and the table "
-                              f"{rms * 1e6:.3f} uV rms, so the table was misread")
+    silent = loop_state(output, "silent", STATE_FIELDS)
+    injected = loop_state(output, "injected", INJECTED_FIELDS)
+    check_injection(silent, injected, corner.temp)
+    ohms = silent["ohms"]
+    benches.note(f"noise loop: {injected['loop_amps']:.3g} A, and OUT moves "
+                 f"{(injected['out'] - silent['out']) * 1e6:.4f} uV when it is copied in")
+
+    _, _, silent_rms, _ = integrated(corner, output, "silent_total", "silent_density.txt")
+    freqs, density, rms, total = integrated(corner, output, "total", "noise_density.txt")
 
     benches.note("These noise figures are an estimate from .noise with the switch held on. ngspice "
                  "has no periodic noise analysis, so the sampling of OUT onto the 5 pF load is not "
                  "modelled as such, and the figure is the output noise integrated over the band.")
     benches.note(f"band {START_HZ:g} Hz to {STOP_HZ / 1e9:g} GHz, {POINTS_PER_DECADE} points a decade, "
-                 f"ngspice's own total {totals[0][0] * 1e6:.3f} uV rms")
-    ratios = resistor_ratios(corner)
+                 f"ngspice's own total {total * 1e6:.3f} uV rms")
     for name, where in RESISTORS.items():
         share = ratios[name]
-        if share < SILENT_RATIO:
+        if name == "xhigh":
+            current = math.sqrt(thermal_current_power(ohms, corner.temp))
+            benches.note(f"{where} gives {share:.4g} of 4kTR in .noise, so a plain {ohms / 1e3:.2f} kohm "
+                         f"resistor's {current * 1e12:.4f} pA/rtHz is copied across it. It adds "
+                         f"{quadrature_share(rms, silent_rms) * 1e6:.3f} uV rms in quadrature, and "
+                         "noise_silent_uv_rms leaves it out.")
+        elif share < SILENT_RATIO:
             benches.note(f"{where} gives {share:.4g} of 4kTR in .noise, so the noise figures "
                          "leave that resistor's thermal noise out")
         else:
             benches.note(f"{where} gives {share:.4g} of 4kTR in .noise")
 
+    benches.figure("reference_kohm", ohms / 1e3)
     benches.figure("noise_uv_rms", rms * 1e6)
     benches.figure("noise_c_rms", rms / abs(slope))
     benches.figure("noise_nv_1k", magnitude_at(freqs, density, SPOT_HZ) * 1e9)
+    benches.figure("noise_silent_uv_rms", silent_rms * 1e6)
 
     freqs, gain = read_table(corner, "supply_gain.txt", "supply_gain")
     for label, at in REJECTION_HZ.items():

@@ -147,6 +147,102 @@ def test_bad_ratio_printout_raises(name):
         noise.parse_ratios((CASES / name).read_text())
 
 
+# REFERENCE RESISTOR NOISE
+
+def test_resistance_is_voltage_over_current():
+    assert noise.reference_ohms(0.06, 150e-9) == pytest.approx(400e3, rel=1e-12)
+
+
+@pytest.mark.parametrize("volts, amps", [
+    (0.06, 0.0), (0.06, -150e-9), (-0.06, 150e-9), (0.0, 150e-9),
+    (0.06, math.nan), (math.inf, 150e-9), (0.06, None), (True, 150e-9),
+])
+def test_resistance_refuses_a_bad_reading(volts, amps):
+    with pytest.raises(NoiseError):
+        noise.reference_ohms(volts, amps)
+
+
+def test_thermal_current_of_one_kilohm_at_27_c():
+    assert noise.thermal_current_power(1e3, 27.0) == pytest.approx(1.6576071894e-23, rel=1e-9)
+
+
+def test_thermal_current_takes_celsius_and_falls_with_resistance():
+    assert noise.thermal_current_power(1e3, 0.0) == pytest.approx(1.5084970974e-23, rel=1e-9)
+    assert noise.thermal_current_power(400e3, 27.0) == pytest.approx(1.6576071894e-23 / 400, rel=1e-9)
+
+
+@pytest.mark.parametrize("ohms, celsius", [
+    (0.0, 27.0), (-1e3, 27.0), (math.nan, 27.0), (math.inf, 27.0),
+    (1e3, math.nan), (1e3, -273.15), (1e3, -300.0),
+])
+def test_thermal_current_refuses_bad_input(ohms, celsius):
+    with pytest.raises(NoiseError):
+        noise.thermal_current_power(ohms, celsius)
+
+
+def test_quadrature_share_of_five_over_three_is_four():
+    assert noise.quadrature_share(5.0, 3.0) == pytest.approx(4.0, rel=1e-12)
+    assert noise.quadrature_share(3.0, 3.0) == 0.0
+
+
+@pytest.mark.parametrize("total, without", [(3.0, 5.0), (math.nan, 3.0), (5.0, -1.0), (math.inf, 3.0)])
+def test_quadrature_share_refuses_a_total_below_the_rest(total, without):
+    with pytest.raises(NoiseError):
+        noise.quadrature_share(total, without)
+
+
+def injection_states(name="injection_good.txt"):
+    output = (CASES / name).read_text()
+    return (noise.loop_state(output, "silent", noise.STATE_FIELDS),
+            noise.loop_state(output, "injected", noise.INJECTED_FIELDS))
+
+
+def test_loop_states_are_read_from_the_printout():
+    silent, injected = injection_states()
+    assert silent["out"] == pytest.approx(0.932652866, abs=1e-12)
+    assert silent["ohms"] == pytest.approx(0.0608972 / 1.52602e-7, rel=1e-12)
+    assert silent["loop_amps"] == 0.0
+    assert injected["noise_ohms"] == 399060.0 and injected["noise_temp"] == 27.0
+    noise.check_injection(silent, injected, 27.0)
+
+
+@pytest.mark.parametrize("name", ["injection_missing.txt", "injection_repeated.txt", "injection_garbled.txt",
+                                  "injection_short_row.txt", "injection_nan.txt", "injection_no_current.txt"])
+def test_bad_loop_printout_raises(name):
+    with pytest.raises((NoiseError, SimulationError)):
+        injection_states(name)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("loop_amps", 0.5e-12), ("loop_amps", -0.5e-12), ("out", 0.932652866 + 0.5e-6),
+    ("out", 0.932652866 - 0.5e-6), ("noise_temp", 27.005),
+])
+def test_injection_within_its_limits_passes(key, value):
+    silent, injected = injection_states()
+    injected[key] = value
+    noise.check_injection(silent, injected, 27.0)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("loop_amps", 2e-12), ("loop_amps", -2e-12),
+    ("out", 0.932652866 + 1.5e-6), ("out", 0.932652866 - 1.5e-6),
+    ("noise_ohms", 2 * 399060.0), ("noise_ohms", 399060.0 / 2), ("noise_ohms", 1e6),
+    ("ohms", 2 * 399060.0), ("noise_temp", 0.0), ("noise_temp", 54.0),
+])
+def test_injection_out_of_its_limits_raises(key, value):
+    silent, injected = injection_states()
+    injected[key] = value
+    with pytest.raises(NoiseError):
+        noise.check_injection(silent, injected, 27.0)
+
+
+def test_loop_current_without_the_copy_raises():
+    silent, injected = injection_states()
+    silent["loop_amps"] = -2e-12
+    with pytest.raises(NoiseError):
+        noise.check_injection(silent, injected, 27.0)
+
+
 # DECK
 
 def test_ac_goes_on_the_supply_source_alone():
@@ -165,3 +261,21 @@ def test_walk_ends_at_the_corner_in_small_steps(stop):
     temps = noise.walk_temps(35.0, stop)
     assert temps[0] == 35.0 and temps[-1] == pytest.approx(stop)
     assert max(abs(b - a) for a, b in zip(temps, temps[1:])) <= noise.WALK_STEP_C + 1e-9
+
+
+def test_noise_loop_has_no_dc_path_and_starts_off():
+    lines = noise.injection_lines()
+    assert "Vnoise noise_loop 0 dc 0" in lines
+    assert "Rnoise noise_loop 0 {noise_ohms}" in lines
+    assert "Fnoise xdut.xbias.rtop 0 Vnoise {noise_gain}" in lines
+    assert ".param noise_ohms = 1e6 noise_gain = 0" in lines
+
+
+def test_silent_run_comes_before_the_copy_is_switched_on(tmp_path):
+    control = noise.analysis_lines(corner_in(tmp_path))
+    echoes = [line.split()[1] for line in control if line.startswith("echo ") and "walk" not in line]
+    assert echoes == ["silent", "silent_total", "injected", "total"]
+    switch = control.index("alterparam noise_gain = 1")
+    assert control.index("echo silent_total $&onoise_total") < switch
+    assert switch < control.index("echo total $&onoise_total")
+    assert control.count("alterparam noise_gain = 1") == 1
