@@ -1,8 +1,9 @@
 """Model bench: fits model/newkel.va at one corner from block runs and compares it with the macro."""
 
 import argparse
+import dataclasses
 import sys
-from pathlib import Path
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -321,7 +322,10 @@ def supply_order(corner):
 
 
 def macro_points(corner, codes, seeds):
-    """OUT of the transistor macro at each code, supply and temperature, from the search's seeds."""
+    """OUT of the transistor macro at each code, supply and temperature, from the search's seeds.
+
+    Returns the points and how many operating points left Newton for a fallback.
+    """
     control = []
     order = supply_order(corner)
     down = [temp for temp in COMPARE_TEMPS if temp <= trim.TRIM_TEMP_C][::-1]
@@ -346,7 +350,6 @@ def macro_points(corner, codes, seeds):
     fixture = harness.fixture(codes[0], supply_ramp=False, seed=seeds[codes[0]])
     text = harness.deck(corner, "* model comparison", fixture, "\n".join(control))
     output = harness.run(corner, "macro", text)
-    note(f"macro: {harness.fallbacks(output)} operating points left Newton for a fallback")
     rows = harness.records(output, "macro")
     expected = len(codes) * len(order) * len(COMPARE_TEMPS)
     if len(rows) != expected:
@@ -356,7 +359,7 @@ def macro_points(corner, codes, seeds):
         code, temp, vdd = int(row[0]), row[1], row[2]
         harness.check_rails(row[5:], vdd, f"macro at code {code}, {temp:g} C, {vdd:g} V")
         points[(code, temp, round(vdd, 3))] = harness.join_precise(row[3], row[4])
-    return points
+    return points, harness.fallbacks(output)
 
 
 # COMPARISON
@@ -380,17 +383,34 @@ def compare(macro, model):
     return errors[worst], worst, errors
 
 
+def in_folder(corner, name):
+    folder = corner.workdir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return dataclasses.replace(corner, workdir=folder)
+
+
 def model_bench(corner):
     benches.print_corner(corner, corner.temp)
     check_osdi()
-    params, residuals = fit_corner(corner)
+
+    # The block runs need nothing from the trim search, so they run beside it
+    # in their own folder.
+    with ThreadPoolExecutor(1) as pool:
+        fitting = pool.submit(fit_corner, in_folder(corner, "fit"))
+        seeds = {}
+        code, _, _ = benches.trimmed(corner, "model trim", seeds=seeds)
+        params, residuals = fitting.result()
     print_fit(residuals)
     (corner.workdir / "newkel_fit.model").write_text(fit.model_card(params))
 
-    seeds = {}
-    code, _, _ = benches.trimmed(corner, "model trim", seeds=seeds)
+    # Every code starts from its own seed of the search, so each code's
+    # comparison is a run of its own.
     codes = sorted(set(COMPARE_CODES) | {code})
-    macro = macro_points(corner, codes, seeds)
+    with ThreadPoolExecutor(len(codes)) as pool:
+        parts = list(pool.map(lambda each: macro_points(in_folder(corner, f"macro_{each}"), [each], seeds),
+                              codes))
+    macro = {key: value for points, _ in parts for key, value in points.items()}
+    note(f"macro: {sum(count for _, count in parts)} operating points left Newton for a fallback")
     model = model_points(corner, params, codes, COMPARE_TEMPS, supply_order(corner))
     worst, where, errors = compare(macro, model)
 
