@@ -5,8 +5,8 @@ How the sizes of the macro follow from the kit's card and the gm/ID tables.
 Figures marked *sizing* come from ``make sizing`` (gm/ID tables built by
 newkel/gmid.py from ngspice sweeps of the kit's tt models at 0, 27 and 70 C),
 run on 2026-12-25. Figures marked *slope table* come from newkel/slopes.csv
-(``make slopes``, tt, 1.8 V, 20 to 50 C fit). Figures marked *diagnostic*
-come from ``signoff sim signoff/newkel.toml BENCH --corner CORNER --samples 0``
+(``make slopes``, the typical model at 1.8 V, 20 to 50 C fit). Figures
+marked *diagnostic* come from ``signoff sim signoff/newkel.toml BENCH --corner CORNER --samples 0``
 on the schematic, run on 2026-12-25 on the commit that added these notes.
 
 Stack voltage
@@ -52,7 +52,7 @@ consequences size the stack:
 
 * The slope magnitude falls by B k/q = 0.390 mV/C for each e-fold of stack
   current. From code 0 (8 units) to code 127 (135 units) that is
-  ln(135/8) x 0.390 = 1.10 mV/C; the slope table gives 4.096 - 2.943 = 1.15
+  ln(135/8) x 0.390 = 1.10 mV/C; the slope table gives 4.098 - 2.946 = 1.15
   mV/C. So the least slope belongs to the highest code the trim picks.
 * The slope magnitude rises by the same 0.390 mV/C for each e-fold of W/L,
   since I_s grows with W/L.
@@ -177,8 +177,8 @@ compiled model as a model card. The equations are these.
   current is close to U_T / R.
 * Trim DAC. The stack current is ``I = I_u (w_b + sum of w_k b_k) (1 +
   lambda (VDD - V_d3 - 0.9))``, with lambda linear in T. The weights stay
-  within 0.6 % of 8 and 2^k, below them by each bit switch's drop. lambda,
-  near 1.5 %/V, is the units' output conductance against the probe.
+  within 1 % of 8 and 2^k, below them by each bit switch's drop. lambda,
+  1.5 to 1.9 %/V, is the units' output conductance against the probe.
 * Stack. Each device takes the all-region EKV law of the architecture,
 
   ::
@@ -208,22 +208,25 @@ The model bench (``python3 -m newkel.model``) runs the blocks at the corner
 through signoff's header and netlist, so it fits the drawn core's extraction,
 as follows.
 
-========== ==================================================== ===============================
-Block      Run                                                  Fitted
-========== ==================================================== ===============================
-reference  newkel_bias with the probe unit, 0 to 70 C in 10 C    I_u0, a, b, s
-           steps and at 30 C, 1.7, 1.8 and 1.9 V
-stack      newkel_core, every bit on, pbias swept from a source,  each device's V_T0, k_T, n,
-           0 to 70 C in 10 C steps, 90 nA to 3.8 uA               I_s, m
-DAC        newkel_core at the reference's pbias, codes 0, 1, 2,  w_b, w_0 to w_6, lambda
-           4 to 64 and 127, 0, 30 and 70 C, three supplies
-buffer     newkel_buffer and newkel_switch at the reference's    offset terms
-           nbias, over the stack voltages of the DAC run
-switch     newkel_switch, 1 mV across it on, 1.2 V across it off ron, goff
-========== ==================================================== ===============================
+========= ================================================= ===========================
+Block     Run                                               Fitted
+========= ================================================= ===========================
+reference newkel_bias with the probe unit, 0 to 70 C in     I_u0, a, b, s
+          10 C steps, at 1.7, 1.8 and 1.9 V
+stack     newkel_core, every bit on, pbias swept from a     each device's V_T0, k_T, n,
+          source, 0 to 70 C in 10 C steps, 90 nA to 3.8 uA  I_s, m
+DAC       newkel_core at the reference's pbias, codes 0, 1, w_b, w_0 to w_6, lambda
+          2, 4 to 64 and 127, at 0, 30 and 70 C and three
+          supplies
+buffer    newkel_buffer and newkel_switch at the            offset terms
+          reference's nbias, over the stack voltages of
+          the DAC run
+switch    newkel_switch, 1 mV across it on, 1.2 V across    ron, goff
+          it off
+========= ================================================= ===========================
 
-It then repeats the trim search on the whole transistor macro, and compares
-the compiled model with the macro at codes 0, 25, 64, 127 and the trimmed
+Beside the block runs it repeats the trim search on the whole transistor
+macro. It then compares the compiled model with the macro at codes 0, 25, 64, 127 and the trimmed
 code, 0 to 70 C in 5 C steps, at 1.7, 1.8 and 1.9 V. Code 25 and the trimmed
 code (unless it is a single bit) and the odd multiples of 5 C were never
 fitted. The worst distance is 0.19 to 0.26 mV against the 1 mV of

@@ -37,9 +37,12 @@ upheld" was measured and did not hold, and its guard is kept anyway.
    * - DR3
      - A pure weak-inversion model leaves 3 to 7 mV across codes.
      - serious
-     - All-region EKV law with n depending on V_SB, compared at codes 0, 25,
-       64, 127 and the trimmed code.
-     - model_agreement row, pending until the model exists
+     - All-region EKV law for each device, with its own parameters and n
+       depending on its own V_SB, compared at codes 0, 25, 64, 127 and the
+       trimmed code, 0 to 70 C, at 1.7, 1.8 and 1.9 V. The worst distance
+       is 0.195 to 0.257 mV over the five corners (model bench, CI run of
+       commit 8525111).
+     - model_agreement row at every corner; fault code_bits_swapped
    * - DR4
      - A dead reference leaves OUT at 0 V, inside its own band from time zero,
        so start-up and settling would pass.
@@ -139,7 +142,8 @@ upheld" was measured and did not hold, and its guard is kept anyway.
        extracted core has some 250 devices where the schematic had 20
        multiplied ones, and a trim run at tt took 127 s; seeded operating
        points brought it to 79 s. The whole CI run took 19.5 minutes on 8
-       cores (commit d5a7b6f).
+       cores (commit d5a7b6f), and 19.9 minutes with the model bench and its
+       fault (commit 8525111).
      - CI run time in the closing figures
 
 Second review
@@ -230,3 +234,58 @@ extremes, and the core was drawn.
        state's nodesets and prints the ratio to the running current.
      - project row single_state at every corner (96.9 on the old sink at
        ss_cold, 1.00005 now); records/crossings.md
+
+Model and datasheet
+-------------------
+
+Cases met while the behavioural model, its records and the datasheet were
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R6
+     - The EKV law of DR3 with one V_T0, one I_s and one n(V_SB) for all
+       three devices still missed the stack by up to 3.3 mV at tt (first fit
+       of the extracted core, 2026-12-25).
+     - serious
+     - Each device has its own V_T0, k_T, I_s, m and n, with n linear in its
+       own V_SB and in T. The stack's worst fit error is now 0.13 to
+       0.16 mV (design failures).
+     - model_agreement row; tests/test_fit.py
+   * - R7
+     - The model is fitted to the blocks with the DAC's switch gates driven
+       directly, so a slip in newkel_code, which the fit never runs, would
+       go unseen by every fitted parameter.
+     - minor
+     - That is the point of the comparison with the whole macro. The planted
+       fault swaps the inverters of bits 0 and 1, and the model bench then
+       reads 4.01 to 6.38 mV over the corners against the 1 mV limit (fault
+       check of the CI run of commit 8525111).
+     - fault code_bits_swapped (spec:model_agreement)
+   * - R8
+     - res_xhigh_po's body is a behavioural resistor, silent in .noise (0.056 %
+       of 4kTR at tt), so the noise estimate left out the reference
+       resistor's thermal noise. res_high_po gives the full 4kTR.
+     - minor
+     - The noise bench measures the resistor at its operating point and
+       copies a plain resistor's noise current across it, with no DC
+       current. At tt this adds 44 uV rms in quadrature (164.6 against
+       158.5 uV rms).
+     - noise bench figures noise_uv_rms and noise_silent_uv_rms; the
+       resistor_noise deck
+   * - R9
+     - Supply rejection falls from about 52 dB at 1 kHz to 1.3 to 3.2 dB at
+       1 MHz (noise bench at every corner, commit 23b1157). No row judges
+       it, but supply ripple while SAMPLE is high reaches the ADC.
+     - minor
+     - No circuit change. The datasheet gives the figures and asks for a
+       quiet supply while sampling.
+     - noise bench figures psrr_db_1k, psrr_db_100k and psrr_db_1m
+

@@ -1,0 +1,242 @@
+Newkel temperature sensor macro
+===============================
+
+Newkel is a body-temperature sensor hard macro for a wearable patch chip on
+SKY130. Three diode-connected nfet_01v8_lvt are stacked in weak inversion,
+with their bodies on the substrate, so the top of the stack falls with
+temperature by about 3.5 mV/C at the typical trim code. A 7-bit PMOS mirror
+DAC above a fixed base of 8 units sets the stack current from a
+beta-multiplier reference on res_xhigh_po. A two-stage Miller buffer in unity
+gain copies the stack top and drives the chip's ADC, a 5 pF sampling
+capacitor, through a transmission gate.
+
+The part is trimmed once, at 35 C, by choosing the code whose output is
+nearest 0.905 V. Later readings are converted through that measured point
+with the slope of the chosen code from the typical model. The macro then
+reads within 0.41 C of the true temperature from 20 to 50 C at every corner,
+against the specification's 1.5 C, and draws 5.2 uA at typical.
+
+Sources of the figures
+----------------------
+
+Every figure names its source:
+
+* **extracted**: transistors, with newkel_core from its Magic extraction
+  (capacitance only) and the other four blocks from their schematics. Unless
+  a figure says otherwise, it comes from ``signoff run signoff/newkel.toml``
+  in ``.ci/run`` on a clean clone of commit 8525111 (2026-12-25), called
+  *CI run* below.
+* **model**: model/newkel.va fitted to block runs at the corner (see the
+  design notes). Long records come from ``make records`` at commit 9599abf
+  (records/model_records.md).
+* **named run**: a ``signoff sim`` run outside CI, given where it is used.
+
+Pins
+----
+
+========== ========= ==============================================================
+Pin        Direction Function
+========== ========= ==============================================================
+VDD        supply    1.7 to 1.9 V
+VSS        ground
+CODE0-6    input     trim code, active high, VDD logic levels, CODE6 is the MSB
+SAMPLE     input     high connects OUT to the buffer, VDD logic levels
+OUT        output    sensor voltage into the ADC's sampling capacitor
+VBUF       output    buffer output before the switch, test only
+VD1, VD2   output    lower stack taps, test only, no load allowed
+========== ========= ==============================================================
+
+The Verilog-A model carries every pin but the three test taps.
+
+Operating conditions
+--------------------
+
+=============================== ================================
+Condition                       Range
+=============================== ================================
+Supply VDD                      1.7 to 1.9 V
+Junction temperature            0 to 70 C
+Load on OUT                     5 pF (cap_mim_m3_1), no DC load
+Code and SAMPLE drive           kit inverter through 10 kohm
+Supply ramp at power-up         10 us or slower
+=============================== ================================
+
+Electrical characteristics
+--------------------------
+
+Typical is tt (1.8 V, 27 C, typical passives). Worst is the worst of ss_cold,
+ff_hot, fs_cold and sf_hot, or of 40 fixed-seed mismatch samples at tt where
+the row says so. The corners are listed in the design notes. Every figure
+but the model's is extracted, CI run.
+
+================================= ================== ========== ========== ============= =========
+Parameter                         Limit              Typical    Worst      Corner        Source
+================================= ================== ========== ========== ============= =========
+Reading error at 20, 35 and 50 C, at most 1.5 C      0.102 C    0.402 C    fs_cold       extracted
+read at 1.7 and 1.9 V
+Error after trim, 20 to 50 C      at most 1.5 C      0.096 C    0.387 C    fs_cold       extracted
+Same, 40 mismatch samples         at most 1.5 C                 0.134 C    tt, sample 10 extracted
+Least slope, 0 to 70 C            at least 2.5 mV/C  3.419 mV/C 3.047 mV/C sf_hot        extracted
+Nonlinearity at code 64           at most 0.6 C      0.406 C    0.455 C    fs_cold       extracted
+Supply shift, 1.7 to 1.9 V, 37 C  at most 3 mV       0.045 mV   0.059 mV   fs_cold       extracted
+Settling onto an empty 5 pF       at most 20 us      0.634 us   1.376 us   ss_cold       extracted
+Start-up after a 10 us ramp, 0 C  at most 100 us     41.2 us    46.9 us    ss_cold       extracted
+Supply current                    at most 12 uA (tt) 5.155 uA   8.121 uA   ff_hot        extracted
+Trim residual at 35 C             at most 20 mV      0.56 mV    4.53 mV    fs_cold       extracted
+Same, 40 mismatch samples         at most 20 mV                 2.12 mV    tt, sample 30 extracted
+Mirror headroom                   at least 0 mV      630 mV     460 mV     sf_hot        extracted
+Weak inversion at code 127, 70 C  at least 0.91      0.9315     0.9271     fs_cold       extracted
+Buffer phase margin               at least 55 deg    77.9 deg   71.3 deg   fs_cold       extracted
+Model against transistors,        at most 1 mV       0.212 mV   0.257 mV   sf_hot        model
+0 to 70 C
+================================= ================== ========== ========== ============= =========
+
+Trim procedure and conversion
+-----------------------------
+
+newkel/trim.py is the production procedure.
+
+1. Hold the part at 35 C and its supply. Read OUT at every code from 0 to 127.
+2. Pick the code whose output is nearest 0.905 V, the lower code on a tie.
+   A part whose best code is more than 20 mV away cannot be trimmed and is
+   rejected.
+3. Store the code and its measured output V_35.
+
+The tester's readings are rejected when a code is missing, repeated or
+outside 0 to 127, or a value is not a finite number within 0.3 to 1.6 V. A
+non-monotonic set is accepted, because a real DAC can step back at a major
+carry. In use the chip converts each reading V as
+
+::
+
+    T = 35 C + (V - V_35) / S(code)
+
+with S(code) from newkel/slopes.csv, the least-squares slope of the typical
+model over 20 to 50 C (``make slopes``, committed in 9599abf). It agrees with
+the transistor sweep that it replaced within 0.1 % at every code.
+
+Slope per code
+--------------
+
+The slope's magnitude falls by about 0.39 mV/C for each e-fold of stack
+current, from 4.10 mV/C at code 0 to 2.95 mV/C at code 127 (typical model,
+newkel/slopes.csv).
+
+==== ========== ==== ========== ==== ========== ==== ==========
+Code -S, mV/C   Code -S, mV/C   Code -S, mV/C   Code -S, mV/C
+==== ========== ==== ========== ==== ========== ==== ==========
+0    4.098      25   3.516      64   3.200      96   3.051
+4    3.930      32   3.438      72   3.157      104  3.021
+8    3.812      40   3.364      80   3.119      112  2.994
+13   3.700      44   3.331      83   3.105      120  2.968
+16   3.646      48   3.301      88   3.083      127  2.946
+24   3.529      56   3.247
+==== ========== ==== ========== ==== ========== ==== ==========
+
+.. image:: plots/slope_vs_code.png
+   :width: 480
+
+Errors before and after trim
+----------------------------
+
+Before trim, a part at code 25 read through the typical point (0.905 V at
+35 C) is off by the process spread of the stack and the reference. At 35 C
+that is +0.16 C at tt, -15.9 C at ss_cold, +15.3 C at ff_hot, -35.3 C at
+fs_cold and +34.9 C at sf_hot (model, records run). The trim removes this
+spread. What it leaves is the curvature of the output and the difference
+between the corner's slope and the typical one.
+
+========================== ======= ================= ==================
+After trim, 20 to 50 C     Worst   Where             Source
+========================== ======= ================= ==================
+At the trimmed code        0.387 C fs_cold           extracted
+40 mismatch samples at tt  0.134 C tt, sample 10     extracted
+Any code the trim can pick 0.513 C fs_cold, code 127 model, records run
+Read at another supply     0.513 C fs_cold, code 127 model, records run
+Supply's share alone       0.038 C ss_cold, code 127 model, records run
+========================== ======= ================= ==================
+
+The supply's share is the largest change of a reading over 20 to 50 C when
+a part trimmed at its corner's supply is read at 1.7, 1.8 or 1.9 V. With the
+trim error it stays well inside 1.5 C at every code. The reading bench shows
+the same on the transistors, since its error includes readings at 1.7 and
+1.9 V.
+
+.. image:: plots/out_vs_temperature.png
+   :width: 480
+
+.. image:: plots/trim_error.png
+   :width: 480
+
+Start-up and wake-up
+--------------------
+
+From a 10 us supply ramp at 0 C, OUT is within 1 mV of its DC value within
+the start-up times above. While the kick start-up runs the macro draws more
+than its idle current, and OUT overshoots (extracted, startup bench of the
+CI run, 0 C).
+
+========= ==== ================ ================ ==========
+Corner    Code Peak supply      Wake-up charge   Peak of OUT
+========= ==== ================ ================ ==========
+tt        25   47.9 uA          0.375 nC         1.260 V
+ss_cold   13   63.8 uA          0.406 nC         1.656 V
+ff_hot    44   60.2 uA          0.441 nC         1.272 V
+fs_cold   4    32.3 uA          0.331 nC         1.337 V
+sf_hot    83   81.7 uA          0.506 nC         1.669 V
+========= ==== ================ ================ ==========
+
+The wake-up charge runs from the start of the ramp until OUT stays within
+1 mV. A duty-cycled supply must budget it, and the ADC should sample after
+the start-up time.
+
+.. image:: plots/startup.png
+   :width: 480
+
+Noise and supply rejection
+--------------------------
+
+The noise figures are estimates from .noise with the switch held on, because
+ngspice has no periodic noise analysis. They integrate OUT's noise from 1 Hz
+to 1 GHz into the 5 pF load at the trimmed code. The kit's res_xhigh_po is
+silent in .noise (its body is a behavioural resistor), so the bench adds a
+plain resistor's thermal noise across the reference resistor, with no DC
+current. The column without the resistor leaves it out. Supply rejection
+comes from .ac with the signal on VDD. No row judges these figures (named
+runs ``make noise CORNER=...``, noise bench, commit 23b1157, 2026-12-25).
+
+======= ==== ======== ======= ========= =========== ======= ======= ======
+Corner  Code Noise    Noise   At 1 kHz  Without the PSRR    PSRR    PSRR
+             (uV rms) (C rms) (nV/rtHz) resistor    1 kHz   100 kHz 1 MHz
+                                        (uV rms)
+======= ==== ======== ======= ========= =========== ======= ======= ======
+tt      25   164.6    0.047   368       158.5       52.4 dB 15.2 dB 2.0 dB
+ss_cold 13   148.4    0.040   391       142.0       49.4 dB 12.5 dB 3.2 dB
+ff_hot  44   187.2    0.056   349       181.8       55.2 dB 17.9 dB 2.3 dB
+fs_cold 4    160.2    0.041   347       156.0       52.3 dB 15.9 dB 1.3 dB
+sf_hot  83   175.4    0.056   402       167.8       51.9 dB 14.5 dB 2.4 dB
+======= ==== ======== ======= ========= =========== ======= ======= ======
+
+The noise is 0.06 C rms at worst, far below the error after trim. Supply
+rejection is good at low frequency but falls to a few dB at 1 MHz, so ripple
+on VDD near the ADC's sampling instant reaches OUT almost unreduced. The
+chip's supply for the macro should be filtered or quiet while SAMPLE is high.
+
+Layout
+------
+
+newkel_core, the trim mirror array and the stack, is drawn in 13,144 um2
+(layout/newkel_core.py). The 135 active mirror units form a common-centroid
+array inside a ring of dummies, and the stack's three devices are
+interleaved ABCCBA with end dummies. The core's own configuration, ``signoff
+run signoff/newkel_core.toml`` in the CI run, gave zero DRC errors in the
+kit's KLayout deck and in Magic, an LVS match in netgen, and a least slope of
+3.047 mV/C (sf_hot) on the extracted core. The other four blocks are not
+drawn, and are simulated from their schematics with estimated wire loads.
+
+.. image:: newkel_core.png
+   :width: 320
+
+The plots are made by ``make plots`` from the runs named in
+doc/plots/runs.txt (trim and startup benches at every corner, extracted core,
+commit 23b1157, 2026-12-25 11:08 UTC).
