@@ -318,7 +318,7 @@ def model_sweeps(corner, params, codes, vdds, temps, name):
 
 def supply_order(corner):
     """The corner's own supply first, then outward, so each step seeds the next."""
-    return sorted(SUPPLIES, key=lambda vdd: (abs(vdd - corner.vdd), vdd))
+    return sorted(SUPPLIES, key=lambda vdd: (round(abs(vdd - corner.vdd), 6), vdd))
 
 
 def macro_points(corner, codes, seeds):

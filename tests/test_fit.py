@@ -236,3 +236,35 @@ def test_compiled_model_matches_the_equations(tmp_path):
         unit = fit.reference_current(params, temp, vdd)
         assert float(row[3]) > 0 and not math.isnan(float(row[3]))
         assert float(row[3]) * 1e-9 > unit * fit.dac_units(params, code)
+
+
+# BENCH HELPERS
+
+def test_supply_order_starts_at_the_corner_and_walks_out():
+    corner = lambda vdd: model.harness.Corner("c", "tt", vdd, 27.0, "typical", None, None, None, "")
+    assert model.supply_order(corner(1.7)) == [1.7, 1.8, 1.9]
+    assert model.supply_order(corner(1.9)) == [1.9, 1.8, 1.7]
+    assert model.supply_order(corner(1.8)) == [1.8, 1.7, 1.9]
+
+
+def test_buffer_inputs_span_the_stack_voltages_with_a_margin():
+    rows = [(1.8, 0.0, 0, 1e-7, 0.72), (1.7, 70.0, 127, 3e-6, 1.31), (1.9, 30.0, 25, 6e-7, 0.95)]
+    for order in (rows, rows[::-1]):
+        inputs = model.buffer_inputs(order)
+        assert len(inputs) == model.BUFFER_POINTS
+        assert inputs[0] == pytest.approx(0.67) and inputs[-1] == pytest.approx(1.36)
+        assert all(later > earlier for earlier, later in zip(inputs, inputs[1:]))
+
+
+def test_a_missing_or_stale_compiled_model_is_refused(tmp_path):
+    source = tmp_path / "newkel.va"
+    source.write_text("module newkel; endmodule\n")
+    with pytest.raises(model.SimulationError, match="make model"):
+        model.check_osdi(tmp_path / "absent.osdi", source)
+    osdi = tmp_path / "newkel.osdi"
+    osdi.write_bytes(b"")
+    old = source.stat().st_mtime - 100
+    import os
+    os.utime(osdi, (old, old))
+    with pytest.raises(model.SimulationError, match="older"):
+        model.check_osdi(osdi, source)
