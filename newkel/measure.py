@@ -13,7 +13,7 @@ class NotSettled(MeasureError):
     """The run ended away from the circuit's DC state."""
 
 
-def _arrays(xs, ys, least=2):
+def series(xs, ys, least=2):
     xs = np.asarray(xs, dtype=float)
     ys = np.asarray(ys, dtype=float)
     if xs.ndim != 1 or xs.shape != ys.shape:
@@ -38,7 +38,7 @@ def reading_temperature(volts, v35, slope, trim_temp=35.0):
 
 def trim_error(temps, volts, v35, slope, low, high, trim_temp=35.0):
     """Worst |read - true| in C over temperatures low to high."""
-    temps, volts = _arrays(temps, volts)
+    temps, volts = series(temps, volts)
     inside = (temps >= low - 1e-9) & (temps <= high + 1e-9)
     if not np.any(inside) or temps[inside][0] > low + 1e-9 or temps[inside][-1] < high - 1e-9:
         raise MeasureError(f"the sweep does not reach {low} to {high} C")
@@ -48,19 +48,19 @@ def trim_error(temps, volts, v35, slope, low, high, trim_temp=35.0):
 
 def least_slope(temps, volts):
     """Least |dV/dT| between neighbouring points, in the units of volts per C."""
-    temps, volts = _arrays(temps, volts)
+    temps, volts = series(temps, volts)
     return float(np.min(np.abs(np.diff(volts) / np.diff(temps))))
 
 
 def best_fit_slope(temps, volts):
-    temps, volts = _arrays(temps, volts)
+    temps, volts = series(temps, volts)
     slope, _ = np.polyfit(temps, volts, 1)
     return float(slope)
 
 
 def nonlinearity(temps, volts):
     """Largest deviation from the least-squares line, in C."""
-    temps, volts = _arrays(temps, volts, least=3)
+    temps, volts = series(temps, volts, least=3)
     slope, offset = np.polyfit(temps, volts, 1)
     if slope == 0:
         raise MeasureError("the output does not move with temperature")
@@ -77,7 +77,7 @@ def settle_time(times, values, final, band, start=0.0):
     never settles must not pass. A run that is inside the band from start
     returns 0.
     """
-    times, values = _arrays(times, values)
+    times, values = series(times, values)
     if not band > 0:
         raise MeasureError("band must be positive")
     if start < times[0] or start > times[-1]:
@@ -120,7 +120,7 @@ def timed_figure(times, values, dc_value, end_current, dc_current, band, start):
     than its limit, so the bound fails the row, where a crash would only
     void it. Garbled input still raises.
     """
-    times, values = _arrays(times, values)
+    times, values = series(times, values)
     try:
         final_check(values[-1], dc_value, end_current, dc_current, band)
         return settle_time(times, values, dc_value, band, start), True
@@ -134,13 +134,13 @@ def timed_figure(times, values, dc_value, end_current, dc_current, band, start):
 
 def peak(times, values):
     """Largest value of a waveform."""
-    times, values = _arrays(times, values)
+    times, values = series(times, values)
     return float(np.max(values))
 
 
 def charge(times, currents, stop):
     """Trapezoidal integral of currents from the first point to stop, on the given time steps."""
-    times, currents = _arrays(times, currents)
+    times, currents = series(times, currents)
     if not times[0] <= stop <= times[-1]:
         raise MeasureError("stop lies outside the run")
     inside = times < stop
@@ -155,8 +155,8 @@ def wake_charge(times, values, currents, final, band):
     The end is the last entry into the band, so a waveform that leaves the
     band again counts the charge until it comes back for good.
     """
-    times, values = _arrays(times, values)
-    _, currents = _arrays(times, currents)
+    times, values = series(times, values)
+    _, currents = series(times, currents)
     settled = settle_time(times, values, final, band, start=times[0])
     return charge(times, currents, times[0] + settled), settled
 

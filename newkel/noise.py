@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from newkel import benches, harness, trim
+from newkel import benches, harness, measure, trim
 from newkel.harness import SimulationError
 
 START_HZ = 1.0
@@ -48,18 +48,12 @@ class NoiseError(ValueError):
 # MEASUREMENT
 
 def _spectrum(freqs, values, least=2):
-    freqs = np.asarray(freqs, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if freqs.ndim != 1 or freqs.shape != values.shape:
-        raise NoiseError("frequency and value series differ in length")
-    if len(freqs) < least:
-        raise NoiseError(f"need at least {least} points, got {len(freqs)}")
-    if not (np.all(np.isfinite(freqs)) and np.all(np.isfinite(values))):
-        raise NoiseError("a point is not finite")
+    try:
+        freqs, values = measure.series(freqs, values, least)
+    except measure.MeasureError as error:
+        raise NoiseError(f"spectrum: {error}") from error
     if freqs[0] <= 0:
         raise NoiseError("frequencies must be positive")
-    if np.any(np.diff(freqs) <= 0):
-        raise NoiseError("frequencies must rise strictly")
     return freqs, values
 
 
