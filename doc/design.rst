@@ -201,8 +201,8 @@ We first gave the three devices one V_T0, one I_s and one n(V_SB) of the
 EKV body-effect form. That left 1 to 3 mV on the stack at tt, from a bow
 against ln I that one shared n cannot follow (see the design failures). With
 each device's own parameters, the worst stack error is 0.13 to 0.16 mV over
-90 nA to 3.8 uA and 0 to 70 C at the five corners (model bench, ``fit:``
-line).
+90 nA to 3.8 uA and 0 to 70 C at the five corners (the ``fit:`` line of the
+model bench in the CI run of commit 8525111).
 
 The model bench (``python3 -m newkel.model``) runs the blocks at the corner
 through signoff's header and netlist, so it fits the drawn core's extraction,
@@ -230,7 +230,7 @@ macro. It then compares the compiled model with the macro at codes 0, 25, 64, 12
 code, 0 to 70 C in 5 C steps, at 1.7, 1.8 and 1.9 V. Code 25 and the trimmed
 code (unless it is a single bit) and the odd multiples of 5 C were never
 fitted. The worst distance is 0.19 to 0.26 mV against the 1 mV of
-model_agreement (datasheet). The block fits run the code inverters out of
+model_agreement (same run). The block fits run the code inverters out of
 the loop, so the model takes each CODE pin as its own bit. A slip in
 newkel_code therefore shows in the comparison, which is the model fault.
 

@@ -218,9 +218,9 @@ One slope factor for the whole stack in the model
         inversion and its body effect on three devices at three V_SB at
         once. The 1 mV of model_agreement needs well under half a mV here.
 :Fix: Every device has its own V_T0, k_T, I_s, m and n, with n linear in its
-      own V_SB and in T. Each device's worst error is now under 0.05 mV, and
-      the whole stack's 0.13 to 0.16 mV at the five corners (model bench,
-      ``fit:`` line).
+      own V_SB and in T. The whole stack's worst error is now 0.13 to
+      0.16 mV at the five corners (the ``fit:`` line of the model bench in
+      the CI run of commit 8525111).
 
 Bench faults
 ------------
