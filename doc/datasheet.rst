@@ -4,7 +4,8 @@ Newkel temperature sensor macro
 Newkel is a body-temperature sensor hard macro for a wearable patch chip on
 SKY130. Three diode-connected nfet_01v8_lvt are stacked in weak inversion,
 with their bodies on the substrate, so the top of the stack falls with
-temperature by about 3.5 mV/C at the typical trim code. A 7-bit PMOS mirror
+temperature by about 3.5 mV/C at the typical trim code (code 25, typical
+model's slope table). A 7-bit PMOS mirror
 DAC above a fixed base of 8 units sets the stack current from a
 beta-multiplier reference on res_xhigh_po. A two-stage Miller buffer in unity
 gain copies the stack top and drives the chip's ADC, a 5 pF sampling
@@ -14,7 +15,8 @@ The part is trimmed once, at 35 C, by choosing the code whose output is
 nearest 0.905 V. Later readings are converted through that measured point
 with the slope of the chosen code from the typical model. The macro then
 reads within 0.41 C of the true temperature from 20 to 50 C at every corner,
-against the specification's 1.5 C, and draws 5.2 uA at typical.
+against the specification's 1.5 C, and draws 5.2 uA at typical (extracted,
+CI run, both defined below).
 
 Sources of the figures
 ----------------------

@@ -163,7 +163,9 @@ model/newkel.va is the macro's Verilog-A view, with the pins VDD, VSS,
 CODE0 to CODE6, SAMPLE and OUT. OpenVAF compiles it (``make model``, into
 build/model/newkel.osdi). newkel/fit.py holds the same equations in Python
 and fits them at each corner to block runs. The fitted values go to the
-compiled model as a model card. The equations are these.
+compiled model as a model card. The equations are these. The fitted values
+quoted with them come from the cards of ``make records`` at commit 9599abf
+(build/records/CORNER/spec/records/CORNER/newkel_fit.model).
 
 * Reference. The probe unit's current, a pfet_01v8_lvt w=1 l=8 at a fixed
   0.9 V of source-drain voltage on the reference's pbias, is

@@ -51,7 +51,7 @@ XMNB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 * XMST then pours current from pbias into nref. Once nbias runs, XMSD pulls
 * kick low against the pull-up and XMST sits at Vgs < 0, so no start-up
 * current reaches the loop in operation.
-XMST nref kick pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMST nref kick pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, because it only has to start the loop
 * Four in series make one l=80 pull-up. With kick held low it draws about
 * 135 nA at tt and 27 C (operating point of one tt mismatch sample), the
 * start-up's standby cost. The kit has no pfet_01v8 bin longer than l=20.
