@@ -20,7 +20,14 @@ Vstep vdd stair dc 0 pwl(0 0 100u 0 100.1u {-step} 101u {-step} 101.1u 0 150u 0 
 + 151u {step} 151.1u 0)
 Vidd vdd vdd_bias 0
 
-Xdut vdd_bias 0 pbias nbias newkel_bias
+* POWER-DOWN DRIVE
+* PD is low unless pdpulse = 1, which holds it high from 20 us to 120 us.
+.param pdpulse = 0
+Vpd pd_in 0 dc 0 pwl(0 0 20u 0 20.005u {pdpulse*vdd} 120u {pdpulse*vdd} 120.005u 0)
+Xpd_b pd_in 0 0 vdd_bias vdd_bias pd_b sky130_fd_sc_hd__inv_1
+Xpd pd_b 0 0 vdd_bias vdd_bias pd sky130_fd_sc_hd__inv_1
+
+Xdut vdd_bias 0 pbias nbias pd pd_b newkel_bias
 
 * DAC LOAD
 Vunit unit_drain 0 0.9
@@ -102,6 +109,29 @@ let latch_kick_mv = latch_kick*1e3
 print latch_unit_na latch_idd_ua latch_kick_mv
 let latch_ratio = latch_unit_na/$op_unit
 print latch_ratio
+
+* RESTART FROM POWER-DOWN
+* Held at the second state's nodesets again, powered down from 20 us to
+* 120 us, then released. A release that starts the reference as a supply
+* ramp does ends at unit_na.
+alterparam step = 0
+alterparam pdpulse = 1
+reset
+* Trapezoidal steps rang by 50 % on the unit current after the restart at
+* ss_cold until a breakpoint reset them, so this run takes gear.
+option method=gear
+tran 50n 300u
+meas tran pd_unit_a avg i(vunit) from=100u to=120u
+meas tran pd_idd_a avg i(vidd) from=100u to=120u
+meas tran restart_a avg i(vunit) from=280u to=300u
+let unit = i(vunit)
+let error = abs(unit/restart_a - 1)
+meas tran restart_s when error=0.01 cross=last
+let pd_unit_pa = pd_unit_a*1e12
+let pd_idd_na = pd_idd_a*1e9
+let restart_us = (restart_s - 120.005e-6)*1e6
+let restart_ratio = restart_a*1e9/$op_unit
+print pd_unit_pa pd_idd_na restart_us restart_ratio
 .endc
 
 .end

@@ -11,7 +11,8 @@ Bxtc xtc 0 V={1 + (-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(temper-25) +
 Vdd vdd 0 {vdd}
 Vdds vdds 0 {vdd}
 Vref vref 0 {vdd}
-Xbias vref 0 pbias nbias newkel_bias
+* PD held low, each block's pd_b on its own supply
+Xbias vref 0 pbias nbias 0 vref newkel_bias
 Cwnbias nbias 0 60f
 
 * REFERENCE STATE
@@ -27,8 +28,8 @@ Vsample drive 0 dc 0 pulse(0 {vdd} 2u 5n 5n 100u 200u)
 Rsample drive sample 1k
 
 * DEVICE UNDER TEST
-XBUF vdd 0 nbias inp buf newkel_buffer
-XSW vdds 0 sample buf out newkel_switch
+XBUF vdd 0 nbias inp buf vdd newkel_buffer
+XSW vdds 0 sample vdds buf out newkel_switch
 XCL out 0 sky130_fd_pr__cap_mim_m3_1 w=49.3 l=49.3
 .ic v(out)=0
 

@@ -21,7 +21,11 @@ Rcode6 high CODE6 10k
 Rsample_n 0 sample_n 10k
 Xsample_driver sample_n 0 0 logic logic SAMPLE sky130_fd_sc_hd__inv_1
 
-Xdut VDD 0 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 SAMPLE OUT VBUF VD1 VD2 newkel
+* PD LOW FROM A KIT INVERTER
+Rpd_n logic pd_n 10k
+Xpd_driver pd_n 0 0 logic logic PD sky130_fd_sc_hd__inv_1
+
+Xdut VDD 0 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 SAMPLE PD OUT VBUF VD1 VD2 newkel
 Xload OUT 0 sky130_fd_pr__cap_mim_m3_1 w=49.3 l=49.3
 
 * RUNNING STATE

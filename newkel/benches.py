@@ -1,4 +1,4 @@
-"""Command benches of the macro: trim, reading, supply, settle, startup, stability.
+"""Command benches of the macro: trim, reading, supply, settle, startup, stability, wake.
 
 Each is run by signoff once for each corner and mismatch sample, in
 $SIGNOFF_DIR, and prints its figures as "name = number". Every run first
@@ -17,6 +17,7 @@ import numpy as np
 
 from newkel import harness, measure, trim
 from newkel.harness import SimulationError
+from newkel.measure import MeasureError
 
 SLOPE_TABLE = harness.ROOT / "newkel" / "slopes.csv"
 READ_TEMPS = (20.0, 35.0, 50.0)
@@ -114,6 +115,40 @@ def core_source(netlist_text):
     if before and "extracted" in before[-1].lower():
         return "its layout, " + before[-1].lstrip("* ").strip()
     return "its schematic"
+
+
+# SEEDED WALK
+# Every bench after the search starts from the search's operating point at
+# the trimmed code, 35 C and the corner's supply, and walks to its own
+# temperature and supply one short step at a time, so that Newton solves
+# each point from the one before. Source stepping from fixed nodesets found
+# a false root at fs_cold sample 18.
+
+WALK_STEP_C = 5.0
+
+
+def walk_temps(temp, step=WALK_STEP_C):
+    """Temperatures from the trim temperature to temp, at most step apart, ending at temp."""
+    if not (math.isfinite(temp) and step > 0):
+        raise ValueError("the walk needs a finite temperature and a positive step")
+    count = max(1, math.ceil(abs(temp - trim.TRIM_TEMP_C) / step - 1e-9))
+    return [round(trim.TRIM_TEMP_C + (temp - trim.TRIM_TEMP_C) * index / count, 6)
+            for index in range(1, count + 1)]
+
+
+def walk_lines(corner, temp, vdd=None):
+    """Control lines from the fixture's seed to an operating point at temp, and vdd where given.
+
+    The last operating point is left for the caller to read, with the tight
+    options still set. carry_lines() after it keeps it as the next seed.
+    """
+    before = [] if vdd is None else [f"alterparam vdd = {vdd:g}"]
+    lines = []
+    for index, each in enumerate(walk_temps(temp)):
+        if index:
+            lines += harness.carry_lines()
+        lines += at_temperature(corner, each, before) + harness.TIGHT_OP_LINES + ["op"]
+    return lines
 
 
 # TRIM BENCH
@@ -236,7 +271,8 @@ def trim_bench(corner):
 
 def reading_bench(corner, sample_at=120e-6, read_after=30e-6, window=2e-6):
     print_corner(corner, corner.temp)
-    code, v35, _ = trimmed(corner, "reading trim")
+    seeds = {}
+    code, v35, _ = trimmed(corner, "reading trim", seeds=seeds)
     slope = trim.load_slopes(SLOPE_TABLE)[code]
     stop = sample_at + read_after
 
@@ -249,9 +285,11 @@ def reading_bench(corner, sample_at=120e-6, read_after=30e-6, window=2e-6):
             f"meas tran out_read avg v(OUT) from={stop - window:g} to={stop:g}",
             f"echo read {vdd:g} {temp:g} $&out_read",
         ]
-    fixture = harness.fixture(code, sample_at=sample_at)
+    fixture = harness.fixture(code, sample_at=sample_at, seed=seeds[code])
     text = harness.deck(corner, "* reading", fixture, "\n".join(control))
-    rows = harness.records(harness.run(corner, "reading", text), "read")
+    output = harness.run(corner, "reading", text)
+    note(f"reading: {harness.fallbacks(output)} operating points left Newton for a fallback")
+    rows = harness.records(output, "read")
     if len(rows) != len(cases):
         raise SimulationError(f"reading returned {len(rows)} of {len(cases)} samples")
 
@@ -267,25 +305,37 @@ def reading_bench(corner, sample_at=120e-6, read_after=30e-6, window=2e-6):
 
 def supply_bench(corner):
     print_corner(corner, corner.temp)
-    code, _, _ = trimmed(corner, "supply trim")
-    supplies = np.round(np.linspace(1.7, 1.9, 11), 3)
-    control = []
-    for vdd in supplies:
-        control += at_temperature(corner, corner.temp, [f"alterparam vdd = {vdd:g}"])
-        lines, out = harness.precise_lines("v(OUT)", "out")
-        control += ["op", *lines, f"echo supply {vdd:g} {out}"]
-    text = harness.deck(corner, "* supply sweep", harness.fixture(code), "\n".join(control))
-    rows = harness.records(harness.run(corner, "supply", text), "supply")
-    if len(rows) != len(supplies):
+    seeds = {}
+    code, _, _ = trimmed(corner, "supply trim", seeds=seeds)
+    supplies = [round(float(vdd), 3) for vdd in np.linspace(1.7, 1.9, 11)]
+
+    # From the corner's own supply each way, every point seeded by the one before
+    home = min(supplies, key=lambda vdd: abs(vdd - corner.vdd))
+    down = [vdd for vdd in supplies if vdd <= home][::-1]
+    up = [vdd for vdd in supplies if vdd > home]
+    control = walk_lines(corner, corner.temp, home) + harness.carry_lines(["home"])
+    for leg in (down, up):
+        control += harness.restore_lines("home")
+        for vdd in leg:
+            lines, out = harness.precise_lines("v(OUT)", "out")
+            control += at_temperature(corner, corner.temp, [f"alterparam vdd = {vdd:g}"]) + harness.TIGHT_OP_LINES
+            control += ["op", *lines, f"echo supply {vdd:g} {out} {harness.state_echo()}", *harness.carry_lines()]
+    fixture = harness.fixture(code, seed=seeds[code])
+    output = harness.run(corner, "supply", harness.deck(corner, "* supply sweep", fixture, "\n".join(control)))
+    note(f"supply: {harness.fallbacks(output)} operating points left Newton for a fallback")
+    rows = sorted(harness.records(output, "supply"))
+    if [row[0] for row in rows] != supplies:
         raise SimulationError(f"supply sweep returned {len(rows)} of {len(supplies)} points")
+    for row in rows:
+        harness.check_rails(row[3:], row[0], f"supply sweep at {row[0]:g} V")
     volts = [harness.join_precise(row[1], row[2]) for row in rows]
     figure("shift_mv", (max(volts) - min(volts)) * 1e3)
 
 
 # SETTLE AND STARTUP
 
-def dc_reference_lines():
-    return ["op", "echo final $&v(OUT) $&i(Vsupply)"]
+def final_lines():
+    return ["echo final $&v(OUT) $&i(Vsupply) " + harness.state_echo()]
 
 
 def waveform_lines(stop, step):
@@ -299,32 +349,41 @@ def waveform_lines(stop, step):
     ]
 
 
-def read_waveform(corner):
-    path = corner.workdir / "waveform.txt"
+def read_waveform(corner, name="waveform.txt"):
+    path = corner.workdir / name
     if not path.exists():
-        raise SimulationError("the transient wrote no waveform")
+        raise SimulationError(f"the transient wrote no {name}")
     lines = path.read_text().splitlines()
     if len(lines) < 3:
-        raise SimulationError("the waveform is empty")
+        raise SimulationError(f"{name} is empty")
     if lines[0].lower().split() != ["time", "v(out)", "i(vsupply)"]:
-        raise SimulationError(f"the waveform has columns {lines[0].split()}, expected time v(OUT) i(Vsupply)")
+        raise SimulationError(f"{name} has columns {lines[0].split()}, expected time v(OUT) i(Vsupply)")
     data = np.loadtxt(lines[1:], ndmin=2)
     if data.shape[1] != 3:
-        raise SimulationError("the waveform has the wrong columns")
+        raise SimulationError(f"{name} has the wrong columns")
     times, indices = np.unique(data[:, 0], return_index=True)
     return times, data[indices, 1], data[indices, 2]
 
 
+def final_state(output, name, vdd):
+    """OUT and the supply current of the DC point that a timed run is judged against."""
+    final = harness.records(output, "final")
+    if len(final) != 1:
+        raise SimulationError(f"{name}: the DC final value is missing")
+    harness.check_rails(final[0][2:], vdd, f"{name} DC point")
+    return final[0][0], -final[0][1]
+
+
 def timed_run(corner, name, code, fixture, extra_control, start, wake=False):
-    control = at_temperature(corner, corner.temp) + dc_reference_lines()
+    control = walk_lines(corner, corner.temp) + final_lines()
     control += at_temperature(corner, corner.temp) + extra_control
     text = harness.deck(corner, f"* {name}", fixture, "\n".join(control))
     output = harness.run(corner, name, text)
-    final = harness.records(output, "final")
+    note(f"{name}: {harness.fallbacks(output)} operating points left Newton for a fallback")
+    dc_value, dc_current = final_state(output, name, corner.vdd)
     transient = harness.records(output, "transient")
-    if len(final) != 1 or len(transient) != 1:
-        raise SimulationError(f"{name}: final value or end current missing")
-    dc_value, dc_current = final[0][0], -final[0][1]
+    if len(transient) != 1:
+        raise SimulationError(f"{name}: the end current is missing")
     times, values, currents = read_waveform(corner)
     note(f"final value {dc_value:.6f} V at DC, {values[-1]:.6f} V at the end; "
          f"supply {dc_current * 1e6:.4f} uA at DC, {-transient[0][0] * 1e6:.4f} uA at the end")
@@ -352,10 +411,12 @@ def settle_bench(corner, sample_at=1e-6, stop=41e-6):
     # 40 us after SAMPLE, twice the settling row's limit, so a run that never
     # settles prints a lower bound that fails the row
     print_corner(corner, corner.temp)
-    code, _, _ = trimmed(corner, "settle trim")
+    seeds = {}
+    code, _, _ = trimmed(corner, "settle trim", seeds=seeds)
     # OUT is held at 0 V through the initial operating point, so the ADC's
     # capacitor is empty when SAMPLE rises.
-    fixture = harness.fixture(code, sample_at=sample_at, supply_ramp=False, extra=".ic v(OUT)=0")
+    fixture = harness.fixture(code, sample_at=sample_at, supply_ramp=False, extra=".ic v(OUT)=0",
+                              seed=seeds[code])
     settle = timed_run(corner, "settle", code, fixture, waveform_lines(stop, 20e-9), sample_at + 2.5e-9)
     figure("settle_us", settle * 1e6)
 
@@ -364,10 +425,115 @@ def startup_bench(corner, stop=200e-6):
     # twice the startup row's limit, so a circuit that never starts prints a
     # lower bound that fails the row
     print_corner(corner, corner.temp)
-    code, _, _ = trimmed(corner, "startup trim")
-    fixture = harness.fixture(code)
+    seeds = {}
+    code, _, _ = trimmed(corner, "startup trim", seeds=seeds)
+    fixture = harness.fixture(code, seed=seeds[code])
     startup = timed_run(corner, "startup", code, fixture, waveform_lines(stop, 100e-9), 0.0, wake=True)
     figure("startup_us", startup * 1e6)
+
+
+# WAKE-UP FROM POWER-DOWN
+
+WAKE_TEMPS = (0.0, 70.0)
+WAKE_BAND_V = 1e-3
+
+
+def adc_reset_lines(start, stop):
+    """A kit nfet that empties the ADC's capacitor from start to stop, as the ADC does between samples."""
+    return "\n".join([
+        "* ADC CAPACITOR RESET",
+        f"Vadc_reset adc_reset_source 0 dc 0 pwl(0 0 {start:.9g} 0 {start + harness.EDGE_S:.9g} {{vdd}} "
+        f"{stop:.9g} {{vdd}} {stop + harness.EDGE_S:.9g} 0)",
+        f"Radc_reset adc_reset_source adc_reset {harness.SOURCE_OHMS:g}",
+        "Xadc_reset OUT adc_reset 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+    ])
+
+
+def wake_run(corner, code, seed, temp, start=20e-6, hold=1e-3, after=200e-6, window=200e-6):
+    """PD high from start for hold, then low; returns wake-up time, power-down current and wake-up charge.
+
+    The time and charge are None when the run never reaches its DC state.
+    The ADC's capacitor is emptied in the middle of the power-down, so OUT
+    must come back through the switch, as after a supply ramp.
+    """
+    fall = start + hold
+    stop = fall + after
+    name = f"wake_{temp:g}c"
+    fixture = harness.fixture(code, supply_ramp=False, seed=seed, power_down=[(start, fall)],
+                              extra=adc_reset_lines(start + 0.2 * hold, fall - 0.2 * hold))
+    control = walk_lines(corner, temp) + final_lines()
+    control += at_temperature(corner, temp) + [
+        # Trapezoidal steps ring on the supply current after each edge, which
+        # swamps a nA power-down current.
+        "option method=gear",
+        f"tran 100n {stop:g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt v(OUT) i(Vsupply)",
+        f"meas tran pd_current avg i(Vsupply) from={fall - window:g} to={fall:g}",
+        f"meas tran out_released find v(OUT) at={fall:g}",
+        f"meas tran idle_end avg i(Vsupply) from={stop - 0.05 * after:g} to={stop:g}",
+        "echo transient $&pd_current $&out_released $&idle_end",
+    ]
+    output = harness.run(corner, name, harness.deck(corner, f"* wake-up at {temp:g} C", fixture, "\n".join(control)))
+    note(f"{name}: {harness.fallbacks(output)} operating points left Newton for a fallback")
+    dc_value, dc_current = final_state(output, name, corner.vdd)
+    transient = harness.records(output, "transient")
+    if len(transient) != 1 or len(transient[0]) != 3:
+        raise SimulationError(f"{name}: the power-down and end currents are missing")
+    pd_current, released, end_current = -transient[0][0], transient[0][1], -transient[0][2]
+    times, values, currents = read_waveform(corner, f"{name}.txt")
+    note(f"{temp:g} C: OUT {dc_value:.6f} V and {dc_current * 1e6:.4f} uA at DC, {values[-1]:.6f} V and "
+         f"{end_current * 1e6:.4f} uA at the end; {pd_current * 1e9:.4f} nA in power-down, "
+         f"OUT {released * 1e3:.3f} mV when PD falls")
+    seconds, settled = measure.timed_figure(times, values, dc_value, end_current, dc_current, WAKE_BAND_V,
+                                            fall + harness.EDGE_S)
+    if not settled:
+        note(f"{temp:g} C: the run ended away from its DC state, so it gives no wake-up figures")
+        return None, pd_current, None
+    after_fall = times >= fall
+    coulombs, _ = measure.wake_charge(times[after_fall], values[after_fall], -currents[after_fall], dc_value,
+                                      WAKE_BAND_V)
+    note(f"{temp:g} C: awake {seconds * 1e6:.3f} us after PD falls, {coulombs * 1e9:.4f} nC drawn until then")
+    return seconds, pd_current, coulombs
+
+
+def worst_wake(results):
+    """Latest wake-up, largest power-down current and largest charge over the runs.
+
+    A run that never woke gives no time or charge, so the worst of those is
+    None whenever one is None: a part that fails at one temperature prints
+    no wake-up figure.
+    """
+    if not results:
+        raise MeasureError("no wake-up runs")
+    times = [result[0] for result in results]
+    charges = [result[2] for result in results]
+    currents = [result[1] for result in results]
+    for value in currents + [value for value in times + charges if value is not None]:
+        if not math.isfinite(value):
+            raise MeasureError("a wake-up figure is not finite")
+    latest = None if None in times else max(times)
+    charge = None if None in charges else max(charges)
+    return latest, max(currents), charge
+
+
+def wake_bench(corner):
+    """Trims, then powers the macro down for 1 ms and up again at 0 C and at 70 C."""
+    print_corner(corner, corner.temp)
+    seeds = {}
+    code, _, _ = trimmed(corner, "wake trim", seeds=seeds)
+    results = []
+    for temp in WAKE_TEMPS:
+        note(f"xhigh_tc {harness.xhigh_tc(temp, corner.sheet_resistance):.7f} at {temp:g} C")
+        results.append(wake_run(corner, code, seeds[code], temp))
+    latest, current, charge = worst_wake(results)
+    figure("pd_na", current * 1e9)
+    if latest is None:
+        note("no wake_us or wake_charge_nc, because a run never reached its DC state")
+        return
+    figure("wake_us", latest * 1e6)
+    figure("wake_charge_nc", charge * 1e9)
 
 
 # STABILITY
@@ -382,8 +548,8 @@ def open_buffer(netlist_text):
     if not match:
         raise SimulationError("newkel_buffer is not in the netlist")
     ports = match.group(1).split()
-    if len(ports) != 5:
-        raise SimulationError(f"newkel_buffer has ports {ports}, expected vdd vss nbias inp out")
+    if len(ports) != 6:
+        raise SimulationError(f"newkel_buffer has ports {ports}, expected vdd vss nbias inp out pd_b")
     out = ports[4]
     body = match.group(2).replace("\n+", " ")
     lines, found = [], 0
@@ -414,11 +580,12 @@ def open_top(top_text):
 
 def stability_bench(corner):
     print_corner(corner, corner.temp)
-    code, _, _ = trimmed(corner, "stability trim")
+    seeds = {}
+    code, _, _ = trimmed(corner, "stability trim", seeds=seeds)
     copies = open_buffer(corner.netlist.read_text()) + open_top(harness.TOP_NETLIST.read_text())
-    fixture = harness.fixture(code).replace(
-        "Xdut VDD 0 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 SAMPLE OUT VBUF VD1 VD2 newkel",
-        "Xdut VDD 0 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 SAMPLE OUT VBUF VD1 VD2 INN newkel_open")
+    fixture = harness.fixture(code, seed=seeds[code]).replace(
+        "Xdut VDD 0 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 SAMPLE PD OUT VBUF VD1 VD2 newkel",
+        "Xdut VDD 0 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 SAMPLE PD OUT VBUF VD1 VD2 INN newkel_open")
     fixture = fixture.replace("Vsample_n sample_n_source 0 dc 0", "Vsample_n sample_n_source 0 dc {vdd*sample_off}")
     # The inductor closes the loop at DC and opens it for the ac test signal.
     fixture = ".param sample_off = 0\n" + fixture + (
@@ -426,7 +593,8 @@ def stability_bench(corner):
         "Lbreak VBUF INN 1e9\n"
         "Cinject INN inject 1\n"
         "Vinject inject 0 dc 0 ac 1\n")
-    control = []
+    # The walk runs with the switch closed, and both ac runs start from its end.
+    control = walk_lines(corner, corner.temp) + final_lines() + harness.carry_lines()
     for state, off in (("closed", 0), ("open", 1)):
         control += at_temperature(corner, corner.temp, [f"alterparam sample_off = {off}"])
         control += [
@@ -440,7 +608,9 @@ def stability_bench(corner):
         ]
     text = harness.deck(corner, "* stability", copies + fixture, "\n".join(control))
     # the copies carry their own subcircuits, so the deck includes the top after them
-    harness.run(corner, "stability", text)
+    output = harness.run(corner, "stability", text)
+    note(f"stability: {harness.fallbacks(output)} operating points left Newton for a fallback")
+    final_state(output, "stability", corner.vdd)
     margins = []
     for state in ("closed", "open"):
         path = corner.workdir / f"loop_{state}.txt"
@@ -460,6 +630,7 @@ BENCHES = {
     "settle": settle_bench,
     "startup": startup_bench,
     "stability": stability_bench,
+    "wake": wake_bench,
 }
 
 
@@ -467,7 +638,7 @@ BENCHES = {
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" \
     / "sky130_fd_sc_hd.spice"
-LOGIC_CELL = "sky130_fd_sc_hd__inv_1"
+LOGIC_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+")
 
 
 def kit_subcircuit(name, library=KIT_CELLS):
@@ -490,7 +661,8 @@ def with_blocks(corner, blocks):
         if not path.exists():
             raise SimulationError(f"no schematic for {block}")
         parts.append(path.read_text())
-    parts.append(kit_subcircuit(LOGIC_CELL))
+    cells = sorted({name for part in parts[1:] for name in LOGIC_CELL.findall(part)})
+    parts += [kit_subcircuit(name) for name in cells]
     combined = corner.workdir / "cells_with_blocks.spice"
     combined.write_text("\n".join(parts) + "\n")
     corner.netlist = combined

@@ -23,12 +23,13 @@ MAX_JOBS = 4
 # Figures that a bench must print, beyond those that a row reads
 EXPECTED = {
     "bias_block": ["unit_na", "nbias_na", "supply_pct", "startup_us", "idd_ua", "op_error_pct",
-                   "latch_unit_na"],
+                   "latch_unit_na", "pd_idd_na", "restart_us", "restart_ratio"],
     "buffer_block": ["offset_mv", "settle_us", "slew_v_per_us", "supply_shift_mv", "pm_deg"],
     "switch_leak": ["lvt_0c_na", "std_0c_pa", "lvt_70c_na", "std_70c_pa"],
     "inversion": ["gmid_ratio", "stack_ua"],
     "linearity": ["nonlinearity_c", "fit_slope_mv_per_c"],
     "startup": ["code", "residual_mv", "startup_us"],
+    "wake": ["code", "residual_mv", "wake_us", "pd_na", "wake_charge_nc"],
 }
 
 # Block figures that measure exactly the quantity of a row's figure
@@ -48,6 +49,10 @@ MEANINGS = [
      "10 us supply ramp"),
     ("bias_block", "latch_unit_na", "unit current 300 us after a start at the second state's "
      "nodesets and two 50 mV supply steps, equal to unit_na where the reference has one state"),
+    ("bias_block", "pd_idd_na", "supply current of the reference alone in power-down"),
+    ("bias_block", "restart_us", "unit current within 1% of its final value after PD falls, from the "
+     "second state's nodesets and 100 us of power-down"),
+    ("bias_block", "restart_ratio", "unit current 180 us after PD falls over the running one"),
     ("buffer_block", "bias_ua", "supply current of the newkel_bias that biases the buffer"),
     ("switch_leak", "std_0c_pa", "leakage of one off trim bit switch (pfet_01v8) at 0 C, "
      "and std_70c_pa at 70 C"),

@@ -100,24 +100,20 @@ def alter_code_lines(code, vdd):
     return [f"alter Vcode{bit} dc = {vdd * value:g}" for bit, value in enumerate(code_bits(code))]
 
 
-def fixture(code=25, sample_at=None, supply_ramp=True, extra="", seed=None):
+def fixture(code=25, sample_at=None, supply_ramp=True, extra="", seed=None, power_down=()):
     """The whole macro in its testbench.
 
     The supply, the code pins and the chip's logic supply ramp together over
     RAMP_S in transient; operating points take the DC values, with SAMPLE
-    high. SAMPLE comes from a kit inverter on the logic supply. In transient
-    it is high from the start with sample_at=None, otherwise it rises at
-    sample_at with a 5 ns edge. With a seed (net to value, see SEED_NETS),
-    the nodesets are parameters that carry_lines() and restore_lines() move.
+    high and PD low. SAMPLE and PD come from kit inverters on the logic
+    supply. In transient SAMPLE is high from the start with sample_at=None,
+    otherwise it rises at sample_at with a 5 ns edge. PD is low throughout,
+    or high from each (rise, fall) pair of power_down to the next, with
+    5 ns edges. With a seed (net to value, see SEED_NETS), the nodesets are
+    parameters that carry_lines() and restore_lines() move.
     """
     bits = code_bits(code)
-    reference = seed_lines(seed) if seed is not None else [
-        "* Operating points of the beta multiplier also have a zero-current",
-        "* solution. These nodesets start every DC solution near the running",
-        "* state. Where Newton fails from them, ngspice steps the sources up from",
-        "* zero, which ignores them.",
-        ".nodeset v(xdut.pbias)={vdd-0.52} v(xdut.nbias)=0.6 v(xdut.xbias.nref)=0.39 v(xdut.xbias.vcas)=0.6",
-    ]
+    reference = seed_lines(FIRST_SEED if seed is None else seed)
     lines = [".param xhigh_tc = 1"]
     lines.append(".param " + " ".join(f"b{bit}={value}" for bit, value in enumerate(bits)))
     ramp = f" pwl(0 0 {RAMP_S:g} {{vdd}})" if supply_ramp else ""
@@ -143,12 +139,15 @@ def fixture(code=25, sample_at=None, supply_ramp=True, extra="", seed=None):
         f"Vsample_n sample_n_source 0 {sample_wave}",
         f"Rsample_n sample_n_source sample_n {SOURCE_OHMS:g}",
         "Xsample_driver sample_n 0 0 logic logic SAMPLE sky130_fd_sc_hd__inv_1",
+        f"Vpd_n pd_n_source 0 {power_down_wave(power_down, supply_ramp)}",
+        f"Rpd_n pd_n_source pd_n {SOURCE_OHMS:g}",
+        "Xpd_driver pd_n 0 0 logic logic PD sky130_fd_sc_hd__inv_1",
         "",
         "* REFERENCE STATE",
         *reference,
         "",
         "* MACRO",
-        "Xdut VDD 0 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 SAMPLE OUT VBUF VD1 VD2 newkel",
+        "Xdut VDD 0 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 SAMPLE PD OUT VBUF VD1 VD2 newkel",
         "",
         "* ADC SAMPLING CAPACITOR",
         "Xload OUT 0 sky130_fd_pr__cap_mim_m3_1 w=49.3 l=49.3",
@@ -165,6 +164,27 @@ def fixture(code=25, sample_at=None, supply_ramp=True, extra="", seed=None):
     if extra:
         lines += ["", extra]
     return "\n".join(lines) + "\n"
+
+
+EDGE_S = 5e-9
+
+
+def power_down_wave(power_down, supply_ramp):
+    """Source of the PD driver's input, high (PD low) at DC; power_down holds (rise, fall) times of PD."""
+    times = [float(time) for pair in power_down for time in pair]
+    if any(len(pair) != 2 for pair in power_down):
+        raise ValueError("each power-down interval needs a rise and a fall")
+    if not all(math.isfinite(time) for time in times):
+        raise ValueError("power-down times must be finite")
+    start = RAMP_S if supply_ramp else 0.0
+    if any(later - earlier <= EDGE_S for earlier, later in zip([start] + times, times)):
+        raise ValueError(f"power-down edges must rise in time after {start:g} s, at least {EDGE_S:g} s apart")
+    if not power_down:
+        return "dc {vdd}" + (f" pwl(0 0 {RAMP_S:g} {{vdd}})" if supply_ramp else "")
+    points = [f"0 0 {RAMP_S:g} {{vdd}}"] if supply_ramp else ["0 {vdd}"]
+    for rise, fall in power_down:
+        points += [f"{rise:.9g} {{vdd}} {rise + EDGE_S:.9g} 0", f"{fall:.9g} 0 {fall + EDGE_S:.9g} {{vdd}}"]
+    return "dc {vdd} pwl(" + " ".join(points) + ")"
 
 
 # SEEDED OPERATING POINTS

@@ -52,7 +52,7 @@ def reference_run(corner):
     """Probe unit current and pbias of the reference alone, at each fit temperature and supply."""
     body = "\n".join([
         "Vdd vdd 0 {vdd}",
-        "Xbias vdd 0 pbias nbias newkel_bias",
+        "Xbias vdd 0 pbias nbias 0 vdd newkel_bias",
         f"Vprobe probe 0 {{vdd-{fit.VSD_PROBE:g}}}",
         f"Xprobe probe pbias vdd vdd {UNIT_LINE}",
         REFERENCE_NODESET,
@@ -146,8 +146,8 @@ def buffer_run(corner, reference, inputs):
         "Vdd vdd 0 {vdd}",
         "Vnbias nbias 0 dc 0.6",
         "Vin inp 0 dc 0.9",
-        "Xbuffer vdd 0 nbias inp vbuf newkel_buffer",
-        "Xswitch vdd 0 vdd vbuf out newkel_switch",
+        "Xbuffer vdd 0 nbias inp vbuf vdd newkel_buffer",
+        "Xswitch vdd 0 vdd vdd vbuf out newkel_switch",
         "Xload out 0 sky130_fd_pr__cap_mim_m3_1 w=49.3 l=49.3",
     ])
     control = []
@@ -174,7 +174,7 @@ def switch_run(corner):
         "Vsample sample 0 dc {vdd}",
         "Vin in 0 dc 0.9",
         "Vout out 0 dc 0.899",
-        "Xswitch vdd 0 sample in out newkel_switch",
+        "Xswitch vdd 0 sample vdd in out newkel_switch",
     ])
     control = []
     for temp in DAC_TEMPS:

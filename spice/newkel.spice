@@ -1,11 +1,13 @@
-.subckt newkel VDD VSS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 SAMPLE OUT VBUF VD1 VD2
+.subckt newkel VDD VSS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 SAMPLE PD OUT VBUF VD1 VD2
 
 * BLOCKS
-Xbias VDD VSS pbias nbias newkel_bias
-Xcode VDD VSS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 sw0 sw1 sw2 sw3 sw4 sw5 sw6 newkel_code
+* ngspice folds case, so the buffered power-down nets are down and down_b,
+* apart from the PD pin.
+Xbias VDD VSS pbias nbias down down_b newkel_bias
+Xcode VDD VSS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 PD sw0 sw1 sw2 sw3 sw4 sw5 sw6 down down_b newkel_code
 Xcore VDD VSS pbias sw0 sw1 sw2 sw3 sw4 sw5 sw6 VD1 VD2 vd3 newkel_core
-Xbuffer VDD VSS nbias vd3 VBUF newkel_buffer
-Xswitch VDD VSS SAMPLE VBUF OUT newkel_switch
+Xbuffer VDD VSS nbias vd3 VBUF down_b newkel_buffer
+Xswitch VDD VSS SAMPLE down_b VBUF OUT newkel_switch
 
 * WIRE ESTIMATES
 * Routing between the blocks, from a floorplan of about 250 by 200 um.

@@ -1,4 +1,4 @@
-.subckt newkel_bias vdd vss pbias nbias
+.subckt newkel_bias vdd vss pbias nbias pd pd_b
 
 * PMOS UNITS
 * Every mirror device gated by pbias is the trim DAC unit, so the array can be laid out common-centroid.
@@ -55,15 +55,29 @@ XMST nref kick pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1
 * Four in series make one l=80 pull-up. With kick held low it draws about
 * 135 nA at tt and 27 C (operating point of one tt mismatch sample), the
 * start-up's standby cost. The kit has no pfet_01v8 bin longer than l=20.
-XMSU1 pull1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMSU2 pull2 vss pull1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMSU3 pull3 vss pull2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMSU4 kick vss pull3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Their gates take pd, so the chain is off in power-down and turns on with
+* the rest of the macro when PD falls.
+XMSU1 pull1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSU2 pull2 pd pull1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSU3 pull3 pd pull2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSU4 kick pd pull3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * Four buffer sink units. One unit let the reference hold a second state at
 * ss and sf, 0 C (1.2 uA a DAC unit): with nbias starved it could not pull
 * kick down against the pull-up, and the kick held pbias low. Four pull kick
 * down from a quarter of the nbias current, and kick rests near 5 mV.
 XMSD kick nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* POWER-DOWN
+* Every branch is cut at its gate net. kick and vcas go to vss with the
+* rest: kick high would let XMST join the pbias pull-up to the nref
+* pull-down, and vcas at vdd would forward-bias XMNV. Each node has only
+* off devices left on it, so minimum-width devices hold it, and l=1 keeps
+* their off leakage in operation in the fA range.
+XMPP pbias pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ every pbias unit off, the trim DAC with them
+XMPN nbias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ buffer tail and sinks off
+XMPR nref pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ beta multiplier off
+XMPC vcas pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascodes off
+XMPK kick pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ start-up device off, ready to kick on release
 
 * WIRE LOADS
 * wire estimate

@@ -1,4 +1,4 @@
-.subckt newkel_buffer vdd vss nbias inp out
+.subckt newkel_buffer vdd vss nbias inp out pd_b
 
 * INPUT PAIR AND MIRROR LOAD
 XM1 stage1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt keeps the tail saturated at 0.6 V in, 48 um2 for offset
@@ -10,6 +10,9 @@ XM5 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 * SECOND STAGE
 XM6 out stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ wide for about 45 uS, l=1.5 brings stage1 near the mirror node to cut systematic offset
 XM7 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12 mult=12 $ 3 uA keeps the second pole well above GBW with 5 pF on out
+
+* POWER-DOWN
+XM8 stage1 pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds XM6 off while nbias is pulled down; minimum size, since nothing else drives stage1 then
 
 * MILLER COMPENSATION
 XC1 zero out sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 1.9 pF gives about 0.7 MHz GBW and 0.34 V/us with the 0.75 uA tail

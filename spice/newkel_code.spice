@@ -1,4 +1,4 @@
-.subckt newkel_code vdd vss code0 code1 code2 code3 code4 code5 code6 sw0 sw1 sw2 sw3 sw4 sw5 sw6
+.subckt newkel_code vdd vss code0 code1 code2 code3 code4 code5 code6 power_down sw0 sw1 sw2 sw3 sw4 sw5 sw6 pd pd_b
 
 * CODE INVERTERS
 * One kit inverter a bit on the macro's own supply. A high bit pulls its
@@ -12,6 +12,12 @@ X4 code4 vss vss vdd vdd sw4 sky130_fd_sc_hd__inv_1
 X5 code5 vss vss vdd vdd sw5 sky130_fd_sc_hd__inv_1
 X6 code6 vss vss vdd vdd sw6 sky130_fd_sc_hd__inv_1
 
+* POWER-DOWN DRIVE
+* Two kit inverters square up the PD pin on the macro's own supply, so the
+* power-down devices see full rails whatever the chip's logic level.
+XPD0 power_down vss vss vdd vdd pd_b sky130_fd_sc_hd__inv_1
+XPD1 pd_b vss vss vdd vdd pd sky130_fd_sc_hd__inv_1
+
 * WIRE ESTIMATES
 * Gate lines run from the inverter row across the mirror array.
 Cwsw0 sw0 vss 15f
@@ -21,4 +27,6 @@ Cwsw3 sw3 vss 15f
 Cwsw4 sw4 vss 15f
 Cwsw5 sw5 vss 15f
 Cwsw6 sw6 vss 15f
+Cwpd pd vss 20f $ wire estimate, to the reference
+Cwpd_b pd_b vss 25f $ wire estimate, to the reference, buffer and switch
 .ends newkel_code

@@ -34,8 +34,11 @@ def test_with_blocks_adds_schematics_after_the_extraction(tmp_path, monkeypatch)
     text = drawn.netlist.read_text()
     assert drawn.netlist == tmp_path / "cells_with_blocks.spice"
     order = [text.index(".subckt newkel_core"), text.index(".subckt newkel_bias"),
-             text.index(".subckt newkel_switch"), text.index(".subckt sky130_fd_sc_hd__inv_1")]
+             text.index(".subckt newkel_switch"), text.index(".subckt sky130_fd_sc_hd__inv_1"),
+             text.index(".subckt sky130_fd_sc_hd__nand2_1")]
     assert order == sorted(order)
+    assert text.count(".subckt sky130_fd_sc_hd__") == 2
+    assert ".subckt sky130_fd_sc_hd__inv_2" not in text
 
 
 def test_with_blocks_missing_schematic_fails(tmp_path):

@@ -86,6 +86,32 @@ def test_fixture_puts_the_code_on_the_pins():
     assert "newkel" in text and "cap_mim_m3_1" in text
 
 
+def test_fixture_holds_pd_low_through_its_driver():
+    text = harness.fixture(5)
+    assert "Vpd_n pd_n_source 0 dc {vdd} pwl(0 0 1e-05 {vdd})" in text
+    assert "Xpd_driver pd_n 0 0 logic logic PD sky130_fd_sc_hd__inv_1" in text
+    assert " SAMPLE PD OUT VBUF VD1 VD2 newkel" in text
+    assert "Vpd_n pd_n_source 0 dc {vdd}\n" in harness.fixture(5, supply_ramp=False)
+
+
+def test_power_down_wave_raises_pd_over_each_interval():
+    # PD is the driver's inverse, so its input falls at each rise of PD
+    wave = harness.power_down_wave([(20e-6, 1.02e-3)], supply_ramp=False)
+    assert wave == "dc {vdd} pwl(0 {vdd} 2e-05 {vdd} 2.0005e-05 0 0.00102 0 0.001020005 {vdd})"
+    ramped = harness.power_down_wave([(50e-6, 80e-6), (100e-6, 200e-6)], supply_ramp=True)
+    assert ramped.startswith("dc {vdd} pwl(0 0 1e-05 {vdd} 5e-05 {vdd} 5.0005e-05 0 8e-05 0 ")
+    assert ramped.endswith("0.0002 0 0.000200005 {vdd})")
+
+
+@pytest.mark.parametrize("intervals", [
+    [(20e-6,)], [(1e-3, 20e-6)], [(20e-6, 1e-3), (0.5e-3, 2e-3)], [(5e-6, 1e-3)],
+    [(20e-6, float("nan"))], [(20e-6, 20e-6 + 1e-9)],
+])
+def test_power_down_wave_refuses_unordered_or_garbled_times(intervals):
+    with pytest.raises(ValueError):
+        harness.power_down_wave(intervals, supply_ramp=True)
+
+
 # OUTPUT PARSING
 
 def test_records():
@@ -102,7 +128,7 @@ def test_records_garbled(line):
 
 # LOOP BREAK FOR THE STABILITY BENCH
 
-BUFFER = """.subckt newkel_buffer vdd vss nbias inp out
+BUFFER = """.subckt newkel_buffer vdd vss nbias inp out pd_b
 XMP1 n1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2
 XMP2 n2 out tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2
 XM7 out n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1
@@ -112,7 +138,7 @@ XM7 out n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1
 
 def test_open_buffer_moves_the_inverting_gate_alone():
     text = benches.open_buffer(BUFFER)
-    assert ".subckt newkel_buffer_open vdd vss nbias inp out inn" in text
+    assert ".subckt newkel_buffer_open vdd vss nbias inp out pd_b inn" in text
     assert "XMP2 n2 inn tail vss" in text
     assert "XMP1 n1 inp tail vss" in text
     assert "XM7 out n2 vdd vdd" in text
@@ -233,7 +259,8 @@ def test_seeded_fixture_carries_parameters_in_its_nodesets():
     assert ".nodeset v(xdut.pbias)={seed0} v(xdut.nbias)={seed1}" in text
     assert "v(xdut.xbuffer.tail)={seed14}" in text
     assert "{vdd-0.52}" not in text
-    assert "v(xdut.pbias)={vdd-0.52}" in harness.fixture(4)
+    unseeded = harness.fixture(4)
+    assert "seed0={vdd-0.52}" in unseeded and ".nodeset v(xdut.pbias)={seed0}" in unseeded
 
 
 def test_first_seed_keeps_its_expressions():
