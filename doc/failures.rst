@@ -222,6 +222,20 @@ One slope factor for the whole stack in the model
       0.16 mV at the five corners (the ``fit:`` line of the model bench in
       the CI run of commit 8525111).
 
+Power-down pin joined to an internal net
+----------------------------------------
+
+:Seen: First cut of the wake bench at tt, 2026-12-25, before commit 213507b:
+       pd_na = 6389 nA at 70 C, the running current, and the ADC reset
+       drew 423 uA through a switch that should have been open.
+:Cause: ngspice folds the case of names. The top level named the buffered
+        power-down net pd, the output of the second kit inverter, and the
+        pin PD was the same node. That inverter fought the bench's PD
+        driver, so the macro never powered down.
+:Fix: The buffered nets are down and down_b at the top level. The same
+      bench then gave 0.18 nA at 0 C and 0.92 nA at 70 C in power-down, and
+      a wake-up of 35.8 us (wake, tt, commit 213507b).
+
 Bench faults
 ------------
 
@@ -249,3 +263,9 @@ These broke benches, not the circuit, and are kept because they cost runs.
   3.30), which put 4.8 mV of false offset into the fit. The buffer is now
   fitted alone, with nbias from a source at the value that the reference run
   found, one operating point at a time.
+- The reference's restart from power-down in the bias bench read 30.0 us at
+  ss_cold, ff_hot, fs_cold and sf_hot in its first cut (bias_block, before
+  commit 213507b). The unit current rang between 5.8 and 19.2 nA under
+  trapezoidal integration while pbias stood still, until the breakpoint at
+  150 us reset the integrator. That transient now runs with gear, and reads
+  12.9 to 16.5 us.
