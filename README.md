@@ -19,11 +19,13 @@ supply, drawing at most 12 uA; the results below give 0.40 C at worst and
   |                    |                     |                     |
 newkel_bias   pbias   newkel_core    vd3   newkel_buffer   VBUF  newkel_switch    OUT
 beta multiplier ----> trim DAC    -------> two-stage     ------> transmission ------> ADC, 5 pF
-K = 8, kick start-up  8 + code units       Miller, x1            gate, kit inverter
-  |      nbias -----------------------------> tail, sinks              |
-  |                    ^      |   |                                  SAMPLE
- VSS          sw[6:0]  |     VD1 VD2 (test taps)
-               newkel_code: 7 kit inverters <-- CODE[6:0], active high
+K = 8, kick start-up  8 + code units       Miller, x1            gate, kit nand2
+  |      nbias -----------------------------> tail, sinks          and inverter
+  |  ^                 ^      |   |               ^                 |      |
+ VSS |        sw[6:0]  |     VD1 VD2 (test taps)  |               SAMPLE   |
+     |   newkel_code: 7 kit inverters <-- CODE[6:0], active high         |
+     |                2 kit inverters <-- PD, active high                 |
+     +---------- down, down_b -----------------------+--------------------+
 ```
 
 ## Results
