@@ -3,10 +3,10 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module newkel(VDD, VSS, CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6, SAMPLE, OUT);
-    inout VDD, VSS, CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6, SAMPLE, OUT;
-    electrical VDD, VSS, CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6, SAMPLE, OUT;
-    electrical vbuf;
+module newkel(VDD, VSS, CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6, SAMPLE, PD, OUT);
+    inout VDD, VSS, CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6, SAMPLE, PD, OUT;
+    electrical VDD, VSS, CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6, SAMPLE, PD, OUT;
+    electrical vbuf, stack;
 
     // REFERENCE
     parameter real tnom = 35.0;        // C, where every fitted value is taken
@@ -76,8 +76,12 @@ module newkel(VDD, VSS, CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6, SAMPLE,
     parameter real q_s = 0.0;
     parameter integer loops = 6 from [1:50];
 
+    // POWER-DOWN
+    parameter real tau = 5e-6 from (0:inf);   // wake-up lag of the stack, s
+    parameter real ipd = 1e-9 from [0:inf);   // supply current in power-down
+
     real vdd, kelvin, delta, rfactor, iunit, weight, lambda, istack;
-    real v1, v2, v3, x, offset, closed, iquiet;
+    real v1, v2, v3, x, offset, closed, iquiet, down;
     integer k;
 
     // The code pins and SAMPLE are logic, at a rail, so a steep logistic reads
@@ -143,18 +147,27 @@ module newkel(VDD, VSS, CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6, SAMPLE,
             v3 = device(v2, istack, kelvin, vt03, kt3, ktq3, n03, n13, ntc3, is3, mexp3, tnom + `P_CELSIUS0);
         end
 
+        // WAKE-UP LAG
+        // The stack node is a 1 ohm resistor to the DC stack top with tau
+        // farads across it, so it falls to zero in power-down and comes back
+        // as a first-order lag when PD falls. At DC it is v3 exactly.
+        down = bit(V(PD, VSS), vdd);
+        I(stack, VSS) <+ V(stack, VSS) - (1.0 - down) * v3;
+        I(stack, VSS) <+ ddt(tau * V(stack, VSS));
+
         // BUFFER
         x = v3 - vmid;
         offset = os0 + os_x * x + os_x2 * x * x + os_x3 * x * x * x + os_t * delta + os_t2 * delta * delta
                  + os_xt * x * delta + os_s * (vdd - vnom) + os_xs * x * (vdd - vnom);
-        V(vbuf, VSS) <+ v3 + offset;
+        V(vbuf, VSS) <+ V(stack, VSS) + offset;
 
         // SWITCH
-        closed = bit(V(SAMPLE, VSS), vdd);
+        // Closed on SAMPLE only while the macro runs, as the macro's gate does.
+        closed = bit(V(SAMPLE, VSS), vdd) * (1.0 - down);
         I(vbuf, OUT) <+ V(vbuf, OUT) * (closed / ron + (1.0 - closed) * goff);
 
         // SUPPLY
         iquiet = iunit * (q0 + q_t * delta + q_s * (vdd - vnom));
-        I(VDD, VSS) <+ istack + iquiet;
+        I(VDD, VSS) <+ (1.0 - down) * (istack + iquiet) + down * ipd;
     end
 endmodule

@@ -253,6 +253,29 @@ def fit_quiescent(temps, vdds, unit_currents, currents):
     return params, float(np.max(np.abs(design @ coefficients / ratio - 1)))
 
 
+# POWER-DOWN
+# The model's stack comes back from power-down as a first-order lag from
+# zero. Its time constant is the one that brings a lag from zero to within
+# the band of the block run's final stack voltage in the block run's own
+# wake-up time.
+
+def lag_time_constant(settle_s, final_v, band_v):
+    for name, value in (("wake-up time", settle_s), ("final voltage", final_v), ("band", band_v)):
+        if not math.isfinite(value):
+            raise FitError(f"the {name} is not finite")
+    if settle_s <= 0 or band_v <= 0:
+        raise FitError("the wake-up time and the band must be positive")
+    if abs(final_v) <= band_v:
+        raise FitError("the final voltage lies inside the band, so it sets no time constant")
+    return settle_s / math.log(abs(final_v) / band_v)
+
+
+def fit_power_down(settle_s, final_v, band_v, current):
+    if not math.isfinite(current) or current < 0:
+        raise FitError(f"power-down current {current!r} is not a finite, positive current")
+    return {"tau": lag_time_constant(settle_s, final_v, band_v), "ipd": float(current)}
+
+
 # WHOLE MODEL
 
 DAC_LOOPS = 6
@@ -270,7 +293,7 @@ def model_out(params, code, temp_c, vdd):
 
 PARAMETER_ORDER = (["rsh", "iu0", "iu_a", "iu_b", "iu_sv", "wbase"] + [f"w{bit}" for bit in BITS]
                    + ["lam0", "lam1"] + [f"{key}{device}" for device in DEVICES for key in STACK_KEYS]
-                   + list(BUFFER_TERMS) + ["ron", "goff", "q0", "q_t", "q_s"])
+                   + list(BUFFER_TERMS) + ["ron", "goff", "q0", "q_t", "q_s", "tau", "ipd"])
 
 
 def model_card(params, name="newkel_fit"):

@@ -196,6 +196,79 @@ def switch_run(corner):
     return ohms, leakage
 
 
+# POWER-DOWN
+# Every block of the macro together at code 25, started in power-down, so
+# the transient's first point is the unique off state. PD falls at
+# WAKE_FALL_S, and the stack top is timed against the DC point with PD low.
+
+WAKE_CODE = 25
+WAKE_FALL_S = 50e-6
+WAKE_STOP_S = 250e-6
+WAKE_BAND_V = 1e-3
+
+
+def power_down_body(code=WAKE_CODE):
+    pd = (f"Vpd pd_source 0 dc 0 pwl(0 {{vdd}} {WAKE_FALL_S:.9g} {{vdd}} "
+          f"{WAKE_FALL_S + harness.EDGE_S:.9g} 0)")
+    lines = ["Vdd vdd 0 {vdd}", pd, f"Rpd pd_source pd {harness.SOURCE_OHMS:g}", "Vsample sample 0 dc {vdd}"]
+    lines += [f"Vcode{bit} code{bit} 0 dc {{vdd*{value}}}" for bit, value in enumerate(harness.code_bits(code))]
+    lines += [
+        "Xcode vdd 0 code0 code1 code2 code3 code4 code5 code6 pd sw0 sw1 sw2 sw3 sw4 sw5 sw6 down down_b newkel_code",
+        "Xbias vdd 0 pbias nbias down down_b newkel_bias",
+        "Xcore vdd 0 pbias sw0 sw1 sw2 sw3 sw4 sw5 sw6 vd1 vd2 vd3 newkel_core",
+        "Xbuffer vdd 0 nbias vd3 vbuf down_b newkel_buffer",
+        "Xswitch vdd 0 sample down_b vbuf out newkel_switch",
+        "Xload out 0 sky130_fd_pr__cap_mim_m3_1 w=49.3 l=49.3",
+        "* the top level's wire estimates",
+        "Cwpbias pbias 0 60f",
+        "Cwnbias nbias 0 60f",
+        "Cwvd3 vd3 0 40f",
+        "Cwvbuf vbuf 0 50f",
+        REFERENCE_NODESET,
+    ]
+    return "\n".join(lines)
+
+
+def power_down_run(corner):
+    """Wake-up time and final value of the stack top, and the supply current in power-down."""
+    window = 0.8 * WAKE_FALL_S
+    control = at(corner, corner.temp) + [
+        "op", "echo final $&v(vd3) $&i(Vdd) $&v(pbias)",
+        *benches.at_temperature(corner, corner.temp),
+        # gear, because trapezoidal steps ring on the supply current
+        "option method=gear",
+        f"tran 100n {WAKE_STOP_S:g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata wake.txt v(vd3) i(Vdd)",
+        f"meas tran pd_current avg i(Vdd) from={WAKE_FALL_S - window:g} to={WAKE_FALL_S:g}",
+        f"meas tran end_current avg i(Vdd) from={WAKE_STOP_S - 10e-6:g} to={WAKE_STOP_S:g}",
+        "echo transient $&pd_current $&end_current",
+    ]
+    output = harness.run(corner, "wake", block_deck(corner, "power-down fit", power_down_body(), control))
+    final = harness.records(output, "final")
+    transient = harness.records(output, "transient")
+    if len(final) != 1 or len(transient) != 1:
+        raise SimulationError("the power-down run is missing its DC point or its currents")
+    stack, running, pbias = final[0][0], -final[0][1], final[0][2]
+    if not 0 < pbias < corner.vdd - 0.2:
+        raise SimulationError(f"power-down run: pbias {pbias:.4f} V at DC, not the running state")
+    pd_current, end_current = -transient[0][0], -transient[0][1]
+    path = corner.workdir / "wake.txt"
+    if not path.exists():
+        raise SimulationError("the power-down run wrote no waveform")
+    lines = path.read_text().splitlines()
+    if not lines or [field.lower() for field in lines[0].split()] != ["time", "v(vd3)", "i(vdd)"]:
+        raise SimulationError("wake.txt has the wrong columns")
+    data = np.loadtxt(lines[1:], ndmin=2)
+    times, indices = np.unique(data[:, 0], return_index=True)
+    seconds, settled = measure.timed_figure(times, data[indices, 1], stack, end_current, running, WAKE_BAND_V,
+                                            WAKE_FALL_S + harness.EDGE_S)
+    if not settled:
+        raise SimulationError("power-down run: the blocks never came back to their DC point")
+    return seconds, stack, pd_current
+
+
 # FIT
 
 def fit_corner(corner):
@@ -229,9 +302,14 @@ def fit_corner(corner):
     params.update(quiescent)
 
     params.update(fit.fit_switch(*switch_run(corner)))
+    wake_s, stack, pd_current = power_down_run(corner)
+    params.update(fit.fit_power_down(wake_s, stack, WAKE_BAND_V, pd_current))
+    note(f"power-down fit at code {WAKE_CODE}, {corner.temp:g} C: stack top within {WAKE_BAND_V * 1e3:g} mV "
+         f"{wake_s * 1e6:.3f} us after PD falls, tau {params['tau'] * 1e6:.3f} us; "
+         f"{pd_current * 1e9:.4f} nA in power-down")
     residuals = {"reference_pct": reference_error * 100, "stack_mv": stack_error * 1e3,
                  "dac_pct": dac_error * 100, "buffer_mv": buffer_error * 1e3,
-                 "quiescent_pct": quiescent_error * 100}
+                 "quiescent_pct": quiescent_error * 100, "wake_s": wake_s}
     return params, residuals
 
 
@@ -252,17 +330,17 @@ def check_osdi(osdi=OSDI, source=SOURCE):
         raise SimulationError(f"{osdi} is older than {source}; run make model")
 
 
-def model_fixture(card):
+def model_fixture(card, power_down="dc 0"):
     lines = [card, "Vsupply VDD 0 dc {vdd}"]
     lines += [f"Vcode{bit} CODE{bit} 0 dc 0" for bit in fit.BITS]
-    lines += ["Vsample SAMPLE 0 dc {vdd}",
-              "Nmacro VDD 0 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 SAMPLE OUT newkel_fit",
+    lines += ["Vsample SAMPLE 0 dc {vdd}", f"Vpd PD 0 {power_down}",
+              "Nmacro VDD 0 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 SAMPLE PD OUT newkel_fit",
               "Rload OUT 0 1e15"]
     return "\n".join(lines)
 
 
-def model_deck(corner, card, control, osdi=OSDI):
-    parts = ["* newkel model", f".param vdd = {corner.vdd:g}", model_fixture(card), ".control",
+def model_deck(corner, card, control, osdi=OSDI, power_down="dc 0"):
+    parts = ["* newkel model", f".param vdd = {corner.vdd:g}", model_fixture(card, power_down), ".control",
              f"pre_osdi {osdi}", *control, ".endc", ".end"]
     return "\n".join(parts) + "\n"
 
@@ -312,6 +390,42 @@ def model_sweeps(corner, params, codes, vdds, temps, name):
                 raise SimulationError(f"{path.name} does not hold {start:g} to {stop:g} C")
             sweeps[(code, round(vdd, 3))] = data[:, 1]
     return sweeps
+
+
+def model_wake(corner, params, code=WAKE_CODE):
+    """Wake-up time of the compiled model's OUT and its supply current in power-down, as the fit run drives PD."""
+    check_osdi()
+    power_down = (f"dc 0 pwl(0 {{vdd}} {WAKE_FALL_S:.9g} {{vdd}} {WAKE_FALL_S + harness.EDGE_S:.9g} 0)")
+    control = ["reset", f"option temp = {corner.temp:g}", *harness.alter_code_lines(code, corner.vdd),
+               "op", "echo final $&v(OUT) $&i(Vsupply)",
+               f"tran 100n {WAKE_STOP_S:g}", "set wr_singlescale", "set wr_vecnames",
+               "wrdata model_wake.txt v(OUT) i(Vsupply)",
+               f"meas tran pd_current avg i(Vsupply) from={0.2 * WAKE_FALL_S:g} to={WAKE_FALL_S:g}",
+               "echo transient $&pd_current"]
+    deck = model_deck(corner, fit.model_card(params), control, power_down=power_down)
+    output = harness.run(corner, "model_wake", deck)
+    final = harness.records(output, "final")
+    transient = harness.records(output, "transient")
+    if len(final) != 1 or len(transient) != 1:
+        raise SimulationError("the model's wake-up run is missing its DC point or its current")
+    lines = (corner.workdir / "model_wake.txt").read_text().splitlines()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    times, indices = np.unique(data[:, 0], return_index=True)
+    seconds = measure.settle_time(times, data[indices, 1], final[0][0], WAKE_BAND_V, WAKE_FALL_S + harness.EDGE_S)
+    return seconds, -transient[0][0]
+
+
+def check_wake(params, model_seconds, model_current, fit_seconds, share=0.05):
+    """Raises unless the compiled model wakes and idles in power-down as its fit says."""
+    note(f"model: OUT within {WAKE_BAND_V * 1e3:g} mV {model_seconds * 1e6:.3f} us after PD falls "
+         f"(block fit {fit_seconds * 1e6:.3f} us), {model_current * 1e9:.4f} nA in power-down "
+         f"(block fit {params['ipd'] * 1e9:.4f} nA)")
+    if not abs(model_seconds - fit_seconds) <= share * fit_seconds:
+        raise SimulationError("the compiled model's wake-up differs from its fit by more than "
+                              f"{share * 100:g} %")
+    if not abs(model_current - params["ipd"]) <= share * params["ipd"] + 1e-12:
+        raise SimulationError("the compiled model's power-down current differs from its fit by more than "
+                              f"{share * 100:g} %")
 
 
 # MACRO
@@ -402,6 +516,7 @@ def model_bench(corner):
         params, residuals = fitting.result()
     print_fit(residuals)
     (corner.workdir / "newkel_fit.model").write_text(fit.model_card(params))
+    check_wake(params, *model_wake(corner, params), residuals["wake_s"])
 
     # Every code starts from its own seed of the search, so each code's
     # comparison is a run of its own.

@@ -18,7 +18,7 @@ DAC = {"wbase": 7.96, "w0": 1.0, "w1": 2.0, "w2": 3.99, "w3": 7.98, "w4": 15.95,
        "lam0": 0.015, "lam1": -1e-4}
 BUFFER = {"os0": 1e-3, "os_x": 2e-4, "os_x2": 1e-4, "os_x3": 3e-4, "os_t": 4e-6, "os_t2": 1e-9, "os_xt": 1e-6,
           "os_s": -5e-5, "os_xs": 2e-5}
-OTHER = {"ron": 2.3e3, "goff": 4e-11, "q0": 300.0, "q_t": 0.1, "q_s": 5.0}
+OTHER = {"ron": 2.3e3, "goff": 4e-11, "q0": 300.0, "q_t": 0.1, "q_s": 5.0, "tau": 5e-6, "ipd": 1e-9}
 
 
 def whole():
@@ -157,6 +157,34 @@ def test_quiescent_fit_recovers_the_ratio():
     params, error = fit.fit_quiescent(temps, vdds, units, currents)
     assert error < 1e-9
     assert params["q0"] == pytest.approx(300.0)
+
+
+# POWER-DOWN
+
+def test_lag_time_constant_settles_in_the_wake_up_time():
+    # a lag from zero to 1 V is within 1 mV after tau ln(1000)
+    tau = fit.lag_time_constant(6.907755e-6, 1.0, 1e-3)
+    assert tau == pytest.approx(1e-6, rel=1e-6)
+    assert fit.lag_time_constant(6.907755e-6, -1.0, 1e-3) == pytest.approx(1e-6, rel=1e-6)
+    assert fit.lag_time_constant(2 * 6.907755e-6, 1.0, 1e-3) == pytest.approx(2e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("settle, final, band", [
+    (0.0, 1.0, 1e-3), (-1e-6, 1.0, 1e-3), (1e-6, 1e-3, 1e-3), (1e-6, 1.0, 0.0),
+    (float("nan"), 1.0, 1e-3), (1e-6, float("inf"), 1e-3),
+])
+def test_lag_time_constant_refuses_garbled_runs(settle, final, band):
+    with pytest.raises(fit.FitError):
+        fit.lag_time_constant(settle, final, band)
+
+
+def test_power_down_fit_keeps_the_current():
+    params = fit.fit_power_down(30e-6, 0.9, 1e-3, 2.5e-9)
+    assert params["ipd"] == 2.5e-9
+    assert params["tau"] == pytest.approx(30e-6 / math.log(900))
+    for current in (-1e-12, float("nan")):
+        with pytest.raises(fit.FitError):
+            fit.fit_power_down(30e-6, 0.9, 1e-3, current)
 
 
 # WHOLE MODEL
