@@ -43,6 +43,7 @@ VDD        supply    1.7 to 1.9 V
 VSS        ground
 CODE0-6    input     trim code, active high, VDD logic levels, CODE6 is the MSB
 SAMPLE     input     high connects OUT to the buffer, VDD logic levels
+PD         input     high powers the macro down and opens the switch, VDD logic levels
 OUT        output    sensor voltage into the ADC's sampling capacitor
 VBUF       output    buffer output before the switch, test only
 VD1, VD2   output    lower stack taps, test only, no load allowed
@@ -59,7 +60,7 @@ Condition                       Range
 Supply VDD                      1.7 to 1.9 V
 Junction temperature            0 to 70 C
 Load on OUT                     5 pF (cap_mim_m3_1), no DC load
-Code and SAMPLE drive           kit inverter through 10 kohm
+Code, SAMPLE and PD drive       kit inverter through 10 kohm
 Supply ramp at power-up         10 us or slower
 =============================== ================================
 
@@ -91,6 +92,10 @@ Weak inversion at code 127, 70 C  at least 0.91      0.9315     0.9271     fs_co
 Buffer phase margin               at least 55 deg    77.9 deg   71.3 deg   fs_cold       extracted
 Model against transistors,        at most 1 mV       0.212 mV   0.257 mV   sf_hot        model
 0 to 70 C
+Wake-up from 1 ms of power-down,  at most 100 us     35.8 us    38.4 us    ss_cold       extracted
+0 and 70 C (project row)
+Supply current in power-down,     at most 100 nA     0.92 nA    19.6 nA    fs_cold       extracted
+0 and 70 C (project row)
 ================================= ================== ========== ========== ============= =========
 
 Trim procedure and conversion
@@ -194,6 +199,43 @@ the start-up time.
 
 .. image:: plots/startup.png
    :width: 480
+
+Power-down
+----------
+
+PD high cuts every current path of the macro. The reference's mirror gates
+go to VDD, its other gate nets and the start-up's kick to VSS, the buffer's
+tail and both stages turn off, and the output switch opens whatever SAMPLE
+does. The stack discharges through its own diodes. When PD falls the
+start-up kicks the reference as it does after a supply ramp, and the DAC
+charges the stack again. The codes and the trim need no refresh.
+
+The wake bench trims the part, powers it down for 1 ms, empties the ADC's
+capacitor while it is down, and times OUT from the falling edge of PD to
+within 1 mV of its DC value, with SAMPLE held high. The wake-up charge is
+drawn from VDD over that time. Power-down current is averaged over the last
+200 us before PD falls, from the transient (extracted, wake bench,
+``signoff sim signoff/newkel.toml wake --corner C`` on commit 213507b).
+
+======= ==== ======== ========= ======== ========= ========== ==========
+Corner  Code Wake-up  Wake-up   Charge   Charge    PD current PD current
+             0 C (us) 70 C (us) 0 C (nC) 70 C (nC) 0 C (nA)   70 C (nA)
+======= ==== ======== ========= ======== ========= ========== ==========
+tt      25   35.8     30.2      0.519    0.511     0.18       0.92
+ss_cold 13   38.4     32.1      0.400    0.395     0.15       0.27
+ff_hot  44   32.9     26.5      0.683    0.605     0.29       10.5
+fs_cold 4    32.4     23.1      0.372    0.315     0.36       19.6
+sf_hot  83   34.6     29.5      0.546    0.566     0.22       0.47
+======= ==== ======== ========= ======== ========= ========== ==========
+
+In power-down VBUF floats up through the second stage's leakage, and the
+open switch then leaks into the ADC's capacitor. After the bench empties the
+capacitor, OUT rose to 455 mV in the last 200 us at fs_cold's models and 70
+C, an average of 11 nA of the 19.6 nA drawn then. The ADC must not sample
+while PD is high, and should sample no earlier than the wake-up time after
+PD falls. A duty-cycled reading costs about the wake-up charge, 0.7 nC at
+most, plus the idle current for as long as the macro is kept awake after
+that.
 
 Noise and supply rejection
 --------------------------

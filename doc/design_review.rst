@@ -289,3 +289,71 @@ built.
        quiet supply while sampling.
      - noise bench figures psrr_db_1k, psrr_db_100k and psrr_db_1m
 
+
+Power-down
+----------
+
+The plan for the power-down pin was reviewed by one reviewer, given the
+specification and the whole plan, who worked cases through it with short
+ngspice runs. Later cases were met while the pin was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - DR18
+     - The first plan left kick high and pulled vcas to vdd in power-down.
+       XMST then joined the pbias pull-up to the nref pull-down, vcas
+       forward-biased XMNV, and the DAC stayed on: 47.9 uA at tt, 27 C,
+       1.8 V, and 518 nA a DAC unit at sf, 0 C, 1.7 V (review run).
+     - serious
+     - kick, vcas, nref and nbias are pulled to vss and pbias to vdd, and
+       the kick's four pull-up devices take pd on their gates, so the chain
+       is off. The buffer's second stage is held off from stage1, and the
+       output switch closes on SAMPLE and not PD, through one kit nand2.
+       The wake bench gives 0.27 to 19.6 nA in power-down and 32.4 to
+       38.4 us of wake-up at the five corners, and 0.25 to 21.2 nA and 26.3
+       to 41.8 us at the nine crossings (wake bench, commit 213507b;
+       records/crossings.md). The reference restarts from its second state
+       after 100 us of power-down in 12.9 to 16.5 us at the five corners,
+       with the unit current then within 0.01 % of the running one.
+     - pd_current and wake_up rows at every corner; fault
+       kick_chain_on_vss (138 nA at tt); bias_block restart_ratio
+   * - R10
+     - The reading, supply, settle, startup and stability benches solved
+       their operating points from four fixed nodesets, and fell back on
+       source stepping, which had found a false root at fs_cold sample 18
+       in the trim search. At that sample (seed 18, code 4, commit
+       02887b2) the supply bench left Newton 11 times, settle twice,
+       startup once and stability twice. Each landed on the running state
+       there, although the same stepping had found the false root in the
+       trim search.
+     - serious
+     - Every bench after the trim search starts from the search's operating
+       point at the trimmed code and walks to its own temperature in steps
+       of at most 5 C, and the supply bench walks out from the corner's
+       supply, so Newton solves every point from the one before. Each
+       bench's log counts the points that left Newton. Every DC point is
+       checked against the rails. Run once at fs_cold with seed 18 (commit
+       213507b, each bench's command by hand with signoff's fs_cold header,
+       mismatch on and the seed set to 18), all five printed no fallback.
+       The PD devices shift the order of the mismatch draw, so seed 18 is
+       not the same sample on this netlist (code 4 with a 4.78 mV residual,
+       against 5.24 mV before).
+     - fallback counts in each bench's log; rail checks
+   * - R12
+     - In power-down VBUF floats up through the second stage's leakage, and
+       the open switch leaks into the ADC's capacitor: after the bench's
+       reset of the capacitor, OUT rose to 455 mV in 200 us at fs_cold's
+       models and 70 C, and to 199 mV at ff_hot's (wake bench, commit
+       213507b).
+     - minor
+     - No circuit change. The ADC does not sample while the macro is powered
+       down, and the wake-up time includes the recovery from there. The
+       datasheet states it.
+     - wake bench log (OUT when PD falls)
