@@ -198,6 +198,11 @@ quoted with them come from the cards of ``make records`` at commit 9599abf
   run gave, between the buffer and OUT, and SAMPLE low leaves goff.
 * Supply. The supply current is the stack current plus a multiple of I_u,
   linear in T and VDD, for the reference and the buffer.
+* Power-down. PD high takes the supply current to ipd, opens the switch and
+  drives the stack node to zero through a first-order lag of time constant
+  tau. When PD falls the node returns to V_d3 as ``1 - exp(-t / tau)``, so
+  OUT is within 1 mV after ``tau ln(V_d3 / 1 mV)``. tau is set so that this
+  equals the blocks' own wake-up at the fit point.
 
 We first gave the three devices one V_T0, one I_s and one n(V_SB) of the
 EKV body-effect form. That left 1 to 3 mV on the stack at tt, from a bow
@@ -225,7 +230,15 @@ buffer    newkel_buffer and newkel_switch at the            offset terms
           the DAC run
 switch    newkel_switch, 1 mV across it on, 1.2 V across    ron, goff
           it off
+wake-up   every block at code 25 and the corner's           tau, ipd
+          temperature, started powered down, PD falling at
+          50 us, stack top timed to 1 mV of its DC value
 ========= ================================================= ===========================
+
+The bench then runs the compiled model through the same PD edge and stops
+unless its wake-up and power-down current are within 5 % of the fit. At tt
+the blocks woke in 33.63 us (tau 4.92 us) and drew 0.22 nA powered down, and
+the compiled model woke in 33.63 us (model bench, tt, commit ac49938).
 
 Beside the block runs it repeats the trim search on the whole transistor
 macro. It then compares the compiled model with the macro at codes 0, 25, 64, 127 and the trimmed
@@ -302,3 +315,20 @@ margin are judged at the output voltage and stack current of the trimmed
 part (second review, case R2). The reading bench trims at the corner's supply
 and reads at 1.7 and 1.9 V (case R1). linearity and inversion are decks at a
 fixed code (64 and 127), as their rows state.
+
+The trim search solves each code from the one before, and keeps every
+code's operating point as a seed. Every later bench starts from the seed of
+the trimmed code at 35 C and walks to its own temperature in steps of at
+most 5 C, one operating point a step, and the supply bench walks out from
+the corner's supply the same way, so Newton solves each point directly.
+Each bench's log counts the points that needed a fallback, and every DC
+point used as a reference is checked against the rails (case R10).
+
+The wake bench runs at 0 C and at 70 C whatever the corner's temperature,
+since start-up is slowest cold and leakage largest hot. It powers the
+trimmed part down for 1 ms, empties the ADC's capacitor with a kit nfet in
+the middle of that time, as the ADC would between samples, and times OUT
+from the falling edge of PD. The capacitor is emptied so that a switch that
+never closes again cannot pass on the value it held. The transient runs
+with gear integration, because trapezoidal steps rang on the supply current
+after each edge.
