@@ -330,5 +330,6 @@ trimmed part down for 1 ms, empties the ADC's capacitor with a kit nfet in
 the middle of that time, as the ADC would between samples, and times OUT
 from the falling edge of PD. The capacitor is emptied so that a switch that
 never closes again cannot pass on the value it held. The transient runs
-with gear integration, because trapezoidal steps rang on the supply current
-after each edge.
+with gear integration. With trapezoidal steps the supply current rang by
+0.18 uA after the PD edge at fs_cold and 70 C, ten times the power-down
+current, although it had died out before the averaging window.

@@ -235,7 +235,7 @@ def power_down_run(corner):
     control = at(corner, corner.temp) + [
         "op", "echo final $&v(vd3) $&i(Vdd) $&v(pbias)",
         *benches.at_temperature(corner, corner.temp),
-        # gear, because trapezoidal steps ring on the supply current
+        # gear, as in the wake bench, against ringing on the supply current
         "option method=gear",
         f"tran 100n {WAKE_STOP_S:g}",
         "set wr_singlescale",
