@@ -16,6 +16,8 @@ module newkel(VDD, VSS, CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6, SAMPLE,
     parameter real iu_a = 0.15;
     parameter real iu_b = -0.2;
     parameter real iu_sv = -0.017;     // 1/V
+    parameter real iu_sx = 0.0;
+    parameter real iu_sx2 = 0.0;
 
     // TRIM DAC
     parameter real vsd0 = 0.9;         // probe unit's source-drain voltage in the fit
@@ -27,8 +29,18 @@ module newkel(VDD, VSS, CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6, SAMPLE,
     parameter real w4 = 16.0;
     parameter real w5 = 32.0;
     parameter real w6 = 64.0;
-    parameter real lam0 = 0.015;       // 1/V
+    parameter real lam0 = 0.02;        // 1/V
     parameter real lam1 = 0.0;         // 1/(V K)
+    parameter real lam2 = 0.0;         // 1/(V K2)
+    parameter real lamv = 0.0;         // 1/V2
+
+    // BIT SWITCHES
+    parameter real sw_v0 = 1.09;       // held unit drain at tnom and vnom
+    parameter real sw_kt = -0.9e-3;    // V/K
+    parameter real sw_b = 0.155;       // held drain over the supply
+    parameter real sw_s = 1.55;
+    parameter real sw_is = 1e-6;
+    parameter real sw_mexp = -1.0;
 
     // STACK, DEVICE 1 AT THE BOTTOM
     parameter real vt01 = 0.43;
@@ -67,6 +79,10 @@ module newkel(VDD, VSS, CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6, SAMPLE,
     parameter real os_xt = 0.0;
     parameter real os_s = 0.0;
     parameter real os_xs = 0.0;
+    parameter real os_x2s = 0.0;
+    parameter real os_x3s = 0.0;
+    parameter real os_ts = 0.0;
+    parameter real os_s2 = 0.0;
 
     // SWITCH AND SUPPLY CURRENT
     parameter real ron = 20e3;
@@ -77,7 +93,8 @@ module newkel(VDD, VSS, CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6, SAMPLE,
     parameter integer loops = 6 from [1:50];
 
     real vdd, kelvin, delta, rfactor, iunit, weight, lambda, istack;
-    real v1, v2, v3, x, offset, closed, iquiet;
+    real b0, b1, b2, b3, b4, b5, b6;
+    real v1, v2, v3, x, s, offset, closed, iquiet;
     integer k;
 
     // The code pins and SAMPLE are logic, at a rail, so a steep logistic reads
@@ -104,6 +121,35 @@ module newkel(VDD, VSS, CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6, SAMPLE,
         end
     endfunction
 
+    analog function real softplus;
+        input x;
+        real x;
+        begin
+            if (x > 0.0)
+                softplus = x + ln(1.0 + exp(-x));
+            else
+                softplus = ln(1.0 + exp(x));
+        end
+    endfunction
+
+    // Current of one leg of units. Its bit switch, gate at vss and body at
+    // vdd, holds the units' drain near its own threshold until the stack top
+    // comes close, so the drain is solved from the switch's all-region law.
+    analog function real leg;
+        input share, v3, vdd, kelvin, lambda, lamv, vsd0, v0, kt, b, s, isp, mexp, vnom, tnomk;
+        real share, v3, vdd, kelvin, lambda, lamv, vsd0, v0, kt, b, s, isp, mexp, vnom, tnomk;
+        real scale, held, specific, reverse, forward, beyond;
+        begin
+            scale = 2.0 * s * `P_K * kelvin / `P_Q;
+            held = v0 + kt * (kelvin - tnomk) + b * (vdd - vnom);
+            specific = isp * pow(kelvin / tnomk, 2.0 - mexp);
+            reverse = softplus((v3 - held) / scale);
+            forward = sqrt(share / specific + reverse * reverse);
+            beyond = vdd - held - scale * ln(exp(forward) - 1.0) - vsd0;
+            leg = share * (1.0 + lambda * beyond + lamv * beyond * beyond);
+        end
+    endfunction
+
     // res_xhigh_po length factor against 25 C
     analog function real resistor;
         input celsius, rsh;
@@ -121,23 +167,42 @@ module newkel(VDD, VSS, CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6, SAMPLE,
         // REFERENCE CURRENT
         rfactor = resistor(kelvin - `P_CELSIUS0, rsh) / resistor(tnom, rsh);
         x = ln(kelvin / (tnom + `P_CELSIUS0));
-        iunit = iu0 * exp(iu_a * x + iu_b * x * x + iu_sv * (vdd - vnom)) / rfactor;
+        iunit = iu0 * exp(iu_a * x + iu_b * x * x + (iu_sv + iu_sx * x + iu_sx2 * x * x) * (vdd - vnom)) / rfactor;
 
         // CODE
-        weight = wbase + w0 * bit(V(CODE0, VSS), vdd) + w1 * bit(V(CODE1, VSS), vdd)
-                + w2 * bit(V(CODE2, VSS), vdd) + w3 * bit(V(CODE3, VSS), vdd)
-                + w4 * bit(V(CODE4, VSS), vdd) + w5 * bit(V(CODE5, VSS), vdd)
-                + w6 * bit(V(CODE6, VSS), vdd);
-        lambda = lam0 + lam1 * delta;
+        b0 = w0 * bit(V(CODE0, VSS), vdd);
+        b1 = w1 * bit(V(CODE1, VSS), vdd);
+        b2 = w2 * bit(V(CODE2, VSS), vdd);
+        b3 = w3 * bit(V(CODE3, VSS), vdd);
+        b4 = w4 * bit(V(CODE4, VSS), vdd);
+        b5 = w5 * bit(V(CODE5, VSS), vdd);
+        b6 = w6 * bit(V(CODE6, VSS), vdd);
+        weight = wbase + b0 + b1 + b2 + b3 + b4 + b5 + b6;
+        lambda = lam0 + lam1 * delta + lam2 * delta * delta;
 
         // STACK
-        // The units' current depends on the stack top through their output
-        // conductance, so the two are solved together by a few substitutions.
+        // The units' current depends on the stack top through their drains,
+        // so the two are solved together by a few substitutions.
         istack = iunit * weight;
         v3 = 0.0;
         for (k = 0; k <= loops; k = k + 1) begin
             if (k > 0)
-                istack = iunit * weight * (1.0 + lambda * (vdd - v3 - vsd0));
+                istack = leg(iunit * wbase, v3, vdd, kelvin, lambda, lamv, vsd0, sw_v0, sw_kt, sw_b, sw_s, sw_is,
+                                sw_mexp, vnom, tnom + `P_CELSIUS0)
+                         + leg(iunit * b0, v3, vdd, kelvin, lambda, lamv, vsd0, sw_v0, sw_kt, sw_b, sw_s, sw_is,
+                                  sw_mexp, vnom, tnom + `P_CELSIUS0)
+                         + leg(iunit * b1, v3, vdd, kelvin, lambda, lamv, vsd0, sw_v0, sw_kt, sw_b, sw_s, sw_is,
+                                  sw_mexp, vnom, tnom + `P_CELSIUS0)
+                         + leg(iunit * b2, v3, vdd, kelvin, lambda, lamv, vsd0, sw_v0, sw_kt, sw_b, sw_s, sw_is,
+                                  sw_mexp, vnom, tnom + `P_CELSIUS0)
+                         + leg(iunit * b3, v3, vdd, kelvin, lambda, lamv, vsd0, sw_v0, sw_kt, sw_b, sw_s, sw_is,
+                                  sw_mexp, vnom, tnom + `P_CELSIUS0)
+                         + leg(iunit * b4, v3, vdd, kelvin, lambda, lamv, vsd0, sw_v0, sw_kt, sw_b, sw_s, sw_is,
+                                  sw_mexp, vnom, tnom + `P_CELSIUS0)
+                         + leg(iunit * b5, v3, vdd, kelvin, lambda, lamv, vsd0, sw_v0, sw_kt, sw_b, sw_s, sw_is,
+                                  sw_mexp, vnom, tnom + `P_CELSIUS0)
+                         + leg(iunit * b6, v3, vdd, kelvin, lambda, lamv, vsd0, sw_v0, sw_kt, sw_b, sw_s, sw_is,
+                                  sw_mexp, vnom, tnom + `P_CELSIUS0);
             v1 = device(0.0, istack, kelvin, vt01, kt1, ktq1, n01, n11, ntc1, is1, mexp1, tnom + `P_CELSIUS0);
             v2 = device(v1, istack, kelvin, vt02, kt2, ktq2, n02, n12, ntc2, is2, mexp2, tnom + `P_CELSIUS0);
             v3 = device(v2, istack, kelvin, vt03, kt3, ktq3, n03, n13, ntc3, is3, mexp3, tnom + `P_CELSIUS0);
@@ -145,8 +210,10 @@ module newkel(VDD, VSS, CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6, SAMPLE,
 
         // BUFFER
         x = v3 - vmid;
+        s = vdd - vnom;
         offset = os0 + os_x * x + os_x2 * x * x + os_x3 * x * x * x + os_t * delta + os_t2 * delta * delta
-                 + os_xt * x * delta + os_s * (vdd - vnom) + os_xs * x * (vdd - vnom);
+                 + os_xt * x * delta + (os_s + os_xs * x + os_x2s * x * x + os_x3s * x * x * x + os_ts * delta) * s
+                 + os_s2 * s * s;
         V(vbuf, VSS) <+ v3 + offset;
 
         // SWITCH

@@ -48,7 +48,8 @@ def _kelvin(temp_c):
 # The unit current of the beta multiplier, read from a probe unit at a fixed
 # source-drain voltage. Dividing out the resistor's own factor leaves a weak
 # power of T, with a log-square term for the pair's drift towards moderate
-# inversion.
+# inversion. The supply term weakens as the part warms (-1.9 %/V at 0 C,
+# -1.4 %/V at 70 C at tt), so it takes its own terms in x.
 
 def resistor_factor(temp_c, sheet_resistance):
     return np.vectorize(xhigh_tc)(temp_c, sheet_resistance) / xhigh_tc(TNOM_C, sheet_resistance)
@@ -56,8 +57,9 @@ def resistor_factor(temp_c, sheet_resistance):
 
 def reference_current(params, temp_c, vdd):
     ratio = np.log(_kelvin(temp_c) / (TNOM_C + KELVIN))
+    supply = params["iu_sv"] + params["iu_sx"] * ratio + params["iu_sx2"] * ratio ** 2
     log_current = (math.log(params["iu0"]) + params["iu_a"] * ratio + params["iu_b"] * ratio ** 2
-                   + params["iu_sv"] * (np.asarray(vdd, dtype=float) - VDD_NOM))
+                   + supply * (np.asarray(vdd, dtype=float) - VDD_NOM))
     return np.exp(log_current) / resistor_factor(temp_c, params["rsh"])
 
 
@@ -69,11 +71,12 @@ def fit_reference(temps, vdds, currents, sheet_resistance):
         raise FitError("the reference fit needs three temperatures and two supplies")
     ratio = np.log(_kelvin(temps) / (TNOM_C + KELVIN))
     target = np.log(currents * resistor_factor(temps, sheet_resistance))
-    design = np.column_stack([np.ones_like(ratio), ratio, ratio ** 2, vdds - VDD_NOM])
+    supply = vdds - VDD_NOM
+    design = np.column_stack([np.ones_like(ratio), ratio, ratio ** 2, supply, supply * ratio, supply * ratio ** 2])
     coefficients, *_ = np.linalg.lstsq(design, target, rcond=None)
     params = {"iu0": float(np.exp(coefficients[0])), "iu_a": float(coefficients[1]),
-              "iu_b": float(coefficients[2]), "iu_sv": float(coefficients[3]),
-              "rsh": float(sheet_resistance)}
+              "iu_b": float(coefficients[2]), "iu_sv": float(coefficients[3]), "iu_sx": float(coefficients[4]),
+              "iu_sx2": float(coefficients[5]), "rsh": float(sheet_resistance)}
     residual = reference_current(params, temps, vdds) / currents - 1
     return params, float(np.max(np.abs(residual)))
 
@@ -161,60 +164,148 @@ def fit_stack(temps, currents, v1, v2, v3):
 
 
 # TRIM DAC
-# The base and each bit carry their units' share of the reference current.
-# The weights absorb each bit switch's drop, and lambda the units' output
-# conductance, against the probe unit's fixed source-drain voltage.
+# The base and each bit carry their units' share of the reference current,
+# and lambda is the units' output conductance against the probe unit's fixed
+# source-drain voltage. A unit's drain is not the stack top. Its bit switch,
+# gate at vss and body at vdd, sits near threshold, so below about 0.95 V of
+# stack top it holds the drain at its own source voltage, and only above that
+# does the drain follow the stack. The held drain rises with the supply
+# through the switch's body effect, so the units see about 85 % of a supply
+# step.
+# Each switch takes a symmetric all-region law in its source and drain
+# voltages. Its held source climbs about 1.8 U_T an e-fold of current, well
+# above the U_T of the EKV form, so the slope factor s is fitted.
+
+SWITCH_KEYS = ("sw_v0", "sw_kt", "sw_b", "sw_s", "sw_is", "sw_mexp")
+UNITS = (8, 1, 2, 4, 8, 16, 32, 64)  # drawn units of the base and of each bit
+
 
 def code_bits(code):
     code = np.asarray(code)
     return np.stack([(code >> bit) & 1 for bit in BITS], axis=-1).astype(float)
 
 
-def dac_units(params, code):
+def branch_weights(params, code):
+    """Weight of the base and of each bit, zero where the bit is off."""
     weights = np.array([params[f"w{bit}"] for bit in BITS])
-    return params["wbase"] + code_bits(code) @ weights
+    bits = code_bits(code) * weights
+    base = np.full(bits.shape[:-1] + (1,), params["wbase"])
+    return np.concatenate([base, bits], axis=-1)
+
+
+def dac_units(params, code):
+    return np.sum(branch_weights(params, code), axis=-1)
+
+
+def softplus(x):
+    return np.logaddexp(0.0, x)
+
+
+def switch_drain(params, current, v3, vdd, temp_c):
+    """Source of a bit switch, which is the units' drain, carrying current into the stack top."""
+    kelvin = _kelvin(temp_c)
+    delta = kelvin - (TNOM_C + KELVIN)
+    scale = 2 * params["sw_s"] * K_OVER_Q * kelvin
+    held = params["sw_v0"] + params["sw_kt"] * delta + params["sw_b"] * (np.asarray(vdd, dtype=float) - VDD_NOM)
+    specific = params["sw_is"] * (kelvin / (TNOM_C + KELVIN)) ** (2 - params["sw_mexp"])
+    reverse = softplus((np.asarray(v3, dtype=float) - held) / scale)
+    forward = np.sqrt(np.asarray(current, dtype=float) / specific + reverse ** 2)
+    return held + scale * np.log(np.expm1(forward))
 
 
 def dac_current(params, unit_current, code, vdd, v3, temp_c):
     delta = _kelvin(temp_c) - (TNOM_C + KELVIN)
-    conductance = params["lam0"] + params["lam1"] * delta
-    return unit_current * dac_units(params, code) * (1 + conductance * (vdd - v3 - VSD_PROBE))
+    conductance = params["lam0"] + params["lam1"] * delta + params["lam2"] * delta ** 2
+    shares = np.asarray(unit_current, dtype=float)[..., None] * branch_weights(params, code)
+    drains = switch_drain(params, shares, np.asarray(v3, dtype=float)[..., None],
+                          np.asarray(vdd, dtype=float)[..., None], np.asarray(temp_c, dtype=float)[..., None])
+    beyond = np.asarray(vdd, dtype=float)[..., None] - drains - VSD_PROBE
+    factor = 1 + np.asarray(conductance)[..., None] * beyond + params["lamv"] * beyond ** 2
+    return np.sum(shares * factor, axis=-1)
 
 
-def fit_dac(temps, vdds, codes, unit_currents, currents, v3):
-    """Returns params and the worst relative error of the stack current."""
+# scaled fit variables: held source in V, kt in mV/K, b, s, log of is, mexp
+_SWITCH_SCALE = np.array([1.0, 1e-3, 1.0, 1.0, 1.0, 1.0])
+
+
+def _switch_params(x):
+    values = np.asarray(x, dtype=float) * _SWITCH_SCALE
+    values[4] = math.exp(x[4])
+    return dict(zip(SWITCH_KEYS, (float(value) for value in values)))
+
+
+def fit_switch_drains(temps, vdds, v3, currents, drains):
+    """Fits the bit switch from its source voltage at known branch currents; returns params and the worst error in V."""
+    temps, vdds, v3, currents, drains = _finite(temps, vdds, v3, currents, drains)
+    if np.any(currents <= 0):
+        raise FitError("a branch current is not positive")
+    if len(np.unique(temps)) < 2 or len(np.unique(vdds)) < 2:
+        raise FitError("the switch fit needs two temperatures and two supplies")
+
+    def residual(x):
+        with np.errstate(over="ignore", invalid="ignore"):
+            error = switch_drain(_switch_params(x), currents, v3, vdds, temps) - drains
+        return np.where(np.isfinite(error), error, 1.0)
+
+    best = None
+    for log_specific in (-18.0, -16.0, -14.0, -12.0):
+        result = least_squares(residual, [1.0, -1.5, 0.15, 1.5, log_specific, 1.0], x_scale="jac", max_nfev=4000)
+        if best is None or result.cost < best.cost:
+            best = result
+    params = _switch_params(best.x)
+    return params, float(np.max(np.abs(residual(best.x))))
+
+
+def fit_dac(temps, vdds, codes, unit_currents, currents, v3, drains):
+    """Fits the switch from the on branches' drains, then the weights and lambda.
+
+    drains holds the base's and each bit's unit drain, one row a point; an
+    off bit's entry is not read. Returns params, the worst relative error of
+    the stack current and the worst drain error in V.
+    """
     temps, vdds, unit_currents, currents, v3 = _finite(temps, vdds, unit_currents, currents, v3)
     codes = np.asarray(codes, dtype=int)
-    if codes.shape != temps.shape:
+    drains = np.asarray(drains, dtype=float)
+    if codes.shape != temps.shape or drains.shape != temps.shape + (len(UNITS),):
         raise FitError("the series differ in length")
     used = {int(code) for code in codes}
     if 0 not in used or any(1 << bit not in used for bit in BITS):
         raise FitError("the DAC fit needs code 0 and every single bit")
-    names = ["wbase"] + [f"w{bit}" for bit in BITS] + ["lam0", "lam1"]
+
+    # branch currents from the drawn units, which is near enough for a log law
+    on = np.concatenate([np.ones((len(codes), 1)), code_bits(codes)], axis=-1) > 0
+    units = on * np.array(UNITS, dtype=float)
+    shares = currents[:, None] * units / units.sum(axis=-1, keepdims=True)
+    rows = np.nonzero(on)
+    params, drain_error = fit_switch_drains(temps[rows[0]], vdds[rows[0]], v3[rows[0]], shares[rows], drains[rows])
+
+    names = ["wbase"] + [f"w{bit}" for bit in BITS] + ["lam0", "lam1", "lam2", "lamv"]
 
     def trial(x):
-        return dict(zip(names, x))
+        return {**params, **dict(zip(names, x))}
 
     def residual(x):
         return dac_current(trial(x), unit_currents, codes, vdds, v3, temps) / currents - 1
 
-    start = np.array([8.0] + [float(1 << bit) for bit in BITS] + [0.01, 0.0])
+    start = np.array([8.0] + [float(1 << bit) for bit in BITS] + [0.02, 0.0, 0.0, 0.0])
     result = least_squares(residual, start, x_scale="jac")
-    params = {name: float(value) for name, value in zip(names, result.x)}
-    return params, float(np.max(np.abs(residual(result.x))))
+    params.update({name: float(value) for name, value in zip(names, result.x)})
+    return params, float(np.max(np.abs(residual(result.x)))), drain_error
 
 
 # BUFFER
 # Offset of the unity-gain buffer against its input, temperature and supply.
 
-BUFFER_TERMS = ("os0", "os_x", "os_x2", "os_x3", "os_t", "os_t2", "os_xt", "os_s", "os_xs")
+BUFFER_TERMS = ("os0", "os_x", "os_x2", "os_x3", "os_t", "os_t2", "os_xt", "os_s", "os_xs", "os_x2s", "os_x3s",
+                "os_ts", "os_s2")
 
 
 def _buffer_design(vin, temp_c, vdd):
     x = np.asarray(vin, dtype=float) - BUFFER_MID
     t = _kelvin(temp_c) - (TNOM_C + KELVIN)
     s = np.asarray(vdd, dtype=float) - VDD_NOM
-    return np.column_stack([np.ones_like(x), x, x ** 2, x ** 3, t, t ** 2, x * t, s, x * s])
+    return np.column_stack([np.ones_like(x), x, x ** 2, x ** 3, t, t ** 2, x * t, s, x * s, x ** 2 * s, x ** 3 * s,
+                            t * s, s ** 2])
 
 
 def buffer_offset(params, vin, temp_c, vdd):
@@ -268,8 +359,8 @@ def model_out(params, code, temp_c, vdd):
     return v3 + buffer_offset(params, v3, temp_c, vdd)
 
 
-PARAMETER_ORDER = (["rsh", "iu0", "iu_a", "iu_b", "iu_sv", "wbase"] + [f"w{bit}" for bit in BITS]
-                   + ["lam0", "lam1"] + [f"{key}{device}" for device in DEVICES for key in STACK_KEYS]
+PARAMETER_ORDER = (["rsh", "iu0", "iu_a", "iu_b", "iu_sv", "iu_sx", "iu_sx2", "wbase"] + [f"w{bit}" for bit in BITS]
+                   + ["lam0", "lam1", "lam2", "lamv"] + list(SWITCH_KEYS) + [f"{key}{device}" for device in DEVICES for key in STACK_KEYS]
                    + list(BUFFER_TERMS) + ["ron", "goff", "q0", "q_t", "q_s"])
 
 

@@ -15,7 +15,7 @@ OSDI = harness.ROOT / "build" / "model" / "newkel.osdi"
 SOURCE = harness.ROOT / "model" / "newkel.va"
 
 FIT_TEMPS = [0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0]
-DAC_TEMPS = [0.0, 30.0, 70.0]
+DAC_TEMPS = [0.0, 25.0, 45.0, 70.0]
 SUPPLIES = [1.7, 1.8, 1.9]
 DAC_CODES = [0, 1, 2, 4, 8, 16, 32, 64, 127]
 BUFFER_POINTS = 16
@@ -61,10 +61,13 @@ def reference_run(corner):
     control = []
     for vdd in SUPPLIES:
         for temp in temps:
+            # pbias goes on to the DAC run, where 10 uV is 0.03 % of unit current
+            lines, pbias = harness.precise_lines("v(pbias)", "pbias")
             control += at(corner, temp, vdd) + [
-                "op", f"echo reference {vdd:g} {temp:g} $&i(Vprobe) $&v(pbias) $&v(nbias) $&i(Vdd)"]
+                "op", *lines, f"echo reference {vdd:g} {temp:g} $&i(Vprobe) {pbias} $&v(nbias) $&i(Vdd)"]
     output = harness.run(corner, "reference", block_deck(corner, "reference fit", body, control))
-    rows = harness.records(output, "reference")
+    rows = [(vdd, temp, unit, harness.join_precise(whole, rest), nbias, supply)
+            for vdd, temp, unit, whole, rest, nbias, supply in harness.records(output, "reference")]
     if len(rows) != len(SUPPLIES) * len(temps):
         raise SimulationError(f"reference run returned {len(rows)} of {len(SUPPLIES) * len(temps)} points")
     for vdd, temp, unit, pbias, _, _ in rows:
@@ -109,24 +112,29 @@ def stack_run(corner):
 
 
 def dac_run(corner, reference):
-    """Stack current at each fitted code, with pbias where the reference holds it."""
+    """Stack current at each fitted code, with pbias where the reference holds it.
+
+    Returns rows of supply, temperature, code, current, stack top and the
+    unit drains of the base and of each bit.
+    """
+    drains = " ".join(f"$&v(xcore.{net})" for net in harness.DRAIN_NETS)
     control = []
     for vdd in SUPPLIES:
         for temp in DAC_TEMPS:
             pbias = reference[(round(vdd, 3), temp)][1]
-            control += at(corner, temp, vdd) + [f"alter Vpbias dc = {pbias:.9g}"]
+            control += at(corner, temp, vdd) + [f"alter Vpbias dc = {pbias:.9f}"]
             for code in DAC_CODES:
                 control += [f"alter Vsw{bit} dc = {0 if value else vdd:g}"
                             for bit, value in enumerate(harness.code_bits(code))]
                 lines, v3 = harness.precise_lines("v(vd3)", "stack")
-                control += ["op", *lines, f"echo dac {vdd:g} {temp:g} {code} $&i(Vdd) {v3}"]
+                control += ["op", *lines, f"echo dac {vdd:g} {temp:g} {code} $&i(Vdd) {v3} {drains}"]
     output = harness.run(corner, "dac", block_deck(corner, "DAC fit", core_body(corner.vdd - 0.5), control))
     rows = harness.records(output, "dac")
     expected = len(SUPPLIES) * len(DAC_TEMPS) * len(DAC_CODES)
     if len(rows) != expected:
         raise SimulationError(f"DAC run returned {len(rows)} of {expected} points")
-    return [(vdd, temp, int(code), -current, harness.join_precise(whole, rest))
-            for vdd, temp, code, current, whole, rest in rows]
+    return [(vdd, temp, int(code), -current, harness.join_precise(whole, rest), tuple(drains))
+            for vdd, temp, code, current, whole, rest, *drains in rows]
 
 
 def buffer_inputs(dac):
@@ -210,9 +218,10 @@ def fit_corner(corner):
     params.update(stack_params)
 
     dac = dac_run(corner, reference)
-    dac_params, dac_error = fit.fit_dac([row[1] for row in dac], [row[0] for row in dac], [row[2] for row in dac],
-                                        [reference[(round(row[0], 3), row[1])][0] for row in dac],
-                                        [row[3] for row in dac], [row[4] for row in dac])
+    dac_params, dac_error, drain_error = fit.fit_dac(
+        [row[1] for row in dac], [row[0] for row in dac], [row[2] for row in dac],
+        [reference[(round(row[0], 3), row[1])][0] for row in dac], [row[3] for row in dac],
+        [row[4] for row in dac], [row[5] for row in dac])
     params.update(dac_params)
 
     buffer = buffer_run(corner, reference, buffer_inputs(dac))
@@ -230,14 +239,15 @@ def fit_corner(corner):
 
     params.update(fit.fit_switch(*switch_run(corner)))
     residuals = {"reference_pct": reference_error * 100, "stack_mv": stack_error * 1e3,
-                 "dac_pct": dac_error * 100, "buffer_mv": buffer_error * 1e3,
+                 "dac_pct": dac_error * 100, "drain_mv": drain_error * 1e3, "buffer_mv": buffer_error * 1e3,
                  "quiescent_pct": quiescent_error * 100}
     return params, residuals
 
 
 def print_fit(residuals):
     note(f"fit: reference {residuals['reference_pct']:.4f} %, stack {residuals['stack_mv']:.4f} mV, "
-         f"DAC {residuals['dac_pct']:.4f} %, buffer {residuals['buffer_mv']:.4f} mV, "
+         f"DAC {residuals['dac_pct']:.4f} %, unit drains {residuals['drain_mv']:.3f} mV, "
+         f"buffer {residuals['buffer_mv']:.4f} mV, "
          f"supply current {residuals['quiescent_pct']:.3f} % (largest residual of each)")
     worst = residuals["stack_mv"] + residuals["buffer_mv"]
     figure("fit_residual_mv", worst)

@@ -13,11 +13,13 @@ STACK = {
     "vt02": 0.43, "kt2": -2.4e-4, "ktq2": 0.0, "n02": 1.22, "n12": -0.05, "ntc2": 2e-5, "is2": 1.6e-4, "mexp2": -1.3,
     "vt03": 0.42, "kt3": -2.2e-4, "ktq3": 0.0, "n03": 1.20, "n13": -0.04, "ntc3": 1e-5, "is3": 1.3e-4, "mexp3": -1.8,
 }
-REFERENCE = {"iu0": 17.5e-9, "iu_a": 0.15, "iu_b": -0.2, "iu_sv": -0.017, "rsh": 2000.0}
+REFERENCE = {"iu0": 17.5e-9, "iu_a": 0.15, "iu_b": -0.2, "iu_sv": -0.017, "iu_sx": 0.024, "iu_sx2": -0.014,
+             "rsh": 2000.0}
+SWITCH = {"sw_v0": 1.09, "sw_kt": -0.9e-3, "sw_b": 0.155, "sw_s": 1.55, "sw_is": 1e-6, "sw_mexp": -1.0}
 DAC = {"wbase": 7.96, "w0": 1.0, "w1": 2.0, "w2": 3.99, "w3": 7.98, "w4": 15.95, "w5": 31.9, "w6": 63.8,
-       "lam0": 0.015, "lam1": -1e-4}
+       "lam0": 0.021, "lam1": -9e-5, "lam2": 2e-7, "lamv": -0.0035, **SWITCH}
 BUFFER = {"os0": 1e-3, "os_x": 2e-4, "os_x2": 1e-4, "os_x3": 3e-4, "os_t": 4e-6, "os_t2": 1e-9, "os_xt": 1e-6,
-          "os_s": -5e-5, "os_xs": 2e-5}
+          "os_s": -5e-5, "os_xs": 2e-5, "os_x2s": -3e-4, "os_x3s": -1e-3, "os_ts": 3e-7, "os_s2": 1.3e-4}
 OTHER = {"ron": 2.3e3, "goff": 4e-11, "q0": 300.0, "q_t": 0.1, "q_s": 5.0}
 
 
@@ -34,6 +36,19 @@ def test_reference_fit_recovers_its_law():
     assert error < 1e-9
     assert params["iu0"] == pytest.approx(17.5e-9, rel=1e-9)
     assert params["iu_sv"] == pytest.approx(-0.017, abs=1e-9)
+    assert params["iu_sx"] == pytest.approx(0.024, abs=1e-9)
+    assert params["iu_sx2"] == pytest.approx(-0.014, abs=1e-9)
+
+
+def test_reference_supply_term_weakens_when_hot():
+    # d ln(I)/dVDD is iu_sv + iu_sx x + iu_sx2 x^2, x = ln(T / 308.15 K)
+    for temp in (0.0, 35.0, 70.0):
+        x = math.log((temp + 273.15) / 308.15)
+        low, high = (fit.reference_current(REFERENCE, temp, vdd) for vdd in (1.79, 1.81))
+        slope = math.log(high / low) / 0.02
+        assert slope == pytest.approx(-0.017 + 0.024 * x - 0.014 * x * x, abs=1e-9)
+    assert fit.reference_current(REFERENCE, 70.0, 1.9) / fit.reference_current(REFERENCE, 70.0, 1.7) > \
+        fit.reference_current(REFERENCE, 0.0, 1.9) / fit.reference_current(REFERENCE, 0.0, 1.7)
 
 
 def test_reference_current_follows_the_resistor():
@@ -95,18 +110,26 @@ def test_stack_fit_refuses_a_missing_node():
 # DAC
 
 def dac_data(codes=model.DAC_CODES):
-    rows = [(temp, vdd, code) for temp in (0.0, 30.0, 70.0) for vdd in (1.7, 1.8, 1.9) for code in codes]
+    rows = [(temp, vdd, code) for temp in model.DAC_TEMPS for vdd in (1.7, 1.8, 1.9) for code in codes]
     temps, vdds, codes = (np.array(column) for column in zip(*rows))
     units = fit.reference_current(REFERENCE, temps, vdds)
-    v3 = 0.6 + 0.002 * codes - 0.003 * (temps - 35)
-    return temps, vdds, codes, units, fit.dac_current(DAC, units, codes, vdds, v3, temps), v3
+    v3 = 0.6 + 0.004 * codes - 0.003 * (temps - 35)
+    currents = fit.dac_current(DAC, units, codes, vdds, v3, temps)
+    # the fit reads each leg's current as its share of drawn units, so the drains are made the same way
+    drawn = np.concatenate([np.ones((len(codes), 1)), fit.code_bits(codes)], axis=-1) * np.array(fit.UNITS)
+    shares = currents[:, None] * drawn / drawn.sum(axis=-1, keepdims=True)
+    drains = fit.switch_drain(DAC, np.where(drawn > 0, shares, 1e-9), v3[:, None], vdds[:, None], temps[:, None])
+    return temps, vdds, codes, units, currents, v3, np.where(drawn > 0, drains, vdds[:, None])
 
 
-def test_dac_fit_recovers_the_weights():
-    params, error = fit.fit_dac(*dac_data())
-    assert error < 1e-9
+def test_dac_fit_recovers_the_weights_and_the_switch():
+    params, error, drain_error = fit.fit_dac(*dac_data())
+    assert error < 1e-8 and drain_error < 1e-7
     assert params["w5"] == pytest.approx(31.9, rel=1e-6)
-    assert params["lam0"] == pytest.approx(0.015, rel=1e-6)
+    assert params["lam0"] == pytest.approx(0.021, rel=1e-5)
+    assert params["lamv"] == pytest.approx(-0.0035, rel=1e-3)
+    assert params["sw_b"] == pytest.approx(0.155, rel=1e-5)
+    assert params["sw_s"] == pytest.approx(1.55, rel=1e-5)
 
 
 def test_dac_units_are_binary_above_the_base():
@@ -117,8 +140,50 @@ def test_dac_units_are_binary_above_the_base():
 
 
 def test_dac_fit_needs_every_single_bit():
+    data = dac_data([0, 1, 2, 4, 8, 16, 64, 127])
     with pytest.raises(fit.FitError):
-        fit.fit_dac(*dac_data([0, 1, 2, 4, 8, 16, 64, 127]))
+        fit.fit_dac(*data)
+
+
+def test_dac_fit_refuses_a_garbled_drain():
+    data = list(dac_data())
+    drains = data[6].copy()
+    drains[4, 0] = float("nan")
+    with pytest.raises(fit.FitError):
+        fit.fit_dac(*data[:6], drains)
+    with pytest.raises(fit.FitError):
+        fit.fit_dac(*data[:6], data[6][:, :7])
+
+
+def test_switch_holds_the_drain_below_the_knee():
+    thermal = fit.K_OVER_Q * (35.0 + fit.KELVIN)
+    # weak inversion, held: s U_T ln 2 for each doubling of current
+    low, high = (fit.switch_drain(SWITCH, current, 0.3, 1.8, 35.0) for current in (1e-11, 2e-11))
+    assert high - low == pytest.approx(1.55 * thermal * math.log(2), rel=5e-3)
+    # held, the drain rises sw_b a volt of supply and not with the stack top
+    rise = fit.switch_drain(SWITCH, 1e-11, 0.3, 1.81, 35.0) - fit.switch_drain(SWITCH, 1e-11, 0.3, 1.79, 35.0)
+    assert rise / 0.02 == pytest.approx(0.155, rel=2e-3)
+    held = fit.switch_drain(SWITCH, 1e-8, 0.5, 1.8, 35.0)
+    assert fit.switch_drain(SWITCH, 1e-8, 0.55, 1.8, 35.0) == pytest.approx(held, abs=2e-5)
+
+
+def test_switch_drain_sits_on_the_stack_top_without_current():
+    for v3 in (0.5, 1.09, 1.3):
+        assert fit.switch_drain(SWITCH, 0.0, v3, 1.8, 35.0) == pytest.approx(v3, abs=1e-12)
+        assert fit.switch_drain(SWITCH, 1e-7, v3, 1.8, 35.0) > v3
+    # well above the knee the drop is small and shrinks further up
+    assert fit.switch_drain(SWITCH, 1.4e-7, 1.3, 1.8, 35.0) - 1.3 < 0.01
+
+
+def test_dac_supply_slope_is_lambda_over_the_unheld_share():
+    # one held leg with lamv at zero: dI/dVDD = I_share lambda (1 - sw_b)
+    params = {**DAC, "lamv": 0.0}
+    unit = 17.5e-9
+    low, high = (fit.dac_current(params, unit, 0, vdd, 0.5, 35.0) for vdd in (1.79, 1.81))
+    assert (high - low) / 0.02 == pytest.approx(unit * 7.96 * 0.021 * (1 - 0.155), rel=1e-6)
+    # above the knee the drain follows the stack top, so the stack top takes the supply's place
+    low, high = (fit.dac_current(params, unit, 0, 1.8, v3, 35.0) for v3 in (1.39, 1.41))
+    assert -(high - low) / 0.02 == pytest.approx(unit * 7.96 * 0.021, rel=0.03)
 
 
 # BUFFER
@@ -129,6 +194,17 @@ def test_buffer_fit_recovers_the_offset():
     params, error = fit.fit_buffer(vins, temps, vdds, outs)
     assert error < 1e-12
     assert params["os_s"] == pytest.approx(-5e-5, rel=1e-6)
+    assert params["os_x3s"] == pytest.approx(-1e-3, rel=1e-6)
+    assert params["os_s2"] == pytest.approx(1.3e-4, rel=1e-6)
+
+
+def test_buffer_supply_slope_grows_with_the_input():
+    # d(offset)/dVDD at 1.8 V is os_s + os_xs x + os_x2s x^2 + os_x3s x^3 + os_ts t
+    for vin, temp in ((0.6, 0.0), (0.85, 35.0), (1.2, 70.0)):
+        x, t = vin - fit.BUFFER_MID, temp - fit.TNOM_C
+        low, high = (fit.buffer_offset(BUFFER, vin, temp, vdd)[0] for vdd in (1.79, 1.81))
+        expected = -5e-5 + 2e-5 * x - 3e-4 * x ** 2 - 1e-3 * x ** 3 + 3e-7 * t
+        assert (high - low) / 0.02 == pytest.approx(expected, rel=1e-6)
     # the offset adds to the input, it does not take away
     assert fit.buffer_offset(BUFFER, 0.85, 35.0, 1.8)[0] == pytest.approx(1e-3)
 
@@ -162,7 +238,7 @@ def test_quiescent_fit_recovers_the_ratio():
 # WHOLE MODEL
 
 def test_model_out_is_the_stack_plus_the_offset():
-    params = {**whole(), "lam0": 0.0, "lam1": 0.0}
+    params = {**whole(), "lam0": 0.0, "lam1": 0.0, "lam2": 0.0, "lamv": 0.0}
     unit = fit.reference_current(params, 20.0, 1.8)
     v3 = fit.stack_voltages(params, unit * fit.dac_units(params, 25), 20.0)[2]
     expected = v3 + fit.buffer_offset(params, v3, 20.0, 1.8)[0]
@@ -221,8 +297,8 @@ def test_compiled_model_matches_the_equations(tmp_path):
     for code, temp, vdd in points:
         control += [f"alterparam vdd = {vdd:g}", "reset", f"option temp = {temp:g}"]
         control += [f"alter Vcode{bit} dc = {vdd * value:g}" for bit, value in enumerate(fit.code_bits(code))]
-        control += ["op", "let out_uv = v(OUT) * 1e6", "let supply_na = -i(Vsupply) * 1e9",
-                    f"echo point {code} $&out_uv $&supply_na"]
+        lines, out = model.harness.precise_lines("v(OUT)", "out")
+        control += ["op", *lines, "let supply_na = -i(Vsupply) * 1e9", f"echo point {code} {out} $&supply_na"]
     deck = model.model_deck(model.harness.Corner("test", "tt", 1.8, 27.0, "typical", tmp_path, tmp_path, tmp_path,
                                                  ""), fit.model_card(params), control, osdi=osdi)
     (tmp_path / "check.sp").write_text(deck)
@@ -232,10 +308,10 @@ def test_compiled_model_matches_the_equations(tmp_path):
     assert len(rows) == len(points), result.stdout + result.stderr
     for (code, temp, vdd), row in zip(points, rows):
         expected = fit.model_out(params, code, temp, vdd)[0]
-        assert float(row[2]) * 1e-6 == pytest.approx(expected, abs=2e-6)
+        assert model.harness.join_precise(float(row[2]), float(row[3])) == pytest.approx(expected, abs=2e-6)
         unit = fit.reference_current(params, temp, vdd)
-        assert float(row[3]) > 0 and not math.isnan(float(row[3]))
-        assert float(row[3]) * 1e-9 > unit * fit.dac_units(params, code)
+        assert float(row[4]) > 0 and not math.isnan(float(row[4]))
+        assert float(row[4]) * 1e-9 > unit * fit.dac_units(params, code)
 
 
 # BENCH HELPERS
