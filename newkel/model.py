@@ -393,6 +393,12 @@ def compare(macro, model):
     return errors[worst], worst, errors
 
 
+def supply_slope(points, code, temp=trim.TRIM_TEMP_C):
+    """dOUT/dVDD in uV/V from the lowest to the highest supply."""
+    low, high = SUPPLIES[0], SUPPLIES[-1]
+    return (points[(code, temp, round(high, 3))] - points[(code, temp, round(low, 3))]) / (high - low) * 1e6
+
+
 def in_folder(corner, name):
     folder = corner.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -437,7 +443,12 @@ def model_bench(corner):
          f"{max(seen.values(), default=0) * 1e3:.4f} mV")
     note(f"largest error at code {where[0]}, {where[1]:g} C, {where[2]:g} V"
          + (f" ({unseen(where[0], where[1])} unseen by the fit)" if unseen(where[0], where[1]) else ""))
+    slopes = [f"code {each} macro {supply_slope(macro, each):.0f} uV/V, model {supply_slope(model, each):.0f} uV/V"
+              for each in sorted({127, code}, reverse=True)]
+    note(f"dOUT/dVDD at {trim.TRIM_TEMP_C:g} C, {SUPPLIES[0]:g} to {SUPPLIES[-1]:g} V: " + "; ".join(slopes))
     figure("error_mv", worst * 1e3)
+    figure("supply_slope_macro_uv_per_v", supply_slope(macro, 127))
+    figure("supply_slope_model_uv_per_v", supply_slope(model, 127))
 
 
 # SLOPE TABLE

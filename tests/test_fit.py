@@ -279,6 +279,15 @@ def test_compare_refuses_different_points():
         model.compare({}, {})
 
 
+def test_supply_slope_reads_the_outer_supplies():
+    points = {(127, 35.0, 1.7): 1.2, (127, 35.0, 1.8): 5.0, (127, 35.0, 1.9): 1.2001, (127, 0.0, 1.9): 9.0}
+    assert model.supply_slope(points, 127) == pytest.approx(500.0)
+    points[(127, 35.0, 1.7)] = 1.2002
+    assert model.supply_slope(points, 127) == pytest.approx(-500.0)
+    with pytest.raises(KeyError):
+        model.supply_slope(points, 25)
+
+
 def test_unseen_names_the_code_and_temperature():
     assert model.unseen(0, 0.0) == ""
     assert model.unseen(25, 0.0) == "code 25"
