@@ -33,6 +33,9 @@ module newkel(VDD, VSS, CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6, SAMPLE,
     parameter real lam1 = 0.0;         // 1/(V K)
     parameter real lam2 = 0.0;         // 1/(V K2)
     parameter real lamv = 0.0;         // 1/V2
+    parameter real lame = 0.0;
+    parameter real vsd_edge = 0.3;     // V, fixed in the fit
+    parameter real vedge = 0.08;       // V, fixed in the fit
 
     // BIT SWITCHES
     parameter real sw_v0 = 1.09;       // held unit drain at tnom and vnom
@@ -82,6 +85,8 @@ module newkel(VDD, VSS, CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6, SAMPLE,
     parameter real os_x2s = 0.0;
     parameter real os_x3s = 0.0;
     parameter real os_ts = 0.0;
+    parameter real os_t2s = 0.0;
+    parameter real os_xts = 0.0;
     parameter real os_s2 = 0.0;
 
     // SWITCH AND SUPPLY CURRENT
@@ -136,17 +141,19 @@ module newkel(VDD, VSS, CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6, SAMPLE,
     // vdd, holds the units' drain near its own threshold until the stack top
     // comes close, so the drain is solved from the switch's all-region law.
     analog function real leg;
-        input share, v3, vdd, kelvin, lambda, lamv, vsd0, v0, kt, b, s, isp, mexp, vnom, tnomk;
-        real share, v3, vdd, kelvin, lambda, lamv, vsd0, v0, kt, b, s, isp, mexp, vnom, tnomk;
-        real scale, held, specific, reverse, forward, beyond;
+        input share, v3, vdd, kelvin, lambda, lamv, lame, vsd0, vsd_edge, vedge, v0, kt, b, s, isp, mexp, vnom, tnomk;
+        real share, v3, vdd, kelvin, lambda, lamv, lame, vsd0, vsd_edge, vedge, v0, kt, b, s, isp, mexp, vnom, tnomk;
+        real scale, held, specific, reverse, forward, source_drain, beyond;
         begin
             scale = 2.0 * s * `P_K * kelvin / `P_Q;
             held = v0 + kt * (kelvin - tnomk) + b * (vdd - vnom);
             specific = isp * pow(kelvin / tnomk, 2.0 - mexp);
             reverse = softplus((v3 - held) / scale);
             forward = sqrt(share / specific + reverse * reverse);
-            beyond = vdd - held - scale * ln(exp(forward) - 1.0) - vsd0;
-            leg = share * (1.0 + lambda * beyond + lamv * beyond * beyond);
+            source_drain = vdd - held - scale * ln(exp(forward) - 1.0);
+            beyond = source_drain - vsd0;
+            leg = share * (1.0 + lambda * beyond + lamv * beyond * beyond
+                           + lame / (1.0 + exp((source_drain - vsd_edge) / vedge)));
         end
     endfunction
 
@@ -187,22 +194,22 @@ module newkel(VDD, VSS, CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6, SAMPLE,
         v3 = 0.0;
         for (k = 0; k <= loops; k = k + 1) begin
             if (k > 0)
-                istack = leg(iunit * wbase, v3, vdd, kelvin, lambda, lamv, vsd0, sw_v0, sw_kt, sw_b, sw_s, sw_is,
-                                sw_mexp, vnom, tnom + `P_CELSIUS0)
-                         + leg(iunit * b0, v3, vdd, kelvin, lambda, lamv, vsd0, sw_v0, sw_kt, sw_b, sw_s, sw_is,
-                                  sw_mexp, vnom, tnom + `P_CELSIUS0)
-                         + leg(iunit * b1, v3, vdd, kelvin, lambda, lamv, vsd0, sw_v0, sw_kt, sw_b, sw_s, sw_is,
-                                  sw_mexp, vnom, tnom + `P_CELSIUS0)
-                         + leg(iunit * b2, v3, vdd, kelvin, lambda, lamv, vsd0, sw_v0, sw_kt, sw_b, sw_s, sw_is,
-                                  sw_mexp, vnom, tnom + `P_CELSIUS0)
-                         + leg(iunit * b3, v3, vdd, kelvin, lambda, lamv, vsd0, sw_v0, sw_kt, sw_b, sw_s, sw_is,
-                                  sw_mexp, vnom, tnom + `P_CELSIUS0)
-                         + leg(iunit * b4, v3, vdd, kelvin, lambda, lamv, vsd0, sw_v0, sw_kt, sw_b, sw_s, sw_is,
-                                  sw_mexp, vnom, tnom + `P_CELSIUS0)
-                         + leg(iunit * b5, v3, vdd, kelvin, lambda, lamv, vsd0, sw_v0, sw_kt, sw_b, sw_s, sw_is,
-                                  sw_mexp, vnom, tnom + `P_CELSIUS0)
-                         + leg(iunit * b6, v3, vdd, kelvin, lambda, lamv, vsd0, sw_v0, sw_kt, sw_b, sw_s, sw_is,
-                                  sw_mexp, vnom, tnom + `P_CELSIUS0);
+                istack = leg(iunit * wbase, v3, vdd, kelvin, lambda, lamv, lame, vsd0, vsd_edge, vedge,
+                             sw_v0, sw_kt, sw_b, sw_s, sw_is, sw_mexp, vnom, tnom + `P_CELSIUS0)
+                         + leg(iunit * b0, v3, vdd, kelvin, lambda, lamv, lame, vsd0, vsd_edge, vedge,
+                               sw_v0, sw_kt, sw_b, sw_s, sw_is, sw_mexp, vnom, tnom + `P_CELSIUS0)
+                         + leg(iunit * b1, v3, vdd, kelvin, lambda, lamv, lame, vsd0, vsd_edge, vedge,
+                               sw_v0, sw_kt, sw_b, sw_s, sw_is, sw_mexp, vnom, tnom + `P_CELSIUS0)
+                         + leg(iunit * b2, v3, vdd, kelvin, lambda, lamv, lame, vsd0, vsd_edge, vedge,
+                               sw_v0, sw_kt, sw_b, sw_s, sw_is, sw_mexp, vnom, tnom + `P_CELSIUS0)
+                         + leg(iunit * b3, v3, vdd, kelvin, lambda, lamv, lame, vsd0, vsd_edge, vedge,
+                               sw_v0, sw_kt, sw_b, sw_s, sw_is, sw_mexp, vnom, tnom + `P_CELSIUS0)
+                         + leg(iunit * b4, v3, vdd, kelvin, lambda, lamv, lame, vsd0, vsd_edge, vedge,
+                               sw_v0, sw_kt, sw_b, sw_s, sw_is, sw_mexp, vnom, tnom + `P_CELSIUS0)
+                         + leg(iunit * b5, v3, vdd, kelvin, lambda, lamv, lame, vsd0, vsd_edge, vedge,
+                               sw_v0, sw_kt, sw_b, sw_s, sw_is, sw_mexp, vnom, tnom + `P_CELSIUS0)
+                         + leg(iunit * b6, v3, vdd, kelvin, lambda, lamv, lame, vsd0, vsd_edge, vedge,
+                               sw_v0, sw_kt, sw_b, sw_s, sw_is, sw_mexp, vnom, tnom + `P_CELSIUS0);
             v1 = device(0.0, istack, kelvin, vt01, kt1, ktq1, n01, n11, ntc1, is1, mexp1, tnom + `P_CELSIUS0);
             v2 = device(v1, istack, kelvin, vt02, kt2, ktq2, n02, n12, ntc2, is2, mexp2, tnom + `P_CELSIUS0);
             v3 = device(v2, istack, kelvin, vt03, kt3, ktq3, n03, n13, ntc3, is3, mexp3, tnom + `P_CELSIUS0);
@@ -212,7 +219,8 @@ module newkel(VDD, VSS, CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6, SAMPLE,
         x = v3 - vmid;
         s = vdd - vnom;
         offset = os0 + os_x * x + os_x2 * x * x + os_x3 * x * x * x + os_t * delta + os_t2 * delta * delta
-                 + os_xt * x * delta + (os_s + os_xs * x + os_x2s * x * x + os_x3s * x * x * x + os_ts * delta) * s
+                 + os_xt * x * delta + (os_s + os_xs * x + os_x2s * x * x + os_x3s * x * x * x + os_ts * delta
+                    + os_t2s * delta * delta + os_xts * x * delta) * s
                  + os_s2 * s * s;
         V(vbuf, VSS) <+ v3 + offset;
 

@@ -16,6 +16,8 @@ KELVIN = 273.15
 TNOM_C = 35.0
 VDD_NOM = 1.8
 VSD_PROBE = 0.9  # source-drain voltage of the reference's probe unit
+EDGE_VSD = 0.3  # units' source-drain voltage where the saturation edge term is half its value
+EDGE_V = 0.08
 BUFFER_MID = 0.85
 DEVICES = (1, 2, 3)
 BITS = range(7)
@@ -175,6 +177,9 @@ def fit_stack(temps, currents, v1, v2, v3):
 # Each switch takes a symmetric all-region law in its source and drain
 # voltages. Its held source climbs about 1.8 U_T an e-fold of current, well
 # above the U_T of the EKV form, so the slope factor s is fitted.
+# Near the saturation edge (a source-drain voltage under 0.5 V, fs_cold at
+# the top codes) the units' conductance climbs steeply, which a logistic
+# term of fixed width takes up.
 
 SWITCH_KEYS = ("sw_v0", "sw_kt", "sw_b", "sw_s", "sw_is", "sw_mexp")
 UNITS = (8, 1, 2, 4, 8, 16, 32, 64)  # drawn units of the base and of each bit
@@ -219,8 +224,10 @@ def dac_current(params, unit_current, code, vdd, v3, temp_c):
     shares = np.asarray(unit_current, dtype=float)[..., None] * branch_weights(params, code)
     drains = switch_drain(params, shares, np.asarray(v3, dtype=float)[..., None],
                           np.asarray(vdd, dtype=float)[..., None], np.asarray(temp_c, dtype=float)[..., None])
-    beyond = np.asarray(vdd, dtype=float)[..., None] - drains - VSD_PROBE
-    factor = 1 + np.asarray(conductance)[..., None] * beyond + params["lamv"] * beyond ** 2
+    source_drain = np.asarray(vdd, dtype=float)[..., None] - drains
+    beyond = source_drain - VSD_PROBE
+    edge = 1 / (1 + np.exp((source_drain - EDGE_VSD) / EDGE_V))
+    factor = 1 + np.asarray(conductance)[..., None] * beyond + params["lamv"] * beyond ** 2 + params["lame"] * edge
     return np.sum(shares * factor, axis=-1)
 
 
@@ -279,7 +286,7 @@ def fit_dac(temps, vdds, codes, unit_currents, currents, v3, drains):
     rows = np.nonzero(on)
     params, drain_error = fit_switch_drains(temps[rows[0]], vdds[rows[0]], v3[rows[0]], shares[rows], drains[rows])
 
-    names = ["wbase"] + [f"w{bit}" for bit in BITS] + ["lam0", "lam1", "lam2", "lamv"]
+    names = ["wbase"] + [f"w{bit}" for bit in BITS] + ["lam0", "lam1", "lam2", "lamv", "lame"]
 
     def trial(x):
         return {**params, **dict(zip(names, x))}
@@ -287,7 +294,7 @@ def fit_dac(temps, vdds, codes, unit_currents, currents, v3, drains):
     def residual(x):
         return dac_current(trial(x), unit_currents, codes, vdds, v3, temps) / currents - 1
 
-    start = np.array([8.0] + [float(1 << bit) for bit in BITS] + [0.02, 0.0, 0.0, 0.0])
+    start = np.array([8.0] + [float(1 << bit) for bit in BITS] + [0.02, 0.0, 0.0, 0.0, 0.0])
     result = least_squares(residual, start, x_scale="jac")
     params.update({name: float(value) for name, value in zip(names, result.x)})
     return params, float(np.max(np.abs(residual(result.x)))), drain_error
@@ -297,7 +304,7 @@ def fit_dac(temps, vdds, codes, unit_currents, currents, v3, drains):
 # Offset of the unity-gain buffer against its input, temperature and supply.
 
 BUFFER_TERMS = ("os0", "os_x", "os_x2", "os_x3", "os_t", "os_t2", "os_xt", "os_s", "os_xs", "os_x2s", "os_x3s",
-                "os_ts", "os_s2")
+                "os_ts", "os_t2s", "os_xts", "os_s2")
 
 
 def _buffer_design(vin, temp_c, vdd):
@@ -305,7 +312,7 @@ def _buffer_design(vin, temp_c, vdd):
     t = _kelvin(temp_c) - (TNOM_C + KELVIN)
     s = np.asarray(vdd, dtype=float) - VDD_NOM
     return np.column_stack([np.ones_like(x), x, x ** 2, x ** 3, t, t ** 2, x * t, s, x * s, x ** 2 * s, x ** 3 * s,
-                            t * s, s ** 2])
+                            t * s, t ** 2 * s, x * t * s, s ** 2])
 
 
 def buffer_offset(params, vin, temp_c, vdd):
@@ -360,7 +367,8 @@ def model_out(params, code, temp_c, vdd):
 
 
 PARAMETER_ORDER = (["rsh", "iu0", "iu_a", "iu_b", "iu_sv", "iu_sx", "iu_sx2", "wbase"] + [f"w{bit}" for bit in BITS]
-                   + ["lam0", "lam1", "lam2", "lamv"] + list(SWITCH_KEYS) + [f"{key}{device}" for device in DEVICES for key in STACK_KEYS]
+                   + ["lam0", "lam1", "lam2", "lamv", "lame"] + list(SWITCH_KEYS)
+                   + [f"{key}{device}" for device in DEVICES for key in STACK_KEYS]
                    + list(BUFFER_TERMS) + ["ron", "goff", "q0", "q_t", "q_s"])
 
 

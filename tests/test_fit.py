@@ -3,6 +3,7 @@ import subprocess
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from newkel import fit, model
 
@@ -17,9 +18,10 @@ REFERENCE = {"iu0": 17.5e-9, "iu_a": 0.15, "iu_b": -0.2, "iu_sv": -0.017, "iu_sx
              "rsh": 2000.0}
 SWITCH = {"sw_v0": 1.09, "sw_kt": -0.9e-3, "sw_b": 0.155, "sw_s": 1.55, "sw_is": 1e-6, "sw_mexp": -1.0}
 DAC = {"wbase": 7.96, "w0": 1.0, "w1": 2.0, "w2": 3.99, "w3": 7.98, "w4": 15.95, "w5": 31.9, "w6": 63.8,
-       "lam0": 0.021, "lam1": -9e-5, "lam2": 2e-7, "lamv": -0.0035, **SWITCH}
+       "lam0": 0.021, "lam1": -9e-5, "lam2": 2e-7, "lamv": -0.0035, "lame": -0.003, **SWITCH}
 BUFFER = {"os0": 1e-3, "os_x": 2e-4, "os_x2": 1e-4, "os_x3": 3e-4, "os_t": 4e-6, "os_t2": 1e-9, "os_xt": 1e-6,
-          "os_s": -5e-5, "os_xs": 2e-5, "os_x2s": -3e-4, "os_x3s": -1e-3, "os_ts": 3e-7, "os_s2": 1.3e-4}
+          "os_s": -5e-5, "os_xs": 2e-5, "os_x2s": -3e-4, "os_x3s": -1e-3, "os_ts": 3e-7, "os_t2s": 2e-8,
+          "os_xts": -4e-7, "os_s2": 1.3e-4}
 OTHER = {"ron": 2.3e3, "goff": 4e-11, "q0": 300.0, "q_t": 0.1, "q_s": 5.0}
 
 
@@ -128,6 +130,7 @@ def test_dac_fit_recovers_the_weights_and_the_switch():
     assert params["w5"] == pytest.approx(31.9, rel=1e-6)
     assert params["lam0"] == pytest.approx(0.021, rel=1e-5)
     assert params["lamv"] == pytest.approx(-0.0035, rel=1e-3)
+    assert params["lame"] == pytest.approx(-0.003, rel=1e-2)
     assert params["sw_b"] == pytest.approx(0.155, rel=1e-5)
     assert params["sw_s"] == pytest.approx(1.55, rel=1e-5)
 
@@ -176,14 +179,29 @@ def test_switch_drain_sits_on_the_stack_top_without_current():
 
 
 def test_dac_supply_slope_is_lambda_over_the_unheld_share():
-    # one held leg with lamv at zero: dI/dVDD = I_share lambda (1 - sw_b)
-    params = {**DAC, "lamv": 0.0}
+    # one held leg with lamv and lame at zero: dI/dVDD = I_share lambda (1 - sw_b)
+    params = {**DAC, "lamv": 0.0, "lame": 0.0}
     unit = 17.5e-9
     low, high = (fit.dac_current(params, unit, 0, vdd, 0.5, 35.0) for vdd in (1.79, 1.81))
     assert (high - low) / 0.02 == pytest.approx(unit * 7.96 * 0.021 * (1 - 0.155), rel=1e-6)
     # above the knee the drain follows the stack top, so the stack top takes the supply's place
     low, high = (fit.dac_current(params, unit, 0, 1.8, v3, 35.0) for v3 in (1.39, 1.41))
     assert -(high - low) / 0.02 == pytest.approx(unit * 7.96 * 0.021, rel=0.03)
+
+
+def test_saturation_edge_takes_half_its_term_at_the_edge():
+    params = {**DAC, "lam0": 0.0, "lam1": 0.0, "lam2": 0.0, "lamv": 0.0, "lame": -0.01}
+    unit, v3 = 17.5e-9, 0.9
+    share = unit * DAC["wbase"]
+
+    def source_drain(vdd):
+        return vdd - fit.switch_drain(params, share, v3, vdd, 35.0) - fit.EDGE_VSD
+
+    vdd = brentq(source_drain, 1.0, 3.0, xtol=1e-12)
+    assert fit.dac_current(params, unit, 0, vdd, v3, 35.0) == pytest.approx(share * (1 - 0.005), rel=1e-9)
+    # far from the edge the term is gone, and it takes current away as the drain nears the supply
+    assert fit.dac_current(params, unit, 0, 2.5, v3, 35.0) == pytest.approx(share, rel=1e-4)
+    assert fit.dac_current(params, unit, 0, vdd - 0.05, v3, 35.0) < fit.dac_current(params, unit, 0, vdd, v3, 35.0)
 
 
 # BUFFER
@@ -199,11 +217,11 @@ def test_buffer_fit_recovers_the_offset():
 
 
 def test_buffer_supply_slope_grows_with_the_input():
-    # d(offset)/dVDD at 1.8 V is os_s + os_xs x + os_x2s x^2 + os_x3s x^3 + os_ts t
+    # d(offset)/dVDD at 1.8 V is os_s + os_xs x + os_x2s x^2 + os_x3s x^3 + os_ts t + os_t2s t^2 + os_xts x t
     for vin, temp in ((0.6, 0.0), (0.85, 35.0), (1.2, 70.0)):
         x, t = vin - fit.BUFFER_MID, temp - fit.TNOM_C
         low, high = (fit.buffer_offset(BUFFER, vin, temp, vdd)[0] for vdd in (1.79, 1.81))
-        expected = -5e-5 + 2e-5 * x - 3e-4 * x ** 2 - 1e-3 * x ** 3 + 3e-7 * t
+        expected = -5e-5 + 2e-5 * x - 3e-4 * x ** 2 - 1e-3 * x ** 3 + 3e-7 * t + 2e-8 * t ** 2 - 4e-7 * x * t
         assert (high - low) / 0.02 == pytest.approx(expected, rel=1e-6)
     # the offset adds to the input, it does not take away
     assert fit.buffer_offset(BUFFER, 0.85, 35.0, 1.8)[0] == pytest.approx(1e-3)
@@ -238,7 +256,7 @@ def test_quiescent_fit_recovers_the_ratio():
 # WHOLE MODEL
 
 def test_model_out_is_the_stack_plus_the_offset():
-    params = {**whole(), "lam0": 0.0, "lam1": 0.0, "lam2": 0.0, "lamv": 0.0}
+    params = {**whole(), "lam0": 0.0, "lam1": 0.0, "lam2": 0.0, "lamv": 0.0, "lame": 0.0}
     unit = fit.reference_current(params, 20.0, 1.8)
     v3 = fit.stack_voltages(params, unit * fit.dac_units(params, 25), 20.0)[2]
     expected = v3 + fit.buffer_offset(params, v3, 20.0, 1.8)[0]
