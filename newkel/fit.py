@@ -166,20 +166,20 @@ def fit_stack(temps, currents, v1, v2, v3):
 
 
 # TRIM DAC
-# The base and each bit carry their units' share of the reference current,
-# and lambda is the units' output conductance against the probe unit's fixed
-# source-drain voltage. A unit's drain is not the stack top. Its bit switch,
-# gate at vss and body at vdd, sits near threshold, so below about 0.95 V of
-# stack top it holds the drain at its own source voltage, and only above that
-# does the drain follow the stack. The held drain rises with the supply
-# through the switch's body effect, so the units see about 85 % of a supply
-# step.
+# The base and each bit are legs that carry their units' share of the
+# reference current, and lambda is the units' output conductance against the
+# probe unit's fixed source-drain voltage. A leg's drain is not the stack
+# top. Its bit switch, gate at vss and body at vdd, sits near threshold, so
+# below about 0.95 V of stack top (tt, 35 C) it holds the drain at its own
+# source voltage, and only above that does the drain follow the stack. The
+# held drain rises with the supply through the switch's body effect, so the
+# units see about 85 % of a supply step.
 # Each switch takes a symmetric all-region law in its source and drain
 # voltages. Its held source climbs about 1.8 U_T an e-fold of current, well
 # above the U_T of the EKV form, so the slope factor s is fitted.
-# Near the saturation edge (a source-drain voltage under 0.5 V, fs_cold at
-# the top codes) the units' conductance climbs steeply, which a logistic
-# term of fixed width takes up.
+# Under about 0.5 V of source-drain voltage (fs_cold at the top codes) the
+# units' conductance climbs steeply, which a logistic term of fixed width
+# takes up.
 
 SWITCH_KEYS = ("sw_v0", "sw_kt", "sw_b", "sw_s", "sw_is", "sw_mexp")
 UNITS = (8, 1, 2, 4, 8, 16, 32, 64)  # drawn units of the base and of each bit
@@ -190,8 +190,8 @@ def code_bits(code):
     return np.stack([(code >> bit) & 1 for bit in BITS], axis=-1).astype(float)
 
 
-def branch_weights(params, code):
-    """Weight of the base and of each bit, zero where the bit is off."""
+def leg_weights(params, code):
+    """Weight of the base's leg and of each bit's, zero where the bit is off."""
     weights = np.array([params[f"w{bit}"] for bit in BITS])
     bits = code_bits(code) * weights
     base = np.full(bits.shape[:-1] + (1,), params["wbase"])
@@ -199,7 +199,7 @@ def branch_weights(params, code):
 
 
 def dac_units(params, code):
-    return np.sum(branch_weights(params, code), axis=-1)
+    return np.sum(leg_weights(params, code), axis=-1)
 
 
 def softplus(x):
@@ -221,7 +221,7 @@ def switch_drain(params, current, v3, vdd, temp_c):
 def dac_current(params, unit_current, code, vdd, v3, temp_c):
     delta = _kelvin(temp_c) - (TNOM_C + KELVIN)
     conductance = params["lam0"] + params["lam1"] * delta + params["lam2"] * delta ** 2
-    shares = np.asarray(unit_current, dtype=float)[..., None] * branch_weights(params, code)
+    shares = np.asarray(unit_current, dtype=float)[..., None] * leg_weights(params, code)
     drains = switch_drain(params, shares, np.asarray(v3, dtype=float)[..., None],
                           np.asarray(vdd, dtype=float)[..., None], np.asarray(temp_c, dtype=float)[..., None])
     source_drain = np.asarray(vdd, dtype=float)[..., None] - drains
@@ -242,10 +242,13 @@ def _switch_params(x):
 
 
 def fit_switch_drains(temps, vdds, v3, currents, drains):
-    """Fits the bit switch from its source voltage at known branch currents; returns params and the worst error in V."""
+    """Fits the bit switch to its source voltage at known leg currents.
+
+    Returns params and the worst error in V.
+    """
     temps, vdds, v3, currents, drains = _finite(temps, vdds, v3, currents, drains)
     if np.any(currents <= 0):
-        raise FitError("a branch current is not positive")
+        raise FitError("a leg current is not positive")
     if len(np.unique(temps)) < 2 or len(np.unique(vdds)) < 2:
         raise FitError("the switch fit needs two temperatures and two supplies")
 
@@ -264,7 +267,7 @@ def fit_switch_drains(temps, vdds, v3, currents, drains):
 
 
 def fit_dac(temps, vdds, codes, unit_currents, currents, v3, drains):
-    """Fits the switch from the on branches' drains, then the weights and lambda.
+    """Fits the switch to the drains of the legs that are on, then the weights and lambda.
 
     drains holds the base's and each bit's unit drain, one row a point; an
     off bit's entry is not read. Returns params, the worst relative error of
@@ -279,7 +282,7 @@ def fit_dac(temps, vdds, codes, unit_currents, currents, v3, drains):
     if 0 not in used or any(1 << bit not in used for bit in BITS):
         raise FitError("the DAC fit needs code 0 and every single bit")
 
-    # branch currents from the drawn units, which is near enough for a log law
+    # leg currents from the drawn units, near enough for the switch's log law
     on = np.concatenate([np.ones((len(codes), 1)), code_bits(codes)], axis=-1) > 0
     units = on * np.array(UNITS, dtype=float)
     shares = currents[:, None] * units / units.sum(axis=-1, keepdims=True)
