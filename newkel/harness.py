@@ -222,12 +222,12 @@ FALLBACK_NOTES = ("Starting source stepping", "Starting dynamic gmin stepping", 
                   "Starting gmin stepping", "Transient op started")
 
 
-def seed_lines(seed):
-    """Parameter and nodeset lines of a seed, a value or a {expression} for each of SEED_NETS."""
-    if set(seed) != set(SEED_NETS):
-        raise SimulationError(f"a seed needs exactly the nets {SEED_NETS}")
+def seed_lines(seed, nets=SEED_NETS):
+    """Parameter and nodeset lines of a seed, a value or a {expression} for each of the nets."""
+    if set(seed) != set(nets):
+        raise SimulationError(f"a seed needs exactly the nets {nets}")
     values = []
-    for net in SEED_NETS:
+    for net in nets:
         value = seed[net]
         if isinstance(value, str) and value.startswith("{") and value.endswith("}"):
             values.append(value)
@@ -239,17 +239,17 @@ def seed_lines(seed):
         "* Each operating point starts from these, which the bench moves to the",
         "* last solution with alterparam before the reset.",
         ".param " + " ".join(f"seed{index}={value}" for index, value in enumerate(values)),
-        ".nodeset " + " ".join(f"v({net})={{seed{index}}}" for index, net in enumerate(SEED_NETS)),
+        ".nodeset " + " ".join(f"v({net})={{seed{index}}}" for index, net in enumerate(nets)),
     ]
 
 
-def carry_lines(saves=(), transient=False):
+def carry_lines(saves=(), transient=False, nets=SEED_NETS):
     """Control lines that move the seed to the last operating point, or to the end of a transient.
 
     Each name in saves keeps a copy in control variables for restore_lines().
     """
     lines = []
-    for index, net in enumerate(SEED_NETS):
+    for index, net in enumerate(nets):
         last = f"v({net})[length(v({net})) - 1]" if transient else f"v({net})"
         lines += [f"let seed_value = {last}", f"alterparam seed{index} = $&seed_value"]
         lines += [f'set {save}{index} = "$&seed_value"' for save in saves]

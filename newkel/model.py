@@ -210,6 +210,7 @@ def switch_run(corner):
 # WAKE_FALL_S, and the stack top is timed against the DC point with PD low.
 
 WAKE_CODE = 25
+BLOCK_NETS = [net.removeprefix("xdut.").lower() for net in harness.SEED_NETS]
 WAKE_FALL_S = 50e-6
 WAKE_STOP_S = 250e-6
 WAKE_BAND_V = 1e-3
@@ -232,17 +233,20 @@ def power_down_body(code=WAKE_CODE):
         "Cwnbias nbias 0 60f",
         "Cwvd3 vd3 0 40f",
         "Cwvbuf vbuf 0 50f",
-        REFERENCE_NODESET,
+        *harness.seed_lines({block: harness.FIRST_SEED[net] for block, net in zip(BLOCK_NETS, harness.SEED_NETS)},
+                            BLOCK_NETS),
     ]
     return "\n".join(lines)
 
 
 def power_down_run(corner):
-    """Wake-up time and final value of the stack top, and the supply current in power-down."""
+    """Wake-up time and final value of the stack top, and the supply current in power-down.
+
+    The DC point starts from the end of the transient. From the fixed
+    nodesets alone it fell to the zero-current state at ss_cold and fs_cold.
+    """
     window = 0.8 * WAKE_FALL_S
-    control = at(corner, corner.temp) + [
-        "op", "echo final $&v(vd3) $&i(Vdd) $&v(pbias)",
-        *benches.at_temperature(corner, corner.temp),
+    control = benches.at_temperature(corner, corner.temp) + [
         # gear, as in the wake bench, against ringing on the supply current
         "option method=gear",
         f"tran 100n {WAKE_STOP_S:g}",
@@ -252,13 +256,16 @@ def power_down_run(corner):
         f"meas tran pd_current avg i(Vdd) from={WAKE_FALL_S - window:g} to={WAKE_FALL_S:g}",
         f"meas tran end_current avg i(Vdd) from={WAKE_STOP_S - 10e-6:g} to={WAKE_STOP_S:g}",
         "echo transient $&pd_current $&end_current",
+        *harness.carry_lines(transient=True, nets=BLOCK_NETS),
+        *at(corner, corner.temp),
+        "op", "echo final $&v(vd3) $&i(Vdd) $&v(pbias)",
     ]
     output = harness.run(corner, "wake", block_deck(corner, "power-down fit", power_down_body(), control))
     final = harness.records(output, "final")
     transient = harness.records(output, "transient")
     if len(final) != 1 or len(transient) != 1:
         raise SimulationError("the power-down run is missing its DC point or its currents")
-    stack, running, pbias = final[0][0], -final[0][1], final[0][2]
+    stack_top, running, pbias = final[0][0], -final[0][1], final[0][2]
     if not 0 < pbias < corner.vdd - 0.2:
         raise SimulationError(f"power-down run: pbias {pbias:.4f} V at DC, not the running state")
     pd_current, end_current = -transient[0][0], -transient[0][1]
@@ -270,11 +277,11 @@ def power_down_run(corner):
         raise SimulationError("wake.txt has the wrong columns")
     data = np.loadtxt(lines[1:], ndmin=2)
     times, indices = np.unique(data[:, 0], return_index=True)
-    seconds, settled = measure.timed_figure(times, data[indices, 1], stack, end_current, running, WAKE_BAND_V,
+    seconds, settled = measure.timed_figure(times, data[indices, 1], stack_top, end_current, running, WAKE_BAND_V,
                                             WAKE_FALL_S + harness.EDGE_S)
     if not settled:
         raise SimulationError("power-down run: the blocks never came back to their DC point")
-    return seconds, stack, pd_current
+    return seconds, stack_top, pd_current
 
 
 # FIT

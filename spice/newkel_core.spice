@@ -21,8 +21,11 @@ XUdummy vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=68 mult=68 ad=0.29
 * drop as the bits. Switches are standard-Vt because an off lvt switch at
 * Vsg = 0 leaks 3 nA at 0 C and 64 nA at 70 C at fs (switch_leak bench),
 * against about 18 nA a unit, which bent the slope at low codes; the
-* standard device leaks under 1 pA. On, Vsg is near 1.6 V and bit 6 (1.4 uA
-* at 70 C) drops a few mV, so one small size serves every bit.
+* standard device leaks under 1 pA. On, a switch sits near its threshold
+* with its source, the unit drain, at about 1.0 to 1.1 V, so it holds the
+* drain like a cascode and drops 0.1 to 0.4 V to the stack top. The units
+* still keep about 0.3 V across them at fs, 0 C, code 127 and 1.7 V, over
+* three times their saturation voltage, so one small size serves every bit.
 XSbase vd3 vss dbase vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSbit0 vd3 sw0 dbit0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSbit1 vd3 sw1 dbit1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
