@@ -172,15 +172,25 @@ quoted with them come from the cards of ``make records`` at commit 9599abf
 
   ::
 
-      I_u = I_u0 exp(a x + b x^2 + s (VDD - 1.8)) / r(T),   x = ln(T / 308.15 K)
+      I_u = I_u0 exp(a x + b x^2 + (s_0 + s_1 x + s_2 x^2) (VDD - 1.8)) / r(T),   x = ln(T / 308.15 K)
 
   with r(T) the res_xhigh_po length factor of the corner's sheet resistance
   over its value at 35 C (DR7). a comes out near 0.95 at every corner, so the
   current is close to U_T / R.
-* Trim DAC. The stack current is ``I = I_u (w_b + sum of w_k b_k) (1 +
-  lambda (VDD - V_d3 - 0.9))``, with lambda linear in T. The weights stay
-  within 1 % of 8 and 2^k, below them by each bit switch's drop. lambda,
-  1.5 to 1.9 %/V, is the units' output conductance against the probe.
+* Trim DAC. The base and each bit are legs of the stack current. A leg
+  carries ``I_u w_k (1 + lambda u + lamv u^2 + lame / (1 + exp((V_SD -
+  0.3 V) / 0.08 V)))``, with u = V_SD - 0.9 V and lambda quadratic in T. The
+  weights stay within 1 % of 8 and 2^k. V_SD is VDD less the leg's drain,
+  and the drain is not the stack top. Each bit switch (gate at vss, body at
+  vdd) sits near its threshold and holds its leg's drain at its own source
+  voltage, about 1.03 V at tt, 35 C and 1.8 V, until the stack top comes
+  within about 0.1 V of it. The held drain rises 0.155 V for each volt of
+  supply through the switch's body effect. The model takes each switch's
+  source from a symmetric all-region law in its source and drain, with the
+  held level linear in T and VDD and a fitted slope of 1.4 to 1.7 U_T an
+  e-fold. The logistic term takes up the units' steep conductance below
+  about 0.5 V of source-drain voltage, which fs_cold reaches at the top
+  codes.
 * Stack. Each device takes the all-region EKV law of the architecture,
 
   ::
@@ -193,7 +203,8 @@ quoted with them come from the cards of ``make records`` at commit 9599abf
   the DAC current are solved together by a few substitutions, because the
   units' current depends on V_d3 through lambda.
 * Buffer. OUT follows V_d3 with an offset of about 1 mV, a cubic in V_d3
-  with linear and square terms in T and linear terms in VDD.
+  with linear and square terms in T. Its supply term is a cubic in V_d3
+  with linear and square terms in T, plus the square of the supply.
 * Switch. SAMPLE high puts ron, the largest on-resistance that the switch
   run gave, between the buffer and OUT, and SAMPLE low leaves goff.
 * Supply. The supply current is the stack current plus a multiple of I_u,
@@ -218,13 +229,13 @@ as follows.
 ========= ================================================= ===========================
 Block     Run                                               Fitted
 ========= ================================================= ===========================
-reference newkel_bias with the probe unit, 0 to 70 C in     I_u0, a, b, s
+reference newkel_bias with the probe unit, 0 to 70 C in     I_u0, a, b, s_0 to s_2
           10 C steps, at 1.7, 1.8 and 1.9 V
 stack     newkel_core, every bit on, pbias swept from a     each device's V_T0, k_T, n,
           source, 0 to 70 C in 10 C steps, 90 nA to 3.8 uA  I_s, m
-DAC       newkel_core at the reference's pbias, codes 0, 1, w_b, w_0 to w_6, lambda
-          2, 4 to 64 and 127, at 0, 30 and 70 C and three
-          supplies
+DAC       newkel_core at the reference's pbias, codes 0, 1, the switch law from the unit
+          2, 4 to 64 and 127, at 0, 25, 45 and 70 C and     drains, then w_b, w_0 to
+          three supplies                                    w_6 and the conductance
 buffer    newkel_buffer and newkel_switch at the            offset terms
           reference's nbias, over the stack voltages of
           the DAC run
@@ -244,10 +255,39 @@ Beside the block runs it repeats the trim search on the whole transistor
 macro. It then compares the compiled model with the macro at codes 0, 25, 64, 127 and the trimmed
 code, 0 to 70 C in 5 C steps, at 1.7, 1.8 and 1.9 V. Code 25 and the trimmed
 code (unless it is a single bit) and the odd multiples of 5 C were never
-fitted. The worst distance is 0.19 to 0.26 mV against the 1 mV of
-model_agreement (same run). The block fits run the code inverters out of
-the loop, so the model takes each CODE pin as its own bit. A slip in
-newkel_code therefore shows in the comparison, which is the model fault.
+fitted. The worst distance is 0.074 to 0.113 mV against the 1 mV of
+model_agreement (model bench at each corner, commit 80e78cd at tt, ss_cold
+and fs_cold and 342d4af at ff_hot and sf_hot, with the same DC law). The block fits
+run the code inverters out of the loop, so the model takes each CODE pin as
+its own bit. A slip in newkel_code therefore shows in the comparison, which
+is the model fault.
+
+The bench also prints the slope of OUT against the supply, from 1.7 to
+1.9 V at 35 C, for the macro and the model. Until the DAC law held each
+leg's drain at its bit switch, the model took one output conductance
+against VDD - V_d3, which the fit set mostly from how the current spreads
+with V_d3 across codes and temperatures (1.55 %/V at 35 C). The DAC really
+moves 1.85 to 2.08 %/V with the supply, because its drains are held. The
+reference's supply term had no temperature term either (-1.64 %/V, against
+-1.93 %/V at 0 C and -1.40 %/V at 70 C in the macro). So the model's OUT
+fell with the supply where the macro's rose, by up to 1.3 mV/V.
+
+======= ==== ============== ============== ============= =================
+Corner  Code Macro (uV/V)   Model before   Model now     Worst difference,
+                            (uV/V)         (uV/V)        before and now
+======= ==== ============== ============== ============= =================
+tt      127  466            -205           437           1094, 26
+ss_cold 127  488            -341           466           1277, 40
+ff_hot  127  426            -78            413           939, 22
+fs_cold 127  796            46             806           1290, 30
+sf_hot  127  249            -120           249           826, 15
+======= ==== ============== ============== ============= =================
+
+The last column is the largest difference between the model's and the
+macro's slope over every compared code and temperature, in uV/V. "Before"
+is the model of commit 02887b2 and "now" the runs named above. The worst
+differences are from runs of commits e5011f8 and f39ce6a, which have the
+same supply law.
 
 Layout of the core
 ------------------

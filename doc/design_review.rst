@@ -290,12 +290,14 @@ built.
      - noise bench figures psrr_db_1k, psrr_db_100k and psrr_db_1m
 
 
-Power-down
-----------
+Power-down, benches and the model's supply law
+----------------------------------------------
 
 The plan for the power-down pin was reviewed by one reviewer, given the
 specification and the whole plan, who worked cases through it with short
-ngspice runs. Later cases were met while the pin was built.
+ngspice runs. A reading of the benches and a comparison of the model with
+the macro away from the model bench's own points gave R10 and R11. R12 was
+met while the pin was built.
 
 .. list-table::
    :header-rows: 1
@@ -346,6 +348,22 @@ ngspice runs. Later cases were met while the pin was built.
        not the same sample on this netlist (code 4 with a 4.78 mV residual,
        against 5.24 mV before).
      - fallback counts in each bench's log; rail checks
+   * - R11
+     - A comparison of the model with the macro at supplies, temperatures
+       and codes that the model bench never uses found the model's supply
+       term with the wrong sign at high codes. From 1.7 to 1.9 V at 35 C
+       and code 127 the macro's OUT rose by 466 uV/V at tt while the
+       model's fell by 205 uV/V (model bench, commit 02887b2).
+     - serious
+     - Each DAC leg's drain is held at its bit switch's source, which the
+       model now takes from a fitted all-region law of the switch, and the
+       reference's supply term has temperature terms. The model's slope
+       is now within 15 to 40 uV/V of the macro's over every compared code
+       and temperature at the five corners, and model_agreement reads
+       0.074 to 0.113 mV (design notes, model section).
+     - model bench figures supply_slope_macro_uv_per_v and
+       supply_slope_model_uv_per_v at code 127, and its log at the trimmed
+       code; model_agreement row
    * - R12
      - In power-down VBUF floats up through the second stage's leakage, and
        the open switch leaks into the ADC's capacitor: after the bench's

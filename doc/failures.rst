@@ -236,6 +236,24 @@ Power-down pin joined to an internal net
       bench then gave 0.18 nA at 0 C and 0.92 nA at 70 C in power-down, and
       a wake-up of 35.8 us (wake, tt, commit 213507b).
 
+Model's supply term with the wrong sign at high codes
+-----------------------------------------------------
+
+:Seen: Model bench at each corner, commit 02887b2: at code 127 and 35 C the
+       macro's OUT rose by 249 to 796 uV/V of supply while the model's moved
+       by -341 to +46 uV/V. model_agreement still passed (0.195 to 0.257 mV),
+       because the supply term is small beside the limit.
+:Cause: The DAC law took one output conductance of the units against
+        VDD - V_d3. The units' drains do not follow V_d3, because each bit
+        switch sits near its threshold and holds its leg's drain. The fit
+        set the conductance from the spread of current with V_d3 across codes
+        and temperatures (1.55 %/V), below the 1.85 to 2.08 %/V that the DAC
+        shows with the supply. The reference's supply term also had no
+        temperature term.
+:Fix: The model takes each leg's drain from a fitted all-region law of its
+      switch, and the reference's supply term is quadratic in ln T. The
+      slopes now agree within 15 to 40 uV/V (design notes, model section).
+
 Bench faults
 ------------
 
