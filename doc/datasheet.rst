@@ -16,7 +16,8 @@ nearest 0.905 V. Later readings are converted through that measured point
 with the slope of the chosen code from the typical model. The macro then
 reads within 0.41 C of the true temperature from 20 to 50 C at every corner,
 against the specification's 1.5 C, and draws 5.2 uA at typical (extracted,
-CI run, both defined below).
+CI run, both defined below). A PD pin powers it down to under 20 nA, and it
+wakes within 39 us.
 
 Sources of the figures
 ----------------------
@@ -26,10 +27,10 @@ Every figure names its source:
 * **extracted**: transistors, with newkel_core from its Magic extraction
   (capacitance only) and the other four blocks from their schematics. Unless
   a figure says otherwise, it comes from ``signoff run signoff/newkel.toml``
-  in ``.ci/run`` on a clean clone of commit 8525111 (2026-12-25), called
+  in ``.ci/run`` on a clean clone of commit 0d01ded (2026-12-25), called
   *CI run* below.
 * **model**: model/newkel.va fitted to block runs at the corner (see the
-  design notes). Long records come from ``make records`` at commit 9599abf
+  design notes). Long records come from ``make records`` at commit 579ed1e
   (records/model_records.md).
 * **named run**: a ``signoff sim`` run outside CI, given where it is used.
 
@@ -75,22 +76,22 @@ but the model's is extracted, CI run.
 ================================= ================== ========== ========== ============= =========
 Parameter                         Limit              Typical    Worst      Corner        Source
 ================================= ================== ========== ========== ============= =========
-Reading error at 20, 35 and 50 C, at most 1.5 C      0.102 C    0.402 C    fs_cold       extracted
+Reading error at 20, 35 and 50 C, at most 1.5 C      0.108 C    0.406 C    fs_cold       extracted
 read at 1.7 and 1.9 V
-Error after trim, 20 to 50 C      at most 1.5 C      0.096 C    0.387 C    fs_cold       extracted
-Same, 40 mismatch samples         at most 1.5 C                 0.134 C    tt, sample 10 extracted
+Error after trim, 20 to 50 C      at most 1.5 C      0.101 C    0.391 C    fs_cold       extracted
+Same, 40 mismatch samples         at most 1.5 C                 0.165 C    tt, sample 32 extracted
 Least slope, 0 to 70 C            at least 2.5 mV/C  3.419 mV/C 3.047 mV/C sf_hot        extracted
-Nonlinearity at code 64           at most 0.6 C      0.406 C    0.455 C    fs_cold       extracted
+Nonlinearity at code 64           at most 0.6 C      0.406 C    0.453 C    fs_cold       extracted
 Supply shift, 1.7 to 1.9 V, 37 C  at most 3 mV       0.045 mV   0.059 mV   fs_cold       extracted
-Settling onto an empty 5 pF       at most 20 us      0.634 us   1.376 us   ss_cold       extracted
-Start-up after a 10 us ramp, 0 C  at most 100 us     41.2 us    46.9 us    ss_cold       extracted
+Settling onto an empty 5 pF       at most 20 us      0.633 us   1.382 us   ss_cold       extracted
+Start-up after a 10 us ramp, 0 C  at most 100 us     41.9 us    46.9 us    ss_cold       extracted
 Supply current                    at most 12 uA (tt) 5.155 uA   8.121 uA   ff_hot        extracted
 Trim residual at 35 C             at most 20 mV      0.56 mV    4.53 mV    fs_cold       extracted
-Same, 40 mismatch samples         at most 20 mV                 2.12 mV    tt, sample 30 extracted
+Same, 40 mismatch samples         at most 20 mV                 2.05 mV    tt, sample 28 extracted
 Mirror headroom                   at least 0 mV      630 mV     460 mV     sf_hot        extracted
 Weak inversion at code 127, 70 C  at least 0.91      0.9315     0.9271     fs_cold       extracted
 Buffer phase margin               at least 55 deg    77.9 deg   71.3 deg   fs_cold       extracted
-Model against transistors,        at most 1 mV       0.212 mV   0.257 mV   sf_hot        model
+Model against transistors,        at most 1 mV       0.105 mV   0.113 mV   ss_cold       model
 0 to 70 C
 Wake-up from 1 ms of power-down,  at most 100 us     35.8 us    38.4 us    ss_cold       extracted
 0 and 70 C (project row)
@@ -119,8 +120,9 @@ carry. In use the chip converts each reading V as
     T = 35 C + (V - V_35) / S(code)
 
 with S(code) from newkel/slopes.csv, the least-squares slope of the typical
-model over 20 to 50 C (``make slopes``, committed in 9599abf). It agrees with
-the transistor sweep that it replaced within 0.1 % at every code.
+model over 20 to 50 C (``make slopes``, committed in 579ed1e). It agrees with
+the transistor sweep that it replaced within 0.1 % at every code, and with
+the typical model before its supply law was mended within 0.043 %.
 
 Slope per code
 --------------
@@ -132,12 +134,12 @@ newkel/slopes.csv).
 ==== ========== ==== ========== ==== ========== ==== ==========
 Code -S, mV/C   Code -S, mV/C   Code -S, mV/C   Code -S, mV/C
 ==== ========== ==== ========== ==== ========== ==== ==========
-0    4.098      25   3.516      64   3.200      96   3.051
-4    3.930      32   3.438      72   3.157      104  3.021
-8    3.812      40   3.364      80   3.119      112  2.994
-13   3.700      44   3.331      83   3.105      120  2.968
-16   3.646      48   3.301      88   3.083      127  2.946
-24   3.529      56   3.247
+0    4.099      25   3.517      64   3.201      96   3.052
+4    3.931      32   3.439      72   3.158      104  3.022
+8    3.813      40   3.365      80   3.120      112  2.994
+13   3.702      44   3.332      83   3.106      120  2.968
+16   3.647      48   3.303      88   3.084      127  2.946
+24   3.530      56   3.248
 ==== ========== ==== ========== ==== ========== ==== ==========
 
 .. image:: plots/slope_vs_code.png
@@ -148,7 +150,7 @@ Errors before and after trim
 
 Before trim, a part at code 25 read through the typical point (0.905 V at
 35 C) is off by the process spread of the stack and the reference. At 35 C
-that is +0.16 C at tt, -15.9 C at ss_cold, +15.3 C at ff_hot, -35.3 C at
+that is +0.16 C at tt, -15.8 C at ss_cold, +15.3 C at ff_hot, -35.3 C at
 fs_cold and +34.9 C at sf_hot (model, records run). The trim removes this
 spread. What it leaves is the curvature of the output and the difference
 between the corner's slope and the typical one.
@@ -156,11 +158,11 @@ between the corner's slope and the typical one.
 ========================== ======= ================= ==================
 After trim, 20 to 50 C     Worst   Where             Source
 ========================== ======= ================= ==================
-At the trimmed code        0.387 C fs_cold           extracted
-40 mismatch samples at tt  0.134 C tt, sample 10     extracted
-Any code the trim can pick 0.513 C fs_cold, code 127 model, records run
-Read at another supply     0.513 C fs_cold, code 127 model, records run
-Supply's share alone       0.038 C ss_cold, code 127 model, records run
+At the trimmed code        0.391 C fs_cold           extracted
+40 mismatch samples at tt  0.165 C tt, sample 32     extracted
+Any code the trim can pick 0.507 C fs_cold, code 127 model, records run
+Read at another supply     0.560 C fs_cold, code 127 model, records run
+Supply's share alone       0.058 C fs_cold, code 127 model, records run
 ========================== ======= ================= ==================
 
 The supply's share is the largest change of a reading over 20 to 50 C when
@@ -186,16 +188,16 @@ CI run, 0 C).
 ========= ==== ================ ================ ==========
 Corner    Code Peak supply      Wake-up charge   Peak of OUT
 ========= ==== ================ ================ ==========
-tt        25   47.9 uA          0.375 nC         1.260 V
-ss_cold   13   63.8 uA          0.406 nC         1.656 V
-ff_hot    44   60.2 uA          0.441 nC         1.272 V
-fs_cold   4    32.3 uA          0.331 nC         1.337 V
-sf_hot    83   81.7 uA          0.506 nC         1.669 V
+tt        25   54.7 uA          0.406 nC         1.275 V
+ss_cold   13   59.2 uA          0.402 nC         1.648 V
+ff_hot    44   60.3 uA          0.436 nC         1.268 V
+fs_cold   4    27.6 uA          0.307 nC         1.335 V
+sf_hot    83   80.9 uA          0.500 nC         1.669 V
 ========= ==== ================ ================ ==========
 
 The wake-up charge runs from the start of the ramp until OUT stays within
-1 mV. A duty-cycled supply must budget it, and the ADC should sample after
-the start-up time.
+1 mV. A duty-cycled part keeps its supply and uses PD instead (see
+Power-down), and the ADC should sample after the start-up time.
 
 .. image:: plots/startup.png
    :width: 480
@@ -215,7 +217,8 @@ capacitor while it is down, and times OUT from the falling edge of PD to
 within 1 mV of its DC value, with SAMPLE held high. The wake-up charge is
 drawn from VDD over that time. Power-down current is averaged over the last
 200 us before PD falls, from the transient (extracted, wake bench,
-``signoff sim signoff/newkel.toml wake --corner C`` on commit 213507b).
+``signoff sim signoff/newkel.toml wake --corner C`` on commit 213507b, and
+the same figures in the CI run).
 
 ======= ==== ======== ========= ======== ========= ========== ==========
 Corner  Code Wake-up  Wake-up   Charge   Charge    PD current PD current

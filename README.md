@@ -9,8 +9,9 @@ A 7-bit PMOS mirror DAC above a fixed base sets the stack current from a
 beta-multiplier reference, and a two-stage Miller buffer drives the chip's
 ADC through a transmission gate. The specification asks that after one
 trim at 35 C the chip reads within 1.5 C from 20 to 50 C, on a 1.7 to 1.9 V
-supply, drawing at most 12 uA; the results below give 0.40 C at worst and
-5.15 uA at typical with the drawn core.
+supply, drawing at most 12 uA; the results below give 0.41 C at worst and
+5.15 uA at typical with the drawn core. A PD pin powers the macro down to
+under 20 nA at the five corners, and it wakes within 39 us.
 
 ```
             VDD
@@ -31,74 +32,87 @@ K = 8, kick start-up  8 + code units       Miller, x1            gate, kit nand2
 ## Results
 
 The figures below are from `signoff run signoff/newkel.toml` in `.ci/run` on
-a clean clone of commit 8525111 (2026-12-25; both configurations printed
-SIGNOFF PASS). The source column says what was simulated. "extracted" is the
-transistor macro with newkel_core from its Magic extraction (C only) and the
-other four blocks from their schematics; signoff's own table calls these
-"met on the schematic" (see signoff/pending). "model" is model/newkel.va,
-fitted at each corner to block runs of the same netlists, against the
-extracted macro. tt is the typical corner, or the worst of 40 fixed-seed
-samples for a mismatch row; "elsewhere" is the worst of ss_cold, ff_hot,
-fs_cold and sf_hot. Rows at a fixed temperature name it. The schematic's
-own figures, before the core was drawn, are in this file at commit 31ef9a8.
+a clean clone of commit 0d01ded (2026-12-25). The drawn core's configuration
+printed SIGNOFF PASS. The macro's printed SIGNOFF OPEN, because the
+sequencer's seven locked rows have no bench yet and stand in
+signoff/pending; every other row was met. The source column says what was
+simulated. "extracted" is the transistor macro with newkel_core from its
+Magic extraction (C only) and the other four blocks from their schematics;
+signoff's own table calls these "met on the schematic" (see
+signoff/pending). "model" is model/newkel.va, fitted at each corner to
+block runs of the same netlists, against the extracted macro. tt is the
+typical corner, or the worst of 40 fixed-seed samples for a mismatch row;
+"elsewhere" is the worst of ss_cold, ff_hot, fs_cold and sf_hot. Rows at a
+fixed temperature name it. Every row is judged with PD low, and the wake
+bench runs at 0 C and 70 C at every corner. The schematic's own figures,
+before the core was drawn, are in this file at commit 31ef9a8.
 
 | Row | Limit | tt | Elsewhere | Source | Met |
 |---|---|---|---|---|---|
-| function_tt | at most 1.5 C | 0.1022 | tt only | extracted | yes |
-| function | at most 1.5 C | 0.1022 | 0.4021 (fs_cold) | extracted | yes |
+| function_tt | at most 1.5 C | 0.1075 | tt only | extracted | yes |
+| function | at most 1.5 C | 0.1075 | 0.4058 (fs_cold) | extracted | yes |
 | slope | at least 2.5 mV/C | 3.419 | 3.047 (sf_hot) | extracted | yes |
-| nonlinearity | at most 0.6 C | 0.4061 | 0.4547 (fs_cold) | extracted | yes |
-| trim_error | at most 1.5 C | 0.09576 | 0.3871 (fs_cold) | extracted | yes |
-| trim_error_mismatch | at most 1.5 C | 0.1342 (sample 10) | tt only | extracted | yes |
-| supply_shift | at most 3 mV | 0.04513 (37 C) | 0.05894 (fs_cold, 37 C) | extracted | yes |
-| settling | at most 20 us | 0.6336 | 1.376 (ss_cold) | extracted | yes |
-| startup | at most 100 us | 41.21 (0 C) | 46.95 (ss_cold, 0 C) | extracted | yes |
+| nonlinearity | at most 0.6 C | 0.4061 | 0.4531 (fs_cold) | extracted | yes |
+| trim_error | at most 1.5 C | 0.1013 | 0.3909 (fs_cold) | extracted | yes |
+| trim_error_mismatch | at most 1.5 C | 0.1646 (sample 32) | tt only | extracted | yes |
+| supply_shift | at most 3 mV | 0.04513 (37 C) | 0.05850 (fs_cold, 37 C) | extracted | yes |
+| settling | at most 20 us | 0.6328 | 1.382 (ss_cold) | extracted | yes |
+| startup | at most 100 us | 41.94 (0 C) | 46.85 (ss_cold, 0 C) | extracted | yes |
 | supply_current | at most 12 uA | 5.155 | tt only | extracted | yes |
-| trim_residual | at most 20 mV | 0.5611 | 4.535 (fs_cold) | extracted | yes |
-| trim_residual_mismatch | at most 20 mV | 2.122 (sample 30) | tt only | extracted | yes |
+| trim_residual | at most 20 mV | 0.5619 | 4.534 (fs_cold) | extracted | yes |
+| trim_residual_mismatch | at most 20 mV | 2.052 (sample 28) | tt only | extracted | yes |
 | mirror_headroom | at least 0 mV | 630.3 | 460.1 (sf_hot) | extracted | yes |
 | weak_inversion | at least 0.91 | 0.9315 (70 C) | 0.9271 (fs_cold, 70 C) | extracted | yes |
-| phase_margin | at least 55 deg | 77.91 | 71.27 (fs_cold) | extracted | yes |
-| model_agreement | at most 1 mV | 0.2121 | 0.2573 (sf_hot) | model against extracted | yes |
-| single_state (project row) | at most 1.01 | 1.00005 | 1.00005 (ss_cold) | extracted | yes |
-| trim_error_narrow | at most 0.5 C | 0.02201 | 0.1600 (fs_cold) | extracted | yes (stretch) |
-| trim_error_narrow_mismatch | at most 0.5 C | 0.03975 (sample 28) | tt only | extracted | yes (stretch) |
-| nonlinearity_stretch | at most 0.3 C | 0.4061 | 0.4547 (fs_cold) | extracted | no (stretch) |
+| phase_margin | at least 55 deg | 77.91 | 71.26 (fs_cold) | extracted | yes |
+| model_agreement | at most 1 mV | 0.1055 | 0.1131 (ss_cold) | model against extracted | yes |
+| single_state (project row) | at most 1.01 | 1.00006 | 1.00006 (ss_cold) | extracted | yes |
+| wake_up (project row) | at most 100 us | 35.81 (0 C) | 38.40 (ss_cold, 0 C) | extracted | yes |
+| pd_current (project row) | at most 100 nA | 0.9226 (70 C) | 19.62 (fs_cold, 70 C) | extracted | yes |
+| trim_error_narrow | at most 0.5 C | 0.02462 | 0.1618 (fs_cold) | extracted | yes (stretch) |
+| trim_error_narrow_mismatch | at most 0.5 C | 0.05395 (sample 32) | tt only | extracted | yes (stretch) |
+| nonlinearity_stretch | at most 0.3 C | 0.4061 | 0.4531 (fs_cold) | extracted | no (stretch) |
+| logic_bench, logic_reset, logic_setup_slow, logic_setup_fast, logic_hold_slow, logic_hold_fast, logic_route | locked | not built | | | pending |
 
-The trim and reading rows convert through newkel/slopes.csv, which now comes
-from the typical model (`make slopes`), so they moved by up to 0.01 C from
-the earlier transistor table. The drawn core's own configuration,
-`signoff run signoff/newkel_core.toml` in the same CI run, printed SIGNOFF
-PASS: zero DRC errors, an LVS match in netgen, a least slope of 3.047 mV/C
-(sf_hot) and its layout fault caught. The core is 13,144 um2. The planted
-faults of signoff/newkel.toml were all caught: no_startup_device (startup),
-miller_tenth (phase_margin) and code_bits_swapped (model_agreement, 4.01 to
-6.38 mV over the corners).
+The trim and reading rows convert through newkel/slopes.csv, which
+`make slopes` wrote from the typical model with its new supply law; the
+table moved by at most 0.043 %. The drawn core's own configuration, `signoff
+run signoff/newkel_core.toml` in the same CI run, printed SIGNOFF PASS: zero
+DRC errors, an LVS match in netgen, a least slope of 3.047 mV/C (sf_hot)
+and its layout fault caught. The core is 13,144 um2, and its ports did not
+change with PD. The planted faults of signoff/newkel.toml were all caught:
+no_startup_device (startup, 200 us), miller_tenth (phase_margin, down to
+-1.1 deg), code_bits_swapped (model_agreement, 3.93 to 6.26 mV over the
+corners) and kick_chain_on_vss (pd_current, 93.9 to 192.6 nA, three
+corners over the limit).
 
 The model bench prints the fit's largest residual of each block at each
 corner. Over the five corners the stack's worst is 0.163 mV (sf_hot), the
-buffer's 0.055 mV (fs_cold), the reference current's 0.039 % and the DAC
-current's 0.178 % (both sf_hot). The model's largest distance from the
-macro falls at points that the fit never saw at three corners (code 127 at
-65 C). doc/design.rst gives the model's equations and fit.
+buffer's 0.045 mV (fs_cold), the reference current's 0.006 % and the DAC
+current's 0.008 % (ss_cold). It also prints the slope of OUT against the
+supply at code 127 and 35 C, for the macro and the model: 249 to 796 uV/V
+for the macro, with the model within 29 uV/V of it at every corner. The
+compiled model's wake-up after PD falls is within 0.03 us of the blocks'
+own at every corner. doc/design.rst gives the model's equations and fit.
 
 doc/datasheet.rst gives the pins, conditions, the trim procedure, the slope
-per code, errors before and after trim, start-up and wake-up, noise and
-supply rejection, with the source and run of each figure, and the plots in
-doc/plots/ (`make plots`).
+per code, errors before and after trim, start-up, power-down and wake-up,
+noise and supply rejection, with the source and run of each figure, and the
+plots in doc/plots/ (`make plots`).
 
 Runs too long for CI are kept under records/, failures included:
 
 - records/model_records.md (`make records`): every code of every corner's
   fitted model, 0 to 70 C in 0.5 C steps at 1.7, 1.8 and 1.9 V. The worst
-  error after trim is 0.513 C (fs_cold, code 127), the worst deviation from
-  the best-fit line 0.510 C (same), and the supply's share at most 0.038 C.
+  error after trim is 0.507 C (fs_cold, code 127), the worst deviation from
+  the best-fit line 0.505 C (same), and the supply's share at most 0.058 C.
   No code at any corner misses the trim_error limit.
 - records/crossings.md (`make crossings`): the crossings of the
-  specification's ranges that the locked corners leave out, schematic, no
-  failure after the fix of the reference's second state.
+  specification's ranges that the locked corners leave out, with the wake
+  bench and two hot crossings at 1.9 V, schematic, no failure.
 - records/trim_extremes.md (`make extremes`): 40 mismatch samples of the trim
-  at fs_cold and sf_hot, extracted core, all 82 runs within every row.
+  at fs_cold and sf_hot, extracted core, all 82 runs within every row. It
+  was made at commit 703e55c, before the PD devices, which shift the order
+  of the mismatch draw, and has not been run again.
 
 ## Set-up
 
@@ -123,10 +137,9 @@ the records under records/. `make plots` reruns the trim and start-up
 benches at every corner and redraws doc/plots/, and `make layout_png`
 redraws doc/newkel_core.png with KLayout's Python module (`$PYTHON_EXE`).
 .ci/run installs what CI uses, runs `make test` and prints signoff/pending.
-The whole CI run of commit 8525111 took 19 min 54 s on 8 cores (141
-CPU-minutes). The run before it, on commit 8c8ffdc, took 31 min 39 s with
-the same figures, because its model bench ran the block fits, the trim
-search and each code's comparison one after another.
+The whole CI run of commit 0d01ded took 19 min 35 s on 8 cores (135
+CPU-minutes), with the wake bench and its fault. `make bench BENCH=wake`
+runs the power-down bench alone at one corner, in about 1 min 45 s.
 
 ## Files
 
@@ -134,7 +147,7 @@ search and each code's comparison one after another.
 |---|---|
 | spice/ | the five leaf blocks and the top level, hand-written SPICE |
 | benches/ | plain ngspice decks: linearity, inversion, and block benches |
-| newkel/benches.py | command benches: trim, reading, supply, settle, startup, stability |
+| newkel/benches.py | command benches: trim, reading, supply, settle, startup, stability, wake |
 | model/newkel.va | the Verilog-A model, with the macro's pins |
 | newkel/fit.py, newkel/model.py | the model's equations and fit, and its benches: model, slopes, records |
 | newkel/noise.py | the noise and supply rejection bench |
