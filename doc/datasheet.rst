@@ -250,17 +250,17 @@ silent in .noise (its body is a behavioural resistor), so the bench adds a
 plain resistor's thermal noise across the reference resistor, with no DC
 current. The column without the resistor leaves it out. Supply rejection
 comes from .ac with the signal on VDD. No row judges these figures (named
-runs ``make noise CORNER=...``, noise bench, commit 23b1157, 2026-12-25).
+runs ``make noise CORNER=...``, noise bench, commit 235e3f6, 2026-12-25).
 
 ======= ==== ======== ======= ========= =========== ======= ======= ======
 Corner  Code Noise    Noise   At 1 kHz  Without the PSRR    PSRR    PSRR
              (uV rms) (C rms) (nV/rtHz) resistor    1 kHz   100 kHz 1 MHz
                                         (uV rms)
 ======= ==== ======== ======= ========= =========== ======= ======= ======
-tt      25   164.6    0.047   368       158.5       52.4 dB 15.2 dB 2.0 dB
+tt      25   164.6    0.047   368       158.6       52.4 dB 15.2 dB 2.0 dB
 ss_cold 13   148.4    0.040   391       142.0       49.4 dB 12.5 dB 3.2 dB
 ff_hot  44   187.2    0.056   349       181.8       55.2 dB 17.9 dB 2.3 dB
-fs_cold 4    160.2    0.041   347       156.0       52.3 dB 15.9 dB 1.3 dB
+fs_cold 4    160.2    0.041   347       156.1       52.3 dB 15.9 dB 1.3 dB
 sf_hot  83   175.4    0.056   402       167.8       51.9 dB 14.5 dB 2.4 dB
 ======= ==== ======== ======= ========= =========== ======= ======= ======
 
@@ -286,4 +286,4 @@ drawn, and are simulated from their schematics with estimated wire loads.
 
 The plots are made by ``make plots`` from the runs named in
 doc/plots/runs.txt (trim and startup benches at every corner, extracted core,
-commit 23b1157, 2026-12-25 11:08 UTC).
+commit 78ae3ca, 2026-12-25 16:54 UTC).
