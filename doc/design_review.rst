@@ -40,8 +40,8 @@ upheld" was measured and did not hold, and its guard is kept anyway.
      - All-region EKV law for each device, with its own parameters and n
        depending on its own V_SB, compared at codes 0, 25, 64, 127 and the
        trimmed code, 0 to 70 C, at 1.7, 1.8 and 1.9 V. The worst distance
-       is 0.195 to 0.257 mV over the five corners (model bench, CI run of
-       commit 8525111).
+       is 0.074 to 0.113 mV over the five corners (model bench, CI run of
+       commit 0d01ded).
      - model_agreement row at every corner; fault code_bits_swapped
    * - DR4
      - A dead reference leaves OUT at 0 V, inside its own band from time zero,
@@ -142,8 +142,9 @@ upheld" was measured and did not hold, and its guard is kept anyway.
        extracted core has some 250 devices where the schematic had 20
        multiplied ones, and a trim run at tt took 127 s; seeded operating
        points brought it to 79 s. The whole CI run took 19.5 minutes on 8
-       cores (commit d5a7b6f), and 19.9 minutes with the model bench and its
-       fault (commit 8525111).
+       cores (commit d5a7b6f), 19.9 minutes with the model bench and its
+       fault (commit 8525111), and 19.6 minutes with the wake bench and its
+       fault (commit 0d01ded).
      - CI run time in the closing figures
 
 Second review
@@ -266,8 +267,8 @@ built.
      - minor
      - That is the point of the comparison with the whole macro. The planted
        fault swaps the inverters of bits 0 and 1, and the model bench then
-       reads 4.01 to 6.38 mV over the corners against the 1 mV limit (fault
-       check of the CI run of commit 8525111).
+       reads 3.93 to 6.26 mV over the corners against the 1 mV limit (fault
+       check of the CI run of commit 0d01ded).
      - fault code_bits_swapped (spec:model_agreement)
    * - R8
      - res_xhigh_po's body is a behavioural resistor, silent in .noise (0.056 %
