@@ -399,3 +399,14 @@ def test_a_missing_or_stale_compiled_model_is_refused(tmp_path):
     os.utime(osdi, (old, old))
     with pytest.raises(model.SimulationError, match="older"):
         model.check_osdi(osdi, source)
+
+
+def test_check_wake_holds_the_compiled_model_to_its_fit_either_way():
+    params = {"ipd": 2e-9}
+    model.check_wake(params, 30.6e-6, 2.04e-9, 30e-6)
+    model.check_wake(params, 29.4e-6, 1.96e-9, 30e-6)
+    for seconds, current in ((33e-6, 2e-9), (27e-6, 2e-9), (30e-6, 2.2e-9), (30e-6, 1.8e-9)):
+        with pytest.raises(model.SimulationError):
+            model.check_wake(params, seconds, current, 30e-6)
+    with pytest.raises(model.SimulationError):
+        model.check_wake(params, float("nan"), 2e-9, 30e-6)
