@@ -17,7 +17,7 @@ with the slope of the chosen code from the typical model. The macro then
 reads within 0.41 C of the true temperature from 20 to 50 C at every corner,
 against the specification's 1.5 C, and draws 5.2 uA at typical (extracted,
 CI run, both defined below). A PD pin powers it down to under 20 nA, and it
-wakes within 39 us.
+wakes within 39 us (same source and run).
 
 Sources of the figures
 ----------------------

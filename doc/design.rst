@@ -183,14 +183,16 @@ quoted with them come from the cards of ``make records`` at commit 9599abf
   weights stay within 1 % of 8 and 2^k. V_SD is VDD less the leg's drain,
   and the drain is not the stack top. Each bit switch (gate at vss, body at
   vdd) sits near its threshold and holds its leg's drain at its own source
-  voltage, about 1.03 V at tt, 35 C and 1.8 V, until the stack top comes
-  within about 0.1 V of it. The held drain rises 0.155 V for each volt of
-  supply through the switch's body effect. The model takes each switch's
-  source from a symmetric all-region law in its source and drain, with the
-  held level linear in T and VDD and a fitted slope of 1.4 to 1.7 U_T an
-  e-fold. The logistic term takes up the units' steep conductance below
-  about 0.5 V of source-drain voltage, which fs_cold reaches at the top
-  codes.
+  voltage, until the stack top comes within about 0.1 V of it. At tt,
+  27 C and the trimmed code the base's drain sits at 1.047 V, 0.11 V above
+  the stack top (trim bench's headroom line, CI run of commit 0d01ded). The
+  held drain rises 0.154 to 0.159 V for each volt of supply through the
+  switch's body effect. The model takes each switch's source from a
+  symmetric all-region law in its source and drain, with the held level
+  linear in T and VDD and a slope of 1.43 to 1.66 U_T an e-fold (fitted
+  sw_b and sw_s in the model cards of the same run). The logistic term
+  takes up the units' steep conductance below about 0.5 V of source-drain
+  voltage, which fs_cold reaches at the top codes.
 * Stack. Each device takes the all-region EKV law of the architecture,
 
   ::
@@ -270,7 +272,10 @@ with V_d3 across codes and temperatures (1.55 %/V at 35 C). The DAC really
 moves 1.85 to 2.08 %/V with the supply, because its drains are held. The
 reference's supply term had no temperature term either (-1.64 %/V, against
 -1.93 %/V at 0 C and -1.40 %/V at 70 C in the macro). So the model's OUT
-fell with the supply where the macro's rose, by up to 1.3 mV/V.
+fell with the supply where the macro's rose, by up to 1.3 mV/V. The
+split of the macro's slope into reference, DAC, stack and buffer comes from
+operating-point decks of the whole macro at tt, with a probe unit on pbias,
+run on commit 02887b2 outside the benches and not kept in the project.
 
 ======= ==== ============== ============== ============= =================
 Corner  Code Macro (uV/V)   Model before   Model now     Worst difference,
@@ -371,5 +376,5 @@ the middle of that time, as the ADC would between samples, and times OUT
 from the falling edge of PD. The capacitor is emptied so that a switch that
 never closes again cannot pass on the value it held. The transient runs
 with gear integration. With trapezoidal steps the supply current rang by
-0.18 uA after the PD edge at fs_cold and 70 C, ten times the power-down
-current, although it had died out before the averaging window.
+0.18 uA after the PD edge at fs_cold and 70 C, about nine times the
+power-down current, although it had died out before the averaging window.

@@ -248,7 +248,8 @@ Model's supply term with the wrong sign at high codes
         switch sits near its threshold and holds its leg's drain. The fit
         set the conductance from the spread of current with V_d3 across codes
         and temperatures (1.55 %/V), below the 1.85 to 2.08 %/V that the DAC
-        shows with the supply. The reference's supply term also had no
+        shows with the supply (operating-point decks named in the design
+        notes, model section). The reference's supply term also had no
         temperature term.
 :Fix: The model takes each leg's drain from a fitted all-region law of its
       switch, and the reference's supply term is quadratic in ln T. The

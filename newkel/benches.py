@@ -445,6 +445,7 @@ def adc_reset_lines(start, stop):
         f"Vadc_reset adc_reset_source 0 dc 0 pwl(0 0 {start:.9g} 0 {start + harness.EDGE_S:.9g} {{vdd}} "
         f"{stop:.9g} {{vdd}} {stop + harness.EDGE_S:.9g} 0)",
         f"Radc_reset adc_reset_source adc_reset {harness.SOURCE_OHMS:g}",
+        "* a few kohm on, so 5 pF empties in well under the reset time",
         "Xadc_reset OUT adc_reset 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
     ])
 
@@ -464,7 +465,7 @@ def wake_run(corner, code, seed, temp, start=20e-6, hold=1e-3, after=200e-6, win
     control = walk_lines(corner, temp) + final_lines()
     control += at_temperature(corner, temp) + [
         # Trapezoidal steps rang on the supply current by 0.18 uA after the PD
-        # edge at fs_cold and 70 C, ten times the power-down current.
+        # edge at fs_cold and 70 C, about nine times the power-down current.
         "option method=gear",
         f"tran 100n {stop:g}",
         "set wr_singlescale",
