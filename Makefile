@@ -8,8 +8,8 @@ MODEL := build/model/newkel.osdi
 GDS := build/gds/newkel_core.gds
 CORNER ?= tt
 
-.PHONY: all sim test unit signoff layout layout_png model gmid sizing slopes records plots bench noise \
-	crossings extremes clean
+.PHONY: all sim test unit signoff layout layout_png model gmid sizing slopes records plots duty_plot bench noise \
+	crossings extremes flow flow_png clean
 
 all: unit
 
@@ -51,6 +51,11 @@ records: layout model
 plots: layout model
 	$(PYTHON) -m newkel.plots
 
+# Runs the duty bench at every corner and rewrites the committed plot of
+# average current against reading interval
+duty_plot: layout
+	$(PYTHON) -m newkel.dutyplot
+
 # Runs outside CI and rewrites the committed record, so review its diff before committing
 crossings:
 	$(PYTHON) -m newkel.crossings -j 4
@@ -69,6 +74,20 @@ $(GDS): layout/newkel_core.py
 # Rewrites the committed picture from the GDS, with KLayout's Python module
 layout_png: layout
 	$(PDK_PYTHON) layout/render.py $(GDS) doc/newkel_core.png
+
+# SEQUENCER FLOW
+# The stock OpenROAD flow on newkel_seq, RTL to routed GDS, under build/flow
+SEQ_GDS := build/flow/results/sky130hd/newkel_seq/base/6_final.gds
+SEQ_SOURCES := rtl/newkel_seq.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/run.sh
+
+flow: $(SEQ_GDS)
+
+$(SEQ_GDS): $(SEQ_SOURCES)
+	flow/run.sh build/flow
+
+# Rewrites the committed picture of the routed sequencer, with KLayout's Python module
+flow_png: $(SEQ_GDS)
+	$(PDK_PYTHON) flow/render.py $(SEQ_GDS) doc/newkel_seq.png
 
 # CHECKS
 unit:

@@ -17,7 +17,9 @@ with the slope of the chosen code from the typical model. The macro then
 reads within 0.41 C of the true temperature from 20 to 50 C at every corner,
 against the specification's 1.5 C, and draws 5.2 uA at typical (extracted,
 CI run, both defined below). A PD pin powers it down to under 20 nA, and it
-wakes within 39 us (same source and run).
+wakes within 39 us (same source and run). Duty-cycled by its sequencer,
+newkel_seq, at one reading a second, the pair draws 26 nA on average at
+typical, most of it the sequencer's clock.
 
 Sources of the figures
 ----------------------
@@ -27,8 +29,9 @@ Every figure names its source:
 * **extracted**: transistors, with newkel_core from its Magic extraction
   (capacitance only) and the other four blocks from their schematics. Unless
   a figure says otherwise, it comes from ``signoff run signoff/newkel.toml``
-  in ``.ci/run`` on a clean clone of commit 0d01ded (2026-12-25), called
-  *CI run* below.
+  in ``.ci/run`` on a clean clone of commit d1f98eb (2026-12-25), called
+  *CI run* below. Its figures of the rows that the CI run of commit 0d01ded
+  also judged are the same to every printed digit.
 * **model**: model/newkel.va fitted to block runs at the corner (see the
   design notes). Long records come from ``make records`` at commit 579ed1e
   (records/model_records.md).
@@ -239,6 +242,112 @@ while PD is high, and should sample no earlier than the wake-up time after
 PD falls. A duty-cycled reading costs about the wake-up charge, 0.7 nC at
 most, plus the idle current for as long as the macro is kept awake after
 that.
+
+Duty-cycled sampling
+--------------------
+
+newkel_seq is a small synthesised block on the chip's always-on 1.8 V
+supply. It wakes the macro on a schedule, closes the output switch, strobes
+the ADC and powers the macro down again, all from the chip's 32.768 kHz
+clock. Its PD and SAMPLE drive the macro's pins through kit inverters.
+
+====== ========== ===============================================================
+mode   Name       Behaviour
+====== ========== ===============================================================
+0      off        PD high. Ends a reading in progress (see below)
+1      continuous PD low, and SAMPLE high from wake ticks after PD falls until
+                  the mode changes
+2      one-shot   one reading for each start pulse, one tick wide
+3      periodic   one reading every interval ticks, from one wake-up to the next
+====== ========== ===============================================================
+
+========= ========= ===== ============================================ =========
+Port      Direction Width Function                                     Default
+========= ========= ===== ============================================ =========
+clk       input     1     always-on clock, 32.768 kHz
+rst_n     input     1     asynchronous reset, active low, released
+                          after two clock edges
+mode      input     2     see above
+start     input     1     one-shot request, one tick wide
+interval  input     20    ticks from one reading's wake-up to the next
+wake      input     8     ticks from PD falling to SAMPLE rising       4
+hold      input     4     ticks that SAMPLE is high, 0 counts as 1     1
+pd        output    1     to the macro's PD
+sample    output    1     to the macro's SAMPLE
+ready     output    1     high for one tick, the ADC converts at its
+                          falling edge
+busy      output    1     a reading is in progress
+========= ========= ===== ============================================ =========
+
+wake, hold and interval must be static while busy is high. After reset pd
+is high and every other output low. A start while busy is ignored, and a
+change of mode takes effect between readings, except off. Off before
+SAMPLE has risen raises PD on the next edge, with no ready. Off while
+SAMPLE is high ends the reading through the usual closing steps. A periodic
+interval shorter than wake + hold + 3 ticks is stretched to that.
+
+One reading with the defaults, from the clock edge on which PD falls:
+
+=============================== ===== ========
+Event                           Ticks At 32.768 kHz
+=============================== ===== ========
+PD falls                        0     0
+SAMPLE rises                    4     122.1 us
+SAMPLE falls, ready rises       5     152.6 us
+ready falls, the ADC converts   6     183.1 us
+PD rises                        7     213.6 us
+Shortest periodic interval      8     244.1 us
+=============================== ===== ========
+
+The wake-up of at most 39 us (Power-down) leaves more than 80 us of margin
+before SAMPLE rises, and the one tick of SAMPLE is twenty times the
+settling time. The ADC converts a whole tick after the switch opens, and
+the buffer stays up a tick after the conversion.
+
+The duty bench trims the transistor macro and then lets newkel_seq run it
+in periodic mode with a 24-tick interval for three readings, starting from
+power-down, with the ADC's capacitor emptied during each power-down. The
+sample error is OUT on the capacitor at each conversion against the
+always-on DC value at the same code. The charge is drawn from the supply
+and the logic supply over one reading, above the power-down current, which
+is the mean over the two ticks before the next reading and still falling
+there. The sequencer's current is an estimate from OpenSTA's report_power on
+its synthesised netlist with the kit's Liberty, interpolated to the corner's
+temperature, without the clock tree's buffers. The average is at one
+reading a second (extracted, duty bench, CI run, and the same figures in
+the runs of ``make duty_plot`` named in doc/plots/average_current_runs.txt).
+
+======= ==== ============ ========== ========== ========== ==========
+Corner  Code Sample error Charge per PD current newkel_seq Average at
+             (mV)         reading    (nA)       (nA,       1/s (nA)
+                          (nC)                  estimate)
+======= ==== ============ ========== ========== ========== ==========
+tt      25   -0.071       1.481      0.23       24.4       26.1
+ss_cold 13   -0.038       1.064      2.10       21.2       24.3
+ff_hot  44   -0.180       2.168      10.7       311        324
+fs_cold 4    +0.066       1.299      2.40       25.2       28.9
+sf_hot  83   -0.164       1.827      0.48       42.5       44.8
+======= ==== ============ ========== ========== ========== ==========
+
+The average_current row asks for 100 nA at typical, and newkel_seq's own
+clock takes most of it there. At the hot corners the logic's leakage sets
+the average, 311 nA for newkel_seq at ff_hot and 70 C against 10.7 nA for
+the macro. The macro's own share at one reading a second is under 13 nA at
+every corner.
+
+.. image:: plots/average_current.png
+   :width: 480
+
+newkel_seq is routed by the stock OpenROAD flow on sky130hd in a 140.6 um
+square, with 3,721 um2 of cells. Timed with a 100 ns clock and a 5 %
+derate, its worst setup slack is 68.7 ns at the slow Liberty corner (ss,
+100 C, 1.60 V) and 76.4 ns at the fast one (ff, -40 C, 1.95 V). Its least
+hold slack is 0.575 ns and 0.157 ns, and the routed block has no route DRC
+or antenna violation (flow bench, CI run). The clock in use, 32.768 kHz, is
+about 300 times slower than the one it is timed with.
+
+.. image:: newkel_seq.png
+   :width: 240
 
 Noise and supply rejection
 --------------------------

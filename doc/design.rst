@@ -378,3 +378,123 @@ never closes again cannot pass on the value it held. The transient runs
 with gear integration. With trapezoidal steps the supply current rang by
 0.18 uA after the PD edge at fs_cold and 70 C, about nine times the
 power-down current, although it had died out before the averaging window.
+
+Sequencer
+---------
+
+newkel_seq (rtl/newkel_seq.sv) runs from the chip's always-on 32.768 kHz
+clock. One counter of 20 bits holds the ticks since PD last fell. It times
+the phases of a reading and the periodic interval alike, stops at its top
+value, and is reset to that value, so periodic mode starts its first reading
+on the first edge after reset. A reading walks through five states:
+
+========= ==== ====== ===== ==== ================================================
+State     PD   SAMPLE ready busy Leaves on the edge where
+========= ==== ====== ===== ==== ================================================
+IDLE      1    0      0     0    a reading begins: continuous mode, a start in
+                                 one-shot mode, or the interval has run in
+                                 periodic mode
+WAKING    0    0      0     1    wake ticks have passed since PD fell
+SAMPLING  0    1      0     1    wake + hold ticks have passed, the mode is off,
+                                 or a continuous reading's mode has changed
+STROBE    0    0      1     1    the next edge
+CLOSING   0    0      0     1    the next edge
+========= ==== ====== ===== ==== ================================================
+
+- The four outputs are decoded from the next state into flops of their
+  own, so PD and SAMPLE never glitch on the macro's pins.
+- rst_n clears every flop at once and is released through two flops, so the
+  first edge that the sequencer acts on comes two ticks after rst_n rises.
+  pd is a set flop and the counter's flops are set flops.
+- Continuous mode is a reading whose SAMPLING lasts while the mode stays 1.
+  It enters through WAKING, so the ADC's capacitor is never connected to a
+  buffer that is still waking.
+- Mode off in WAKING goes to CLOSING, so PD rises on the next edge with no
+  ready, because OUT was never sampled. Mode off in SAMPLING ends the reading
+  through STROBE and CLOSING as usual, because SAMPLE has been high for at
+  least one tick.
+- wake, hold and interval are read on every edge and must be static while
+  busy is high. hold = 0 acts as 1. The shortest periodic interval is
+  wake + hold + 3 ticks, which leaves at least one tick of power-down.
+
+The flow's synthesis gives 32 flops, 10 dfrtp_1 and 22 dfstp_1, two of
+them the reset synchroniser (flow bench, synth_stat.txt of the CI run of
+commit d1f98eb). At 32.768 kHz their clock pins dominate the sequencer's
+current at typical. The duty bench synthesises newkel_seq with Yosys and
+runs OpenSTA's report_power on it with the two Liberty files of the corner's
+process that bracket its temperature (tt's for fs and sf, which have none),
+with the inputs still. It then takes the dynamic power linearly and the
+leakage exponentially in temperature between them. At tt this gives
+24.4 nA, more than the macro's own 1.7 nA average at one reading a second,
+and at the hot corners leakage takes over (311 nA at ff_hot, 70 C) (duty
+bench, CI run of commit d1f98eb). The estimate has no clock-tree buffers.
+
+The sequencer is placed and routed by the stock OpenROAD flow on sky130hd
+(``make flow``, flow/config.mk and flow/constraint.sdc). The main settings
+are:
+
+- a 100 ns clock, with a fifth of the period outside the block on every
+  port, a buf_2 driving each input, 10 fF on each output, and 5 % derates
+  on cells and nets;
+- timing repair at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+  1.95 V) Liberty at once, with 0.1 ns of setup and hold margin;
+- repair after the clock tree from flow/post_cts.tcl, which reads the SDC
+  again, because the flow unsets SDC_FILE before the tree is built and the
+  port delays count from the built tree;
+- synthesis for area, one site of cell padding and 15 % core utilisation.
+  In the flow runs that set them (not kept), the padding cut the detailed
+  router's first-pass violations from 81 to 37 and its time from 30 s to
+  21 s, and synthesis for area cut the whole flow from about 103 s to 75 s.
+
+The flow bench (newkel/flow.py) runs the flow in signoff's run folder,
+then times the routed block in OpenROAD with the flow's final parasitics,
+the slow Liberty alone and then the fast one alone, with the same derate.
+Setup includes the recovery checks and hold the removal checks at the
+reset's asynchronous pins. Both corners use the flow's one typical
+extraction. The violations are the detailed router's final count, which
+must match its DRC report, plus the nets that check_antennas finds on the
+final design. The bench fails on any missing report, an unclean
+check_setup, or drivers without parasitics.
+
+The sequencer bench runs two parts. A reset test in Icarus drives every
+input at random from a fixed seed, asserts rst_n twelve times at random
+points, and counts every unknown output value at both clock edges and just
+after every reset edge. It also counts the unknown values before the first
+reset, and refuses a run that saw none, because the check would then be
+blind. Icarus resolves an unknown state through the case statement's
+default after one edge, so this test cannot show a flop left out of the
+reset. Every flop of newkel_seq has a reset value in its one clocked block.
+
+The second part runs newkel_seq in ngspice through d_cosim, driving the
+model fitted at typical in the same run through two kit inverters, with
+the 5 pF sampling capacitor on OUT. A reference model in newkel/cosim.py
+states the sequence above from the reading's start, independently of the
+state machine, and the bench compares every output late in every tick
+against it, in ten segments: reset, one-shot, start while busy, continuous,
+periodic, a stretched interval, mode off while sampling and while waking,
+a mode change during a reading, and hold = 0. Each segment also counts its
+readings against a figure written into the segment. The pins' edges are
+then checked for order over every reading (SAMPLE rises wake ticks after PD
+falls, the conversion at the end of ready comes a whole tick after SAMPLE
+falls, and PD rises a whole tick after the conversion), SAMPLE is never high
+while PD is high, and OUT must be within 1 mV of the model's DC value at
+every conversion. d_cosim's Icarus shim packs each port into one 32-bit
+word, so the bench's wrapper passes 12 bits of interval.
+
+The duty bench trims the transistor macro, finds its always-on DC value at
+the trimmed code, and then lets newkel_seq run it in periodic mode with a
+24-tick interval for three readings, starting from power-down. A kit nfet
+empties the ADC's capacitor in the middle of each power-down, so every
+reading must charge it again through the switch. The bench reads OUT at each
+conversion, and integrates the supply and logic currents over the second
+reading's whole interval. The mean current over the last two ticks before
+the third reading stands for the power-down current. It is still falling
+there, which overstates the figure that is then counted for the whole
+second. The average at one reading every T seconds is
+
+::
+
+    I_avg = I_pd + (Q - I_pd t_run) / T + I_seq
+
+with Q the charge over the run's interval t_run and I_seq the sequencer's
+estimate.

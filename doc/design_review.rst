@@ -376,3 +376,56 @@ met while the pin was built.
        down, and the wake-up time includes the recovery from there. The
        datasheet states it.
      - wake bench log (OUT when PD falls)
+
+Duty-cycled sampling
+--------------------
+
+The plan for the sequencer was reviewed with the power-down pin (DR20 and
+DR21 came from that review). R13 was met while the sequencer's bench was
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - DR20
+     - A 1 MHz clock breaks the duty-cycled budget. Twenty clocked flops at
+       1 MHz draw about 0.25 uA, two and a half times the 100 nA average,
+       and a 20-bit interval then reaches only 1.05 s.
+     - serious
+     - newkel_seq runs from the 32.768 kHz clock, so readings can be up to
+       32 s apart, and its timing is signed off with a 100 ns clock. The
+       duty bench adds the sequencer's own current, estimated from the
+       kit's Liberty: 24.4 nA at tt for its 32 flops, and 26.1 nA in all
+       at one reading a second (duty bench, CI run of commit d1f98eb).
+     - average_current row (duty bench's average_na)
+   * - DR21
+     - With wake 4 and hold 1, ready ended on the edge on which SAMPLE fell,
+       so whether the ADC converted before its sample was held depended on
+       gate delays.
+     - serious
+     - SAMPLE falls at wake + hold, ready is high for the next tick, and PD
+       rises at wake + hold + 2. The conversion at the end of ready comes a
+       whole tick after the switch opens, and the buffer powers down a tick
+       after that. The sequencer bench's order checks passed, and OUT was
+       within 0.18 mV of its DC value at every conversion of the duty bench
+       at the five corners (CI run of commit d1f98eb). The fault that skips
+       the closing tick failed 9 of the 24 checks.
+     - sequencer bench's order checks and fault strobe_then_power_down;
+       duty_sample row
+   * - R13
+     - The reset test runs the RTL in Icarus, which resolves an unknown
+       state through the case statement's default after one clock edge. A
+       flop left out of the reset would then read as known, so the test
+       cannot find one.
+     - minor
+     - No change. Every flop of newkel_seq is in one clocked block with a
+       reset value, which a reading of the file shows. The test counts the
+       unknown values before the first reset and refuses a run that saw
+       none, so the count itself is not blind.
+     - logic_reset row

@@ -255,6 +255,21 @@ Model's supply term with the wrong sign at high codes
       switch, and the reference's supply term is quadratic in ln T. The
       slopes now agree within 15 to 40 uV/V (design notes, model section).
 
+Sequencer bench saw no edge from newkel_seq
+-------------------------------------------
+
+:Seen: First cut of the sequencer bench at tt, 2026-12-25: PD, SAMPLE,
+       ready and busy never moved in 5.7 ms, so 11 of 13 checks failed,
+       although the stimulus reached d_cosim's inputs.
+:Cause: The wrapper handed newkel_seq to d_cosim as one 37-bit input
+        vector. d_cosim's Icarus shim keeps each port in one 32-bit word and
+        shifts a bit into place by its position, so the top bits, the clock
+        and rst_n among them, never reached the simulation.
+:Fix: The wrapper's input vector is 29 bits, with the low 12 bits of
+      interval, and newkel/cosim.py refuses inputs that do not fit. The
+      same bench then passed all 24 checks (sequencer, tt, on the files of
+      commit 6510464, and in the CI run of commit d1f98eb).
+
 Bench faults
 ------------
 
@@ -288,3 +303,7 @@ These broke benches, not the circuit, and are kept because they cost runs.
   trapezoidal integration while pbias stood still, until the breakpoint at
   150 us reset the integrator. That transient now runs with gear, and reads
   12.9 to 16.5 us.
+- The first ``make duty_plot`` wrote its commit file into each run's folder
+  before signoff ran, and signoff refuses an output folder that holds files
+  it did not write. The commit is now read before the run and written after
+  it.

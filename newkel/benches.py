@@ -670,20 +670,33 @@ def with_blocks(corner, blocks):
     return corner
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=sorted(BENCHES))
+BENCH_ERRORS = (SimulationError, MeasureError, trim.TrimError, ValueError, OSError)
+
+
+def bench_parser(doc):
+    parser = argparse.ArgumentParser(description=doc.splitlines()[0])
     parser.add_argument("--blocks", default="", help="schematic blocks to add, with commas between them")
-    args = parser.parse_args(argv)
+    return parser
+
+
+def run_bench(name, bench, blocks="", errors=()):
+    """Runs one command bench on signoff's corner; returns the exit status."""
     try:
         corner = harness.corner_from_env()
-        if args.blocks:
-            corner = with_blocks(corner, [block for block in args.blocks.split(",") if block])
-        BENCHES[args.bench](corner)
-    except (SimulationError, measure.MeasureError, trim.TrimError, ValueError, OSError) as error:
-        print(f"{args.bench} failed: {error}".replace("=", ":"), file=sys.stderr)
+        if blocks:
+            corner = with_blocks(corner, [block for block in blocks.split(",") if block])
+        bench(corner)
+    except BENCH_ERRORS + tuple(errors) as error:
+        print(f"{name} failed: {error}".replace("=", ":"), file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv=None):
+    parser = bench_parser(__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+    return run_bench(args.bench, BENCHES[args.bench], args.blocks)
 
 
 if __name__ == "__main__":

@@ -100,7 +100,7 @@ def alter_code_lines(code, vdd):
     return [f"alter Vcode{bit} dc = {vdd * value:g}" for bit, value in enumerate(code_bits(code))]
 
 
-def fixture(code=25, sample_at=None, supply_ramp=True, extra="", seed=None, power_down=()):
+def fixture(code=25, sample_at=None, supply_ramp=True, extra="", seed=None, power_down=(), sequencer=False):
     """The whole macro in its testbench.
 
     The supply, the code pins and the chip's logic supply ramp together over
@@ -109,8 +109,10 @@ def fixture(code=25, sample_at=None, supply_ramp=True, extra="", seed=None, powe
     supply. In transient SAMPLE is high from the start with sample_at=None,
     otherwise it rises at sample_at with a 5 ns edge. PD is low throughout,
     or high from each (rise, fall) pair of power_down to the next, with
-    5 ns edges. With a seed (net to value, see SEED_NETS), the nodesets are
-    parameters that carry_lines() and restore_lines() move.
+    5 ns edges. With sequencer=True the inverters' inputs sample_n and pd_n
+    have no sources here, because newkel_seq's bridges in extra drive them.
+    With a seed (net to value, see SEED_NETS), the nodesets are parameters
+    that carry_lines() and restore_lines() move.
     """
     bits = code_bits(code)
     reference = seed_lines(FIRST_SEED if seed is None else seed)
@@ -135,12 +137,15 @@ def fixture(code=25, sample_at=None, supply_ramp=True, extra="", seed=None, powe
     else:
         start = f"0 0 {RAMP_S:g} {{vdd}}" if supply_ramp else "0 {vdd}"
         sample_wave = f"dc 0 pwl({start} {sample_at:g} {{vdd}} {sample_at + 5e-9:g} 0)"
+    if not sequencer:
+        lines += [
+            f"Vsample_n sample_n_source 0 {sample_wave}",
+            f"Rsample_n sample_n_source sample_n {SOURCE_OHMS:g}",
+            f"Vpd_n pd_n_source 0 {power_down_wave(power_down, supply_ramp)}",
+            f"Rpd_n pd_n_source pd_n {SOURCE_OHMS:g}",
+        ]
     lines += [
-        f"Vsample_n sample_n_source 0 {sample_wave}",
-        f"Rsample_n sample_n_source sample_n {SOURCE_OHMS:g}",
         "Xsample_driver sample_n 0 0 logic logic SAMPLE sky130_fd_sc_hd__inv_1",
-        f"Vpd_n pd_n_source 0 {power_down_wave(power_down, supply_ramp)}",
-        f"Rpd_n pd_n_source pd_n {SOURCE_OHMS:g}",
         "Xpd_driver pd_n 0 0 logic logic PD sky130_fd_sc_hd__inv_1",
         "",
         "* REFERENCE STATE",

@@ -1,6 +1,5 @@
 """Model bench: fits model/newkel.va at one corner from block runs and compares it with the macro."""
 
-import argparse
 import dataclasses
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -663,19 +662,10 @@ BENCHES = {"compare": model_bench, "slopes": slopes_bench, "records": records_be
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = benches.bench_parser(__doc__)
     parser.add_argument("bench", nargs="?", default="compare", choices=sorted(BENCHES))
-    parser.add_argument("--blocks", default="", help="schematic blocks to add, with commas between them")
     args = parser.parse_args(argv)
-    try:
-        corner = harness.corner_from_env()
-        if args.blocks:
-            corner = benches.with_blocks(corner, [block for block in args.blocks.split(",") if block])
-        BENCHES[args.bench](corner)
-    except (SimulationError, measure.MeasureError, trim.TrimError, fit.FitError, ValueError, OSError) as error:
-        print(f"{args.bench} failed: {error}".replace("=", ":"), file=sys.stderr)
-        return 1
-    return 0
+    return benches.run_bench(args.bench, BENCHES[args.bench], args.blocks, errors=(fit.FitError,))
 
 
 if __name__ == "__main__":

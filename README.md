@@ -11,7 +11,10 @@ ADC through a transmission gate. The specification asks that after one
 trim at 35 C the chip reads within 1.5 C from 20 to 50 C, on a 1.7 to 1.9 V
 supply, drawing at most 12 uA; the results below give 0.41 C at worst and
 5.15 uA at typical with the drawn core. A PD pin powers the macro down to
-under 20 nA at the five corners, and it wakes within 39 us.
+under 20 nA at the five corners, and it wakes within 39 us. A small
+sequencer, newkel_seq, runs from the chip's 32.768 kHz clock and
+duty-cycles the macro: at one reading a second the pair draws 26 nA on
+average at typical.
 
 ```
             VDD
@@ -20,23 +23,28 @@ under 20 nA at the five corners, and it wakes within 39 us.
   |                    |                     |                     |
 newkel_bias   pbias   newkel_core    vd3   newkel_buffer   VBUF  newkel_switch    OUT
 beta multiplier ----> trim DAC    -------> two-stage     ------> transmission ------> ADC, 5 pF
-K = 8, kick start-up  8 + code units       Miller, x1            gate, kit nand2
-  |      nbias -----------------------------> tail, sinks          and inverter
-  |  ^                 ^      |   |               ^                 |      |
- VSS |        sw[6:0]  |     VD1 VD2 (test taps)  |               SAMPLE   |
-     |   newkel_code: 7 kit inverters <-- CODE[6:0], active high         |
-     |                2 kit inverters <-- PD, active high                 |
-     +---------- down, down_b -----------------------+--------------------+
+K = 8, kick start-up  8 + code units       Miller, x1            gate, kit nand2      ^
+  |      nbias -----------------------------> tail, sinks          and inverter       |
+  |  ^                 ^      |   |               ^                 |      |        ready:
+ VSS |        sw[6:0]  |     VD1 VD2 (test taps)  |               SAMPLE   |        convert at
+     |   newkel_code: 7 kit inverters <-- CODE[6:0], active high    |      |        its fall
+     |                2 kit inverters <-- PD, active high           |      |          |
+     +---------- down, down_b -----------------------+--------------------+          |
+                                                ^                   |                 |
+                                                PD                SAMPLE              |
+                                                |                   |                 |
+  newkel_seq, sky130hd standard cells, always-on 1.8 V, 32.768 kHz clock ------------+
+  modes off, continuous, one-shot, periodic; wake, hold, interval in ticks
 ```
 
 ## Results
 
 The figures below are from `signoff run signoff/newkel.toml` in `.ci/run` on
-a clean clone of commit 0d01ded (2026-12-25). The drawn core's configuration
-printed SIGNOFF PASS. The macro's printed SIGNOFF OPEN, because the
-sequencer's seven locked rows have no bench yet and stand in
-signoff/pending; every other row was met. The source column says what was
-simulated. "extracted" is the transistor macro with newkel_core from its
+a clean clone of commit d1f98eb (2026-12-25). Both configurations printed
+SIGNOFF PASS. Every row was met but the stretch row nonlinearity_stretch,
+which gates nothing and stands in signoff/pending. The figures of the rows
+that the previous CI run (commit 0d01ded) also judged came out the same to
+every printed digit. The source column says what was simulated. "extracted" is the transistor macro with newkel_core from its
 Magic extraction (C only) and the other four blocks from their schematics;
 signoff's own table calls these "met on the schematic" (see
 signoff/pending). "model" is model/newkel.va, fitted at each corner to
@@ -71,7 +79,15 @@ before the core was drawn, are in this file at commit 31ef9a8.
 | trim_error_narrow | at most 0.5 C | 0.02462 | 0.1618 (fs_cold) | extracted | yes (stretch) |
 | trim_error_narrow_mismatch | at most 0.5 C | 0.05395 (sample 32) | tt only | extracted | yes (stretch) |
 | nonlinearity_stretch | at most 0.3 C | 0.4061 | 0.4531 (fs_cold) | extracted | no (stretch) |
-| logic_bench, logic_reset, logic_setup_slow, logic_setup_fast, logic_hold_slow, logic_hold_fast, logic_route | locked | not built | | | pending |
+| logic_setup_slow | at least 0 ns | 68.72 | one run | routed newkel_seq, slow Liberty | yes |
+| logic_setup_fast | at least 0 ns | 76.43 | one run | routed newkel_seq, fast Liberty | yes |
+| logic_hold_slow | at least 0 ns | 0.5754 | one run | routed newkel_seq, slow Liberty | yes |
+| logic_hold_fast | at least 0 ns | 0.1565 | one run | routed newkel_seq, fast Liberty | yes |
+| logic_route | at most 0 | 0 | one run | routed newkel_seq | yes |
+| logic_bench | at most 0 | 0 of 24 checks failed | tt only | newkel_seq in Icarus, model at typical | yes |
+| logic_reset | at most 0 | 0 | tt only | newkel_seq in Icarus | yes |
+| duty_sample (project row) | at most 1 mV | 0.07087 | 0.1800 (ff_hot) | extracted, newkel_seq in Icarus | yes |
+| average_current (project row) | at most 100 nA | 26.06 | tt only (324 at ff_hot) | extracted, newkel_seq estimated | yes |
 
 The trim and reading rows convert through newkel/slopes.csv, which
 `make slopes` wrote from the typical model with its new supply law; the
@@ -82,8 +98,24 @@ and its layout fault caught. The core is 13,144 um2, and its ports did not
 change with PD. The planted faults of signoff/newkel.toml were all caught:
 no_startup_device (startup, 200 us), miller_tenth (phase_margin, down to
 -1.1 deg), code_bits_swapped (model_agreement, 3.93 to 6.26 mV over the
-corners) and kick_chain_on_vss (pd_current, 93.9 to 192.6 nA, three
-corners over the limit).
+corners), kick_chain_on_vss (pd_current, 93.9 to 192.6 nA, three
+corners over the limit) and strobe_then_power_down, the sequencer's logic
+fault (logic_bench, 9 of 24 checks failed).
+
+The sequencer's rows come from three command benches that run once. The
+sequencer bench runs the reset test in Icarus (4,996 output samples over 12
+resets, no unknown value after the first) and then newkel_seq in ngspice
+through d_cosim around the model fitted at typical in the same run, in ten
+segments of every mode, with order checks and OUT within 1 mV at each of
+12 conversions. The flow bench runs the stock OpenROAD flow on newkel_seq
+and times the routed block at the slow and the fast Liberty corner with a
+5 % derate. The least hold slack, 0.157 ns at the fast corner, lies between
+the reset synchroniser's two flops. The duty bench duty-cycles the
+transistor macro with newkel_seq at every corner. At typical the macro's
+own share of the average at one reading a second is 1.7 nA, and
+newkel_seq's estimated clock and leakage 24.4 nA. The hot corners' averages
+(44.8 nA at sf_hot and 324 nA at ff_hot) are set by the logic's leakage,
+and no row judges them.
 
 The model bench prints the fit's largest residual of each block at each
 corner. Over the five corners the stack's worst is 0.163 mV (sf_hot), the
@@ -96,7 +128,8 @@ own at every corner. doc/design.rst gives the model's equations and fit.
 
 doc/datasheet.rst gives the pins, conditions, the trim procedure, the slope
 per code, errors before and after trim, start-up, power-down and wake-up,
-noise and supply rejection, with the source and run of each figure, and the
+duty-cycled sampling with newkel_seq's modes, ports and timing, noise and
+supply rejection, with the source and run of each figure, and the
 plots in doc/plots/ (`make plots`).
 
 Runs too long for CI are kept under records/, failures included:
@@ -116,15 +149,19 @@ Runs too long for CI are kept under records/, failures included:
 
 ## Set-up
 
-Needs ngspice, OpenVAF, Magic, netgen and KLayout, the sky130A kit under
-`$PDK_ROOT`, Python 3 with numpy, scipy, pytest, gdstk and matplotlib, and
-the sign-off command `signoff`, which judges every figure against the
-specification and runs DRC, LVS and extraction of the drawn core. Only a
-last line of SIGNOFF PASS is signed off.
+Needs ngspice (with its d_cosim code model and the Icarus shim ivlng),
+OpenVAF, Magic, netgen and KLayout, Icarus Verilog (iverilog and vvp),
+Yosys with read_slang, OpenROAD and OpenSTA (sta), the OpenROAD flow
+scripts under `$FLOW_HOME` with the sky130hd platform, the sky130A kit
+under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest, gdstk and
+matplotlib, and the sign-off command `signoff`, which judges every figure
+against the specification and runs DRC, LVS and extraction of the drawn
+core. Only a last line of SIGNOFF PASS is signed off.
 
     make sim      # the whole circuit at typical: trim at 35 C, then OUT from 0 to 70 C
     make layout   # build/gds/newkel_core.gds from layout/newkel_core.py
     make model    # build/model/newkel.osdi from model/newkel.va, with OpenVAF
+    make flow     # the sequencer from RTL to routed GDS, under build/flow
     make test     # unit tests, the layout and model, then signoff run on both configurations
 
 `make sim CORNER=sf_hot` runs another corner. `make bench BENCH=model`
@@ -137,9 +174,14 @@ the records under records/. `make plots` reruns the trim and start-up
 benches at every corner and redraws doc/plots/, and `make layout_png`
 redraws doc/newkel_core.png with KLayout's Python module (`$PYTHON_EXE`).
 .ci/run installs what CI uses, runs `make test` and prints signoff/pending.
-The whole CI run of commit 0d01ded took 19 min 35 s on 8 cores (135
-CPU-minutes), with the wake bench and its fault. `make bench BENCH=wake`
-runs the power-down bench alone at one corner, in about 1 min 45 s.
+The whole CI run of commit d1f98eb took 21 min 45 s on 8 cores, with the
+sequencer, flow and duty benches and the logic fault (its CPU time was not
+measured). `make bench BENCH=wake` runs the power-down bench alone at one
+corner, in about 1 min 45 s, and `make bench BENCH=duty` the duty bench in
+about 80 s. `make flow` runs the sequencer from its RTL to the routed GDS
+under build/flow in about 75 s, `make flow_png` redraws doc/newkel_seq.png,
+and `make duty_plot` reruns the duty bench at every corner and redraws
+doc/plots/average_current.png.
 
 ## Files
 
@@ -147,7 +189,10 @@ runs the power-down bench alone at one corner, in about 1 min 45 s.
 |---|---|
 | spice/ | the five leaf blocks and the top level, hand-written SPICE |
 | benches/ | plain ngspice decks: linearity, inversion, and block benches |
+| rtl/newkel_seq.sv | the sequencer, synthesisable SystemVerilog |
 | newkel/benches.py | command benches: trim, reading, supply, settle, startup, stability, wake |
+| newkel/cosim.py, newkel/sequencer.py, newkel/duty.py | newkel_seq in ngspice through d_cosim, its reference sequence, and the sequencer and duty benches |
+| benches/newkel_seq_*.sv | the sequencer's reset test in Icarus, and its wrapper for d_cosim |
 | model/newkel.va | the Verilog-A model, with the macro's pins |
 | newkel/fit.py, newkel/model.py | the model's equations and fit, and its benches: model, slopes, records |
 | newkel/noise.py | the noise and supply rejection bench |
@@ -157,6 +202,9 @@ runs the power-down bench alone at one corner, in about 1 min 45 s.
 | newkel/slopes.csv | slope per code from the typical model, generated by `make slopes` |
 | layout/ | newkel_core.py, the gdstk script of the drawn core, and render.py for its picture |
 | records/ | generated records of runs too long for CI: the model at every code, crossings, and the trim extremes with mismatch |
+| flow/ | the OpenROAD flow's configuration and constraints of the sequencer, its run script, the timing and antenna scripts of the flow bench, and render.py for its picture |
+| newkel/flow.py | the flow bench: runs the flow, times the routed sequencer at the slow and fast corners, counts route and antenna violations |
+| doc/newkel_seq.png | the routed sequencer, drawn by `make flow_png` |
 | signoff/ | the two sign-off configurations (the macro, and the drawn core), the locked limits, the pending list |
 | tests/ | unit tests, their cases, and the planted faults |
 | doc/datasheet.rst, doc/plots/ | the datasheet and its plots, generated by `make plots` |
