@@ -29,7 +29,7 @@ Every figure names its source:
 * **extracted**: transistors, with newkel_core from its Magic extraction
   (capacitance only) and the other four blocks from their schematics. Unless
   a figure says otherwise, it comes from ``signoff run signoff/newkel.toml``
-  in ``.ci/run`` on a clean clone of commit d1f98eb (2026-12-25), called
+  in ``.ci/run`` on a clean clone of commit 4fed250 (2026-12-25), called
   *CI run* below. Its figures of the rows that the CI run of commit 0d01ded
   also judged are the same to every printed digit.
 * **model**: model/newkel.va fitted to block runs at the corner (see the

@@ -419,7 +419,7 @@ CLOSING   0    0      0     1    the next edge
 
 The flow's synthesis gives 32 flops, 10 dfrtp_1 and 22 dfstp_1, two of
 them the reset synchroniser (flow bench, synth_stat.txt of the CI run of
-commit d1f98eb). At 32.768 kHz their clock pins dominate the sequencer's
+commit 4fed250). At 32.768 kHz their clock pins dominate the sequencer's
 current at typical. The duty bench synthesises newkel_seq with Yosys and
 runs OpenSTA's report_power on it with the two Liberty files of the corner's
 process that bracket its temperature (tt's for fs and sf, which have none),
@@ -427,7 +427,7 @@ with the inputs still. It then takes the dynamic power linearly and the
 leakage exponentially in temperature between them. At tt this gives
 24.4 nA, more than the macro's own 1.7 nA average at one reading a second,
 and at the hot corners leakage takes over (311 nA at ff_hot, 70 C) (duty
-bench, CI run of commit d1f98eb). The estimate has no clock-tree buffers.
+bench, CI run of commit 4fed250). The estimate has no clock-tree buffers.
 
 The sequencer is placed and routed by the stock OpenROAD flow on sky130hd
 (``make flow``, flow/config.mk and flow/constraint.sdc). The main settings

@@ -402,7 +402,7 @@ built.
        32 s apart, and its timing is signed off with a 100 ns clock. The
        duty bench adds the sequencer's own current, estimated from the
        kit's Liberty: 24.4 nA at tt for its 32 flops, and 26.1 nA in all
-       at one reading a second (duty bench, CI run of commit d1f98eb).
+       at one reading a second (duty bench, CI run of commit 4fed250).
      - average_current row (duty bench's average_na)
    * - DR21
      - With wake 4 and hold 1, ready ended on the edge on which SAMPLE fell,
@@ -414,7 +414,7 @@ built.
        whole tick after the switch opens, and the buffer powers down a tick
        after that. The sequencer bench's order checks passed, and OUT was
        within 0.18 mV of its DC value at every conversion of the duty bench
-       at the five corners (CI run of commit d1f98eb). The fault that skips
+       at the five corners (CI run of commit 4fed250). The fault that skips
        the closing tick failed 9 of the 24 checks.
      - sequencer bench's order checks and fault strobe_then_power_down;
        duty_sample row

@@ -267,8 +267,8 @@ Sequencer bench saw no edge from newkel_seq
         and rst_n among them, never reached the simulation.
 :Fix: The wrapper's input vector is 29 bits, with the low 12 bits of
       interval, and newkel/cosim.py refuses inputs that do not fit. The
-      same bench then passed all 24 checks (sequencer, tt, on the files of
-      commit 6510464, and in the CI run of commit d1f98eb).
+      same bench then passed all 24 checks (sequencer, tt, CI run of commit
+      4fed250).
 
 Bench faults
 ------------

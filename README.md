@@ -40,7 +40,7 @@ K = 8, kick start-up  8 + code units       Miller, x1            gate, kit nand2
 ## Results
 
 The figures below are from `signoff run signoff/newkel.toml` in `.ci/run` on
-a clean clone of commit d1f98eb (2026-12-25). Both configurations printed
+a clean clone of commit 4fed250 (2026-12-25). Both configurations printed
 SIGNOFF PASS. Every row was met but the stretch row nonlinearity_stretch,
 which gates nothing and stands in signoff/pending. The figures of the rows
 that the previous CI run (commit 0d01ded) also judged came out the same to
@@ -174,7 +174,7 @@ the records under records/. `make plots` reruns the trim and start-up
 benches at every corner and redraws doc/plots/, and `make layout_png`
 redraws doc/newkel_core.png with KLayout's Python module (`$PYTHON_EXE`).
 .ci/run installs what CI uses, runs `make test` and prints signoff/pending.
-The whole CI run of commit d1f98eb took 21 min 45 s on 8 cores, with the
+The whole CI run of commit 4fed250 took 22 min 53 s on 8 cores, with the
 sequencer, flow and duty benches and the logic fault (its CPU time was not
 measured). `make bench BENCH=wake` runs the power-down bench alone at one
 corner, in about 1 min 45 s, and `make bench BENCH=duty` the duty bench in
