@@ -12,6 +12,7 @@ module newkel(VDD, VSS, CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6, SAMPLE,
     parameter real tnom = 35.0;        // C, where every fitted value is taken
     parameter real vnom = 1.8;         // V
     parameter real rsh = 2000.0;       // res_xhigh_po sheet resistance, ohm/sq
+    parameter real nshare = 0.75;      // n+ share of the reference resistor at tnom
     parameter real iu0 = 17.5e-9;      // unit current at tnom and vnom
     parameter real iu_a = 0.15;
     parameter real iu_b = -0.2;
@@ -162,11 +163,20 @@ module newkel(VDD, VSS, CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6, SAMPLE,
     endfunction
 
     // res_xhigh_po length factor against 25 C
-    analog function real resistor;
+    analog function real xhigh;
         input celsius, rsh;
         real celsius, rsh;
         begin
-            resistor = 1.0 + (-1.47e-3 - 5e-7 * rsh) * (celsius - 25.0) + 2.7e-6 * (celsius - 25.0) * (celsius - 25.0);
+            xhigh = 1.0 + (-1.47e-3 - 5e-7 * rsh) * (celsius - 25.0) + 2.7e-6 * (celsius - 25.0) * (celsius - 25.0);
+        end
+    endfunction
+
+    // n+ diffusion against 27 C, since ngspice reads the card's tref of 30 C as its own tnom of 27 C
+    analog function real ndiff;
+        input celsius;
+        real celsius;
+        begin
+            ndiff = 1.0 + 1.422e-3 * (celsius - 27.0) + 6.569e-7 * (celsius - 27.0) * (celsius - 27.0);
         end
     endfunction
 
@@ -176,7 +186,8 @@ module newkel(VDD, VSS, CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6, SAMPLE,
         delta = kelvin - (tnom + `P_CELSIUS0);
 
         // REFERENCE CURRENT
-        rfactor = resistor(kelvin - `P_CELSIUS0, rsh) / resistor(tnom, rsh);
+        rfactor = (1.0 - nshare) * xhigh(kelvin - `P_CELSIUS0, rsh) / xhigh(tnom, rsh)
+                  + nshare * ndiff(kelvin - `P_CELSIUS0) / ndiff(tnom);
         x = ln(kelvin / (tnom + `P_CELSIUS0));
         iunit = iu0 * exp(iu_a * x + iu_b * x * x + (iu_sv + iu_sx * x + iu_sx2 * x * x) * (vdd - vnom)) / rfactor;
 

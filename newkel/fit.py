@@ -15,6 +15,9 @@ K_OVER_Q = 8.617333262e-5
 KELVIN = 273.15
 TNOM_C = 35.0
 VDD_NOM = 1.8
+NDIFF_TNOM_C = 27.0
+NDIFF_TC1 = 1.422e-3  # res_generic_nd, the kit's card
+NDIFF_TC2 = 6.569e-7
 VSD_PROBE = 0.9  # source-drain voltage of the reference's probe unit
 EDGE_VSD = 0.3  # units' source-drain voltage where the saturation edge term is half its value
 EDGE_V = 0.08
@@ -53,8 +56,31 @@ def _kelvin(temp_c):
 # inversion. The supply term weakens as the part warms (-1.9 %/V at 0 C,
 # -1.4 %/V at 70 C at tt), so it takes its own terms in x.
 
-def resistor_factor(temp_c, sheet_resistance):
-    return np.vectorize(xhigh_tc)(temp_c, sheet_resistance) / xhigh_tc(TNOM_C, sheet_resistance)
+def ndiff_tc(temp_c):
+    """n+ diffusion against 27 C: ngspice takes the card's tref of 30 C as its own tnom of 27 C."""
+    delta = np.asarray(temp_c, dtype=float) - NDIFF_TNOM_C
+    return 1.0 + NDIFF_TC1 * delta + NDIFF_TC2 * delta ** 2
+
+
+def resistor_factor(temp_c, sheet_resistance, n_share):
+    """The composite reference resistor against its value at TNOM_C."""
+    xhigh = np.vectorize(xhigh_tc)(temp_c, sheet_resistance) / xhigh_tc(TNOM_C, sheet_resistance)
+    return (1.0 - n_share) * xhigh + n_share * ndiff_tc(temp_c) / ndiff_tc(TNOM_C)
+
+
+def n_share_at_tnom(temps, shares, sheet_resistance):
+    """n+ share of the resistor at TNOM_C, from the share read at each temperature.
+
+    Each reading is carried to TNOM_C through the two kinds' laws. Returns the
+    mean and the spread of the carried values, which the laws make flat.
+    """
+    temps, shares = _finite(temps, shares)
+    if np.any((shares <= 0) | (shares >= 1)):
+        raise FitError("an n+ share lies outside 0 to 1")
+    xhigh = np.vectorize(xhigh_tc)(temps, sheet_resistance) / xhigh_tc(TNOM_C, sheet_resistance)
+    ndiff = ndiff_tc(temps) / ndiff_tc(TNOM_C)
+    carried = shares * xhigh / (ndiff * (1 - shares) + shares * xhigh)
+    return float(np.mean(carried)), float(np.max(carried) - np.min(carried))
 
 
 def reference_current(params, temp_c, vdd):
@@ -62,23 +88,23 @@ def reference_current(params, temp_c, vdd):
     supply = params["iu_sv"] + params["iu_sx"] * ratio + params["iu_sx2"] * ratio ** 2
     log_current = (math.log(params["iu0"]) + params["iu_a"] * ratio + params["iu_b"] * ratio ** 2
                    + supply * (np.asarray(vdd, dtype=float) - VDD_NOM))
-    return np.exp(log_current) / resistor_factor(temp_c, params["rsh"])
+    return np.exp(log_current) / resistor_factor(temp_c, params["rsh"], params["nshare"])
 
 
-def fit_reference(temps, vdds, currents, sheet_resistance):
+def fit_reference(temps, vdds, currents, sheet_resistance, n_share):
     temps, vdds, currents = _finite(temps, vdds, currents)
     if np.any(currents <= 0):
         raise FitError("a reference current is not positive")
     if len(np.unique(temps)) < 3 or len(np.unique(vdds)) < 2:
         raise FitError("the reference fit needs three temperatures and two supplies")
     ratio = np.log(_kelvin(temps) / (TNOM_C + KELVIN))
-    target = np.log(currents * resistor_factor(temps, sheet_resistance))
+    target = np.log(currents * resistor_factor(temps, sheet_resistance, n_share))
     supply = vdds - VDD_NOM
     design = np.column_stack([np.ones_like(ratio), ratio, ratio ** 2, supply, supply * ratio, supply * ratio ** 2])
     coefficients, *_ = np.linalg.lstsq(design, target, rcond=None)
     params = {"iu0": float(np.exp(coefficients[0])), "iu_a": float(coefficients[1]),
               "iu_b": float(coefficients[2]), "iu_sv": float(coefficients[3]), "iu_sx": float(coefficients[4]),
-              "iu_sx2": float(coefficients[5]), "rsh": float(sheet_resistance)}
+              "iu_sx2": float(coefficients[5]), "rsh": float(sheet_resistance), "nshare": float(n_share)}
     residual = reference_current(params, temps, vdds) / currents - 1
     return params, float(np.max(np.abs(residual)))
 
@@ -392,7 +418,7 @@ def model_out(params, code, temp_c, vdd):
     return v3 + buffer_offset(params, v3, temp_c, vdd)
 
 
-PARAMETER_ORDER = (["rsh", "iu0", "iu_a", "iu_b", "iu_sv", "iu_sx", "iu_sx2", "wbase"] + [f"w{bit}" for bit in BITS]
+PARAMETER_ORDER = (["rsh", "nshare", "iu0", "iu_a", "iu_b", "iu_sv", "iu_sx", "iu_sx2", "wbase"] + [f"w{bit}" for bit in BITS]
                    + ["lam0", "lam1", "lam2", "lamv", "lame"] + list(SWITCH_KEYS)
                    + [f"{key}{device}" for device in DEVICES for key in STACK_KEYS]
                    + list(BUFFER_TERMS) + ["ron", "goff", "q0", "q_t", "q_s", "tau", "ipd"])

@@ -63,18 +63,20 @@ def reference_run(corner):
             # pbias goes on to the DAC run, where 10 uV is 0.03 % of unit current
             lines, pbias = harness.precise_lines("v(pbias)", "pbias")
             control += at(corner, temp, vdd) + [
-                "op", *lines, f"echo reference {vdd:g} {temp:g} $&i(Vprobe) {pbias} $&v(nbias) $&i(Vdd)"]
+                "op", *lines, f"echo reference {vdd:g} {temp:g} $&i(Vprobe) {pbias} $&v(nbias) $&i(Vdd) "
+                "$&v(xbias.rmid) $&v(xbias.rtop)"]
     output = harness.run(corner, "reference", block_deck(corner, "reference fit", body, control))
-    rows = [(vdd, temp, unit, harness.join_precise(whole, rest), nbias, supply)
-            for vdd, temp, unit, whole, rest, nbias, supply in harness.records(output, "reference")]
+    rows = [(vdd, temp, unit, harness.join_precise(whole, rest), nbias, supply, rmid / rtop)
+            for vdd, temp, unit, whole, rest, nbias, supply, rmid, rtop in harness.records(output, "reference")]
     if len(rows) != len(SUPPLIES) * len(temps):
         raise SimulationError(f"reference run returned {len(rows)} of {len(SUPPLIES) * len(temps)} points")
-    for vdd, temp, unit, pbias, _, _ in rows:
+    for vdd, temp, unit, pbias, _, _, _ in rows:
         if not UNIT_CURRENT_RANGE[0] < unit < UNIT_CURRENT_RANGE[1] or not 0 < pbias < vdd:
             raise SimulationError(f"reference at {vdd:g} V, {temp:g} C: probe {unit * 1e9:.3f} nA with pbias "
                                   f"{pbias:.4f} V, not the running state")
-    # probe current, pbias, nbias, and the reference's own supply current without the probe's
-    return {(round(row[0], 3), row[1]): (row[2], row[3], row[4], -row[5] - row[2]) for row in rows}
+    # probe current, pbias, nbias, the reference's own supply current without
+    # the probe's, and the n+ share of the reference resistor
+    return {(round(row[0], 3), row[1]): (row[2], row[3], row[4], -row[5] - row[2], row[6]) for row in rows}
 
 
 def core_body(pbias):
@@ -289,8 +291,13 @@ def fit_corner(corner):
     """Runs the blocks and fits every part of the model; returns the parameters and the fit's residuals."""
     reference = reference_run(corner)
     keys = sorted(reference)
+    n_share, share_spread = fit.n_share_at_tnom([key[1] for key in keys], [reference[key][4] for key in keys],
+                                                corner.sheet_resistance)
+    print(f"n+ share of the reference resistor at {fit.TNOM_C:g} C: {n_share:.5f}, "
+          f"spread {share_spread:.2e} over the fit's temperatures and supplies")
     params, reference_error = fit.fit_reference([key[1] for key in keys], [key[0] for key in keys],
-                                                [reference[key][0] for key in keys], corner.sheet_resistance)
+                                                [reference[key][0] for key in keys], corner.sheet_resistance,
+                                                n_share)
 
     stack = stack_run(corner)
     stack_params, stack_error = fit.fit_stack(stack[:, 0], stack[:, 1], stack[:, 2], stack[:, 3], stack[:, 4])

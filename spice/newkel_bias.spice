@@ -30,8 +30,15 @@ XMNV vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.
 XMN1 nref nref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * K = 8, sixteen of the same devices
 XMN2 sense nref rtop vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* About 400 kohm for n*U_T*ln(8) at 160 nA. The length carries the temperature coefficient that ngspice drops.
-XR1 rtop vss vss sky130_fd_pr__res_xhigh_po w=0.35 l={54.4*xhigh_tc}
+* REFERENCE RESISTOR
+* 391 kohm at 35 C for n*U_T*ln(8), in two kinds. res_xhigh_po falls by
+* 2.5e-3/C and n+ diffusion rises by 1.4e-3/C, so with three quarters of the
+* resistance in n+ the series sum rises by about 0.45e-3/C, where the
+* linearity bench gives the least bow at every corner. ngspice drops
+* res_xhigh_po's coefficient, so its length carries it. The n+ part sits at
+* the bottom, where its junction to the substrate is near zero bias.
+XR1 rtop rmid vss sky130_fd_pr__res_xhigh_po w=0.35 l={13.62*xhigh_tc} $ 98 kohm at 35 C
+XR2 rmid vss vss sky130_fd_pr__res_generic_nd w=0.5 l=1250 $ 293 kohm at 35 C
 * Clamps rtop to keep ngspice off a false root. The resistor model turns negative above a few
 * hundred volts, and a dc sweep landed there at fs and 0 C. At 70 mV the clamp leaks about 10 pA.
 XMCL rtop rtop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -92,6 +99,8 @@ Cwnref nref vss 10f
 Cwsense sense vss 5f
 * wire estimate
 Cwrtop rtop vss 5f
+* wire estimate, the joins of the n+ segments
+Cwrmid rmid vss 10f
 * wire estimate
 Cwvcas vcas vss 10f
 * wire estimate

@@ -15,7 +15,7 @@ STACK = {
     "vt03": 0.42, "kt3": -2.2e-4, "ktq3": 0.0, "n03": 1.20, "n13": -0.04, "ntc3": 1e-5, "is3": 1.3e-4, "mexp3": -1.8,
 }
 REFERENCE = {"iu0": 17.5e-9, "iu_a": 0.15, "iu_b": -0.2, "iu_sv": -0.017, "iu_sx": 0.024, "iu_sx2": -0.014,
-             "rsh": 2000.0}
+             "rsh": 2000.0, "nshare": 0.75}
 SWITCH = {"sw_v0": 1.09, "sw_kt": -0.9e-3, "sw_b": 0.155, "sw_s": 1.55, "sw_is": 1e-6, "sw_mexp": -1.0}
 DAC = {"wbase": 7.96, "w0": 1.0, "w1": 2.0, "w2": 3.99, "w3": 7.98, "w4": 15.95, "w5": 31.9, "w6": 63.8,
        "lam0": 0.021, "lam1": -9e-5, "lam2": 2e-7, "lamv": -0.0035, "lame": -0.003, **SWITCH}
@@ -34,7 +34,7 @@ def whole():
 def test_reference_fit_recovers_its_law():
     temps, vdds = np.meshgrid(TEMPS, [1.7, 1.8, 1.9])
     currents = fit.reference_current(REFERENCE, temps.ravel(), vdds.ravel())
-    params, error = fit.fit_reference(temps.ravel(), vdds.ravel(), currents, 2000.0)
+    params, error = fit.fit_reference(temps.ravel(), vdds.ravel(), currents, 2000.0, 0.75)
     assert error < 1e-9
     assert params["iu0"] == pytest.approx(17.5e-9, rel=1e-9)
     assert params["iu_sv"] == pytest.approx(-0.017, abs=1e-9)
@@ -61,18 +61,60 @@ def test_reference_current_follows_the_resistor():
     assert fit.reference_current(REFERENCE, 35.0, 1.8) == pytest.approx(17.5e-9, rel=1e-12)
 
 
+def test_composite_resistor_known_values():
+    # res_xhigh_po falls from 0.97557 at 35 C to 0.89432 at 70 C; n+ rises from 1.01142 to 1.06236
+    assert fit.resistor_factor(35.0, 2000.0, 0.75) == pytest.approx(1.0, abs=1e-12)
+    assert fit.resistor_factor(70.0, 2000.0, 0.75) == pytest.approx(0.25 * 0.916712 + 0.75 * 1.050368, abs=2e-6)
+    assert fit.resistor_factor(70.0, 2000.0, 0.0) == pytest.approx(0.916712, abs=2e-6)
+    assert fit.resistor_factor(70.0, 2000.0, 1.0) == pytest.approx(1.050368, abs=2e-6)
+    assert fit.resistor_factor(0.0, 2000.0, 1.0) < 1 < fit.resistor_factor(0.0, 2000.0, 0.0)
+
+
+def test_ndiff_law_is_taken_at_27_c():
+    assert fit.ndiff_tc(27.0) == 1.0
+    assert fit.ndiff_tc(30.0) == pytest.approx(1 + 3 * 1.422e-3 + 9 * 6.569e-7, abs=1e-12)
+
+
+def shares_read(n_share, temps, sheet_resistance=2000.0):
+    factor_n = fit.ndiff_tc(temps) / fit.ndiff_tc(fit.TNOM_C)
+    return n_share * factor_n / fit.resistor_factor(temps, sheet_resistance, n_share)
+
+
+@pytest.mark.parametrize("n_share", [0.25, 0.75])
+def test_n_share_is_carried_to_tnom(n_share):
+    shares = shares_read(n_share, TEMPS)
+    assert shares[0] < n_share < shares[-1]
+    found, spread = fit.n_share_at_tnom(TEMPS, shares, 2000.0)
+    assert found == pytest.approx(n_share, abs=1e-9)
+    assert spread < 1e-9
+
+
+def test_n_share_spread_shows_a_wrong_law():
+    # shares read from a resistor at 2300 ohm/sq but carried with the 2000 ohm/sq law
+    found, spread = fit.n_share_at_tnom(TEMPS, shares_read(0.75, TEMPS, 2300.0), 2000.0)
+    assert spread > 1e-4
+
+
+@pytest.mark.parametrize("bad", [float("nan"), 1.2, 0.0])
+def test_n_share_refuses_a_bad_reading(bad):
+    shares = shares_read(0.75, TEMPS)
+    shares[2] = bad
+    with pytest.raises(fit.FitError):
+        fit.n_share_at_tnom(TEMPS, shares, 2000.0)
+
+
 @pytest.mark.parametrize("bad", [float("nan"), -1e-9])
 def test_reference_fit_refuses_a_bad_current(bad):
     temps, vdds = np.meshgrid(TEMPS, [1.7, 1.9])
     currents = np.full(temps.size, 17e-9)
     currents[3] = bad
     with pytest.raises(fit.FitError):
-        fit.fit_reference(temps.ravel(), vdds.ravel(), currents, 2000.0)
+        fit.fit_reference(temps.ravel(), vdds.ravel(), currents, 2000.0, 0.75)
 
 
 def test_reference_fit_needs_two_supplies():
     with pytest.raises(fit.FitError):
-        fit.fit_reference(TEMPS, np.full(8, 1.8), np.full(8, 17e-9), 2000.0)
+        fit.fit_reference(TEMPS, np.full(8, 1.8), np.full(8, 17e-9), 2000.0, 0.75)
 
 
 # STACK
