@@ -9,7 +9,7 @@ GDS := build/gds/newkel_core.gds
 CORNER ?= tt
 
 .PHONY: all sim test unit signoff layout layout_png model gmid sizing slopes records plots duty_plot bench noise \
-	crossings extremes flow flow_png clean
+	crossings extremes bow flow flow_png resistor_check clean
 
 all: unit
 
@@ -56,6 +56,15 @@ plots: layout model
 duty_plot: layout
 	$(PYTHON) -m newkel.dutyplot
 
+# The bow at code 64 split by term, at tt and fs_cold; rewrites the committed record
+bow: layout
+	rm -rf build/bow
+	$(SIGNOFF) sim $(CONFIG) bow --corner tt --out build/bow/tt & typical=$$!; \
+	$(SIGNOFF) sim $(CONFIG) bow --corner fs_cold --out build/bow/fs_cold; cold=$$?; \
+	wait $$typical && test $$cold -eq 0
+	$(PYTHON) -m newkel.bow --record records/bow_budget.md --commit $$(git rev-parse --short HEAD) \
+		build/bow/tt build/bow/fs_cold
+
 # Runs outside CI and rewrites the committed record, so review its diff before committing
 crossings:
 	$(PYTHON) -m newkel.crossings -j 4
@@ -97,6 +106,30 @@ signoff: layout model
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: unit signoff
+
+# Magic extraction, netgen LVS and Magic DRC of the reference resistor's two kinds in series.
+# It fails unless netgen matches them uniquely with no property errors and the DRC count is zero.
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+CHECK_DIR := build/resistor_check
+
+resistor_check:
+	test -f $(MAGICRC) && test -f $(NETGEN_SETUP)
+	command -v magic && command -v netgen
+	rm -rf $(CHECK_DIR)
+	mkdir -p $(CHECK_DIR)
+	$(PYTHON) layout/resistor_check.py --out build/gds/resistor_check.gds
+	cd $(CHECK_DIR) && RESISTOR_GDS=../gds/resistor_check.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+		$(CURDIR)/layout/resistor_check.tcl </dev/null >magic.log 2>&1 || { cat magic.log; exit 1; }
+	grep '^X' $(CHECK_DIR)/resistor_check.spice
+	grep 'DRC error' $(CHECK_DIR)/magic.log
+	netgen -batch lvs "$(CHECK_DIR)/resistor_check.spice resistor_check" "layout/resistor_check.spice resistor_check" \
+		$(NETGEN_SETUP) $(CHECK_DIR)/lvs.out >$(CHECK_DIR)/netgen.log 2>&1 || { cat $(CHECK_DIR)/netgen.log; exit 1; }
+	sed -n '/^Subcircuit summary:/,$$p' $(CHECK_DIR)/lvs.out
+	grep -q '^Final result: Circuits match uniquely\.' $(CHECK_DIR)/lvs.out
+	! grep -q 'Property errors were found' $(CHECK_DIR)/lvs.out
+	grep -q '^Total DRC errors found: 0$$' $(CHECK_DIR)/magic.log
 
 clean:
 	rm -rf build
