@@ -1,0 +1,165 @@
+"""Draws resistor_check: the reference resistor's two kinds in series, for extraction and LVS."""
+
+import argparse
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# GDS LAYERS
+LAYER = {
+    "diffres": (65, 13), "diff": (65, 20), "tap": (65, 44), "polyres": (66, 13), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "urpm": (79, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+}
+PIN = (68, 16)  # met1 pin, which also carries the label
+
+# Every length below is in nm, on the 5 nm grid.
+
+# XHIGH_PO SEGMENT
+POLY_W, POLY_L = 350, 13620  # the marker spans the body, contact edge to contact edge
+HEAD = 2080  # poly beyond the marker at each end
+HEAD_CUT = 2000  # licon length into each head
+MCON_COUNT, MCON_PITCH = 6, 360
+
+# N+ DIFFUSION SEGMENTS
+DIFF_W, DIFF_L = 500, 125000
+SEGMENTS = 10
+DIFF_END = 515  # diffusion beyond the marker, as the kit's generator draws it
+DIFF_CUT = 370  # marker end to the contact centre
+DIFF_X0, DIFF_PITCH = 3000, 2000
+
+# SUBSTRATE TAP
+TAP_Y0, TAP_W = -4000, 420
+COLUMN_W = 340
+
+
+class Cell:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        if x1 <= x0 or y1 <= y0:
+            raise ValueError(f"empty {layer} rectangle at ({x0}, {y0})")
+        if any(value % 5 for value in (x0, y0, x1, y1)):
+            raise ValueError(f"{layer} rectangle at ({x0}, {y0}) is off the 5 nm grid")
+        number, datatype = LAYER[layer]
+        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
+                                      layer=number, datatype=datatype))
+
+    def square(self, layer, cx, cy, size):
+        self.rect(layer, cx - size // 2, cy - size // 2, cx + size // 2, cy + size // 2)
+
+    def port(self, text, x, y):
+        self.cell.add(gdstk.rectangle(((x - 100) / 1000, (y - 100) / 1000), ((x + 100) / 1000, (y + 100) / 1000),
+                                      layer=PIN[0], datatype=PIN[1]))
+        self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=PIN[0], texttype=PIN[1]))
+
+    def diff_contact(self, cx, cy):
+        """licon, li, mcon and a met1 pad on one end of a diffusion segment."""
+        self.square("licon", cx, cy, 170)
+        self.rect("li", cx - 165, cy - 105, cx + 165, cy + 105)
+        self.square("mcon", cx, cy, 170)
+        self.square("met1", cx, cy, 290)
+
+
+def draw_xhigh(cell, x):
+    """One res_xhigh_po, w=0.35, with the kit's heads; the marker runs from y=0 to POLY_L."""
+    top = POLY_L + HEAD
+    cell.rect("poly", x - POLY_W // 2, -HEAD, x + POLY_W // 2, top)
+    cell.rect("polyres", x - POLY_W // 2, 0, x + POLY_W // 2, POLY_L)
+    cell.rect("urpm", x - 635, -HEAD - 200, x + 635, top + 200)
+    cell.rect("psdm", x - 285, -HEAD - 110, x + 285, top + 110)
+    cell.rect("npc", x - 270, -HEAD - 95, x + 270, top + 95)
+
+    # heads
+    for end, outward in ((0, -1), (POLY_L, 1)):
+        cut = sorted((end, end + outward * HEAD_CUT))
+        cell.rect("licon", x - 95, cut[0], x + 95, cut[1])
+        li = sorted((end - outward * 80, end + outward * HEAD))
+        cell.rect("li", x - 175, li[0], x + 175, li[1])
+        for index in range(MCON_COUNT):
+            cell.square("mcon", x, end + outward * (100 + index * MCON_PITCH), 170)
+        metal = sorted((end - outward * 55, end + outward * (HEAD - 30)))
+        cell.rect("met1", x - 125, metal[0], x + 125, metal[1])
+
+
+def segment_x(index):
+    return DIFF_X0 + index * DIFF_PITCH
+
+
+def draw_diffusion(cell):
+    """n+ segments in series, joined alternately at the top and the bottom."""
+    for index in range(SEGMENTS):
+        x = segment_x(index)
+        cell.rect("diff", x - DIFF_W // 2, -DIFF_END, x + DIFF_W // 2, DIFF_L + DIFF_END)
+        cell.rect("diffres", x - DIFF_W // 2, 0, x + DIFF_W // 2, DIFF_L)
+        cell.rect("nsdm", x - DIFF_W // 2 - 125, -DIFF_END - 125, x + DIFF_W // 2 + 125, DIFF_L + DIFF_END + 125)
+        cell.diff_contact(x, -DIFF_CUT)
+        cell.diff_contact(x, DIFF_L + DIFF_CUT)
+
+    # segment 0 joins the next at the top, segment 1 at the bottom, and so on
+    for index in range(SEGMENTS - 1):
+        y = DIFF_L + DIFF_CUT if index % 2 == 0 else -DIFF_CUT
+        cell.rect("met1", segment_x(index) - 145, y - 145, segment_x(index + 1) + 145, y + 145)
+
+
+def draw_tap(cell, x0, x1):
+    """p+ substrate tap of vss, a strip under the cell and a column beside every segment."""
+    y0, y1 = TAP_Y0, TAP_Y0 + TAP_W
+    cell.rect("tap", x0, y0, x1, y1)
+    cell.rect("psdm", x0 - 125, y0 - 125, x1 + 125, y1 + 125)
+    cell.rect("li", x0, y0 + 40, x1, y1 - 40)
+    cell.rect("met1", x0, y0, x1, y1)
+    for cx in range(x0 + 250, x1 - 200, 500):
+        cell.square("licon", cx, (y0 + y1) // 2, 170)
+        cell.square("mcon", cx, (y0 + y1) // 2, 170)
+
+    # Every n+ segment needs a tap within 15 um (LU.2), and the strip alone is
+    # too far from the segment tops, so a tap column runs beside every segment.
+    top = DIFF_L + DIFF_END + 1000
+    for index in range(SEGMENTS + 1):
+        cx = segment_x(index) - DIFF_PITCH // 2
+        cell.rect("tap", cx - COLUMN_W // 2, y0, cx + COLUMN_W // 2, top)
+        cell.rect("psdm", cx - COLUMN_W // 2 - 125, y0 - 125, cx + COLUMN_W // 2 + 125, top + 125)
+        cell.rect("li", cx - 165, y0 + 40, cx + 165, top - 40)
+        for cy in range(y1 + 250, top - 200, 500):
+            cell.square("licon", cx, cy, 170)
+
+
+def build():
+    cell = Cell("resistor_check")
+    draw_xhigh(cell, 0)
+    draw_diffusion(cell)
+    last = segment_x(SEGMENTS - 1)
+    draw_tap(cell, -1000, segment_x(SEGMENTS) - DIFF_PITCH // 2 + COLUMN_W // 2)
+
+    # xhigh_po foot to the first segment's foot
+    cell.rect("met1", -125, -DIFF_CUT - 145, segment_x(0) + 145, -DIFF_CUT + 145)
+
+    # last segment's foot down to the tap
+    if SEGMENTS % 2:
+        raise ValueError("an odd segment count leaves the free end at the top, away from the tap")
+    cell.rect("met1", last - 145, TAP_Y0, last + 145, -DIFF_CUT + 145)
+
+    cell.port("rtop", 0, POLY_L + HEAD // 2)
+    cell.port("rmid", segment_x(0) // 2, -DIFF_CUT)
+    cell.port("vss", segment_x(SEGMENTS // 2), TAP_Y0 + TAP_W // 2)
+    return cell.cell
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "resistor_check.gds"))
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library("newkel", unit=1e-6, precision=1e-9)
+    library.add(build())
+    library.write_gds(out)
+    print(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    main()
