@@ -24,9 +24,11 @@ RESISTORS = {
 SILENT_RATIO = 0.5  # below this share of 4kTR a resistor counts as silent
 
 # REFERENCE RESISTOR NOISE
-# XR1's current is read at the kit resistor's head rend1, a plain resistor
-# that carries all of it.
+# XR1 is the res_xhigh_po part of the reference resistor, from rtop to rmid.
+# Its current is read at the kit resistor's head rend1, a plain resistor that
+# carries all of it. The n+ part below rmid makes its own noise.
 REFERENCE_TOP = "xdut.xbias.rtop"
+REFERENCE_BOTTOM = "xdut.xbias.rmid"
 REFERENCE_CURRENT = "@r.xdut.xbias.xr1.rend1[i]"
 BOLTZMANN = 1.380649e-23
 ZERO_C_K = 273.15
@@ -34,7 +36,7 @@ LOOP_CURRENT_LIMIT_A = 1e-12
 OUT_SHIFT_LIMIT_V = 1e-6
 OHMS_AGREEMENT = 1e-4  # echoed values carry six digits
 TEMP_AGREEMENT_C = 0.01
-STATE_FIELDS = ["out_whole", "out_remainder", "loop_amps", "top_volts", "reference_amps"]
+STATE_FIELDS = ["out_whole", "out_remainder", "loop_amps", "across_volts", "reference_amps"]
 INJECTED_FIELDS = STATE_FIELDS + ["noise_ohms", "noise_temp"]
 
 # ngspice's own integration and ours both assume a power law between points
@@ -135,7 +137,7 @@ def loop_state(output, tag, fields):
         raise NoiseError(f"{tag} has {len(rows[0])} fields, expected {len(fields)}")
     state = dict(zip(fields, rows[0]))
     state["out"] = harness.join_precise(state["out_whole"], state["out_remainder"])
-    state["ohms"] = reference_ohms(state["top_volts"], state["reference_amps"])
+    state["ohms"] = reference_ohms(state["across_volts"], state["reference_amps"])
     return state
 
 
@@ -217,7 +219,7 @@ def injection_lines():
         ".param noise_ohms = 1e6 noise_gain = 0",
         "Vnoise noise_loop 0 dc 0",
         "Rnoise noise_loop 0 {noise_ohms}",
-        f"Fnoise {REFERENCE_TOP} 0 Vnoise {{noise_gain}}",
+        f"Fnoise {REFERENCE_TOP} {REFERENCE_BOTTOM} Vnoise {{noise_gain}}",
     ]
 
 
@@ -237,8 +239,9 @@ def state_lines(tag, extra=""):
         "op",
         *out_lines,
         f"let reference_amps = {REFERENCE_CURRENT}",
-        f"let reference_ohms = v({REFERENCE_TOP})/reference_amps",
-        f"echo {tag} {out} $&i(Vnoise) $&v({REFERENCE_TOP}) $&reference_amps{extra}",
+        f"let across = v({REFERENCE_TOP}) - v({REFERENCE_BOTTOM})",
+        "let reference_ohms = across/reference_amps",
+        f"echo {tag} {out} $&i(Vnoise) $&across $&reference_amps{extra}",
     ]
 
 

@@ -267,7 +267,7 @@ def test_noise_loop_has_no_dc_path_and_starts_off():
     lines = noise.injection_lines()
     assert "Vnoise noise_loop 0 dc 0" in lines
     assert "Rnoise noise_loop 0 {noise_ohms}" in lines
-    assert "Fnoise xdut.xbias.rtop 0 Vnoise {noise_gain}" in lines
+    assert "Fnoise xdut.xbias.rtop xdut.xbias.rmid Vnoise {noise_gain}" in lines
     assert ".param noise_ohms = 1e6 noise_gain = 0" in lines
 
 
