@@ -270,6 +270,53 @@ Sequencer bench saw no edge from newkel_seq
       same bench then passed all 24 checks (sequencer, tt, CI run of commit
       4fed250).
 
+Bow of the single res_xhigh_po
+------------------------------
+
+:Seen: linearity bench, CI run of commit 4fed250: nonlinearity at code 64
+       of 0.406 C at tt and 0.453 C at fs_cold, against the stretch row's
+       0.3 C (0.403 to 0.453 C over the five corners).
+:Cause: The reference resistor was one res_xhigh_po, which falls by
+        2.47e-3/C. Its term made 0.26 C of the bow at tt and 0.24 C at
+        fs_cold, and n's drift, the reference pair and mobility the rest,
+        all bending the same way (bow bench, records/bow_budget.md).
+:Fix: The resistor is res_xhigh_po in series with n+ diffusion, three
+      quarters n+ at 35 C, so the sum rises by about 0.43e-3/C and also
+      takes up part of n's drift. The share was set on the linearity deck
+      at every corner (records/composite_share.md). The linearity bench
+      then printed 0.067 C at tt and 0.121 C at fs_cold, 0.062 to 0.121 C
+      over the five corners (signoff sim, linearity, each corner, commit
+      ec3f79b). This was the first attempt at the stretch row.
+
+Stale slope table after the resistor changed
+--------------------------------------------
+
+:Seen: trim bench at tt on the composite resistor, commit ec3f79b before
+       ``make slopes``: error_c 1.57 C and error_narrow_c 0.73 C, with the
+       40 mismatch samples at 1.55 to 1.62 C.
+:Cause: Readings are converted with the slope of the typical model's table,
+        and the table still held the single resistor's slopes, 3.52 mV/C at
+        code 25 where the part now gives 3.88 mV/C.
+:Fix: ``make slopes`` from the model fitted to the new reference. The same
+      bench then printed 0.012 C, and 0.007 to 0.029 C over the samples.
+
+Reference fit on a transient op at sf_hot
+-----------------------------------------
+
+:Seen: model bench at sf_hot on the composite resistor (commit 070e8c5):
+       the fit's largest residuals were 5.6 % on the reference current,
+       6.4 % on the DAC current and 60 % on the supply current, and the
+       compiled model's wake-up run then failed to find its operating
+       point.
+:Cause: The reference run solved each point from fixed nodesets. At 1.7 V
+        and 0 C Newton failed and source stepping failed, and ngspice fell
+        back on a transient op, which gave a probe current of 16.79 nA
+        against 14.51 nA at 1.8 V with the same node voltages. The run took
+        that point as a DC one.
+:Fix: Each point of the reference run starts from its neighbour's solution
+      (up the temperatures at 1.8 V, down at 1.7 V, up at 1.9 V), and the
+      run stops if ngspice falls back on a transient op.
+
 Bench faults
 ------------
 
@@ -307,3 +354,8 @@ These broke benches, not the circuit, and are kept because they cost runs.
   before signoff ran, and signoff refuses an output folder that holds files
   it did not write. The commit is now read before the run and written after
   it.
+- The bow bench's first cut split the single res_xhigh_po into two halves
+  in series, to keep newkel_bias's rmid node. Source stepping met a
+  singular matrix at the internal node of one half, and the harness refused
+  the run. The bench now uses the single resistor as it was, with one
+  square of n+ holding rmid.

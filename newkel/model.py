@@ -27,7 +27,8 @@ COMPARE_CODES = [0, 25, 64, 127]
 STACK_CURRENTS = (0.09e-6, 3.8e-6)
 
 UNIT_LINE = ("sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58")
-REFERENCE_NODESET = ".nodeset v(pbias)={vdd-0.52} v(nbias)=0.6 v(xbias.nref)=0.39 v(xbias.vcas)=0.6"
+REFERENCE_NETS = ["pbias", "nbias", "xbias.nref", "xbias.vcas"]
+REFERENCE_SEED = {"pbias": "{vdd-0.52}", "nbias": 0.6, "xbias.nref": 0.39, "xbias.vcas": 0.6}
 
 # A running reference gives its probe unit some 10 to 30 nA. The second state
 # that the crossings record found gave 1.2 uA, and a dead one gives nothing.
@@ -54,18 +55,24 @@ def reference_run(corner):
         "Xbias vdd 0 pbias nbias 0 vdd newkel_bias",
         f"Vprobe probe 0 {{vdd-{fit.VSD_PROBE:g}}}",
         f"Xprobe probe pbias vdd vdd {UNIT_LINE}",
-        REFERENCE_NODESET,
+        *harness.seed_lines(REFERENCE_SEED, REFERENCE_NETS),
     ])
     temps = sorted(set(FIT_TEMPS) | set(DAC_TEMPS))
     control = []
-    for vdd in SUPPLIES:
-        for temp in temps:
+    # Each point starts from its neighbour's solution, up the temperatures at
+    # 1.8 V, back down at 1.7 V and up again at 1.9 V. From the fixed
+    # nodesets Newton failed at sf_hot's models, 1.7 V and 0 C, and the
+    # transient op behind it gave a probe current 15 % high.
+    for index, vdd in enumerate(sorted(SUPPLIES, key=lambda value: (value != fit.VDD_NOM, value))):
+        for temp in (temps if index % 2 == 0 else temps[::-1]):
             # pbias goes on to the DAC run, where 10 uV is 0.03 % of unit current
             lines, pbias = harness.precise_lines("v(pbias)", "pbias")
             control += at(corner, temp, vdd) + [
                 "op", *lines, f"echo reference {vdd:g} {temp:g} $&i(Vprobe) {pbias} $&v(nbias) $&i(Vdd) "
-                "$&v(xbias.rmid) $&v(xbias.rtop)"]
+                "$&v(xbias.rmid) $&v(xbias.rtop)", *harness.carry_lines(nets=REFERENCE_NETS)]
     output = harness.run(corner, "reference", block_deck(corner, "reference fit", body, control))
+    if "Transient op started" in output:
+        raise SimulationError("the reference run fell back on a transient op, which need not be a DC point")
     rows = [(vdd, temp, unit, harness.join_precise(whole, rest), nbias, supply, rmid / rtop)
             for vdd, temp, unit, whole, rest, nbias, supply, rmid, rtop in harness.records(output, "reference")]
     if len(rows) != len(SUPPLIES) * len(temps):
