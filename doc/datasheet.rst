@@ -4,20 +4,22 @@ Newkel temperature sensor macro
 Newkel is a body-temperature sensor hard macro for a wearable patch chip on
 SKY130. Three diode-connected nfet_01v8_lvt are stacked in weak inversion,
 with their bodies on the substrate, so the top of the stack falls with
-temperature by about 3.5 mV/C at the typical trim code (code 25, typical
+temperature by about 3.9 mV/C at the typical trim code (code 25, typical
 model's slope table). A 7-bit PMOS mirror
 DAC above a fixed base of 8 units sets the stack current from a
-beta-multiplier reference on res_xhigh_po. A two-stage Miller buffer in unity
+beta-multiplier reference. Its resistor is res_xhigh_po in series with n+
+diffusion, whose coefficients cancel most of the output's bow over
+temperature. A two-stage Miller buffer in unity
 gain copies the stack top and drives the chip's ADC, a 5 pF sampling
 capacitor, through a transmission gate.
 
 The part is trimmed once, at 35 C, by choosing the code whose output is
 nearest 0.905 V. Later readings are converted through that measured point
 with the slope of the chosen code from the typical model. The macro then
-reads within 0.41 C of the true temperature from 20 to 50 C at every corner,
-against the specification's 1.5 C, and draws 5.2 uA at typical (extracted,
+reads within 0.28 C of the true temperature from 20 to 50 C at every corner,
+against the specification's 1.5 C, and draws 5.3 uA at typical (extracted,
 CI run, both defined below). A PD pin powers it down to under 20 nA, and it
-wakes within 39 us (same source and run). Duty-cycled by its sequencer,
+wakes within 34 us (same source and run). Duty-cycled by its sequencer,
 newkel_seq, at one reading a second, the pair draws 26 nA on average at
 typical, most of it the sequencer's clock.
 
@@ -33,7 +35,7 @@ Every figure names its source:
   *CI run* below. Its figures of the rows that the CI run of commit 0d01ded
   also judged are the same to every printed digit.
 * **model**: model/newkel.va fitted to block runs at the corner (see the
-  design notes). Long records come from ``make records`` at commit 579ed1e
+  design notes). Long records come from ``make records`` at commit 28d61e1
   (records/model_records.md).
 * **named run**: a ``signoff sim`` run outside CI, given where it is used.
 
@@ -79,24 +81,24 @@ but the model's is extracted, CI run.
 ================================= ================== ========== ========== ============= =========
 Parameter                         Limit              Typical    Worst      Corner        Source
 ================================= ================== ========== ========== ============= =========
-Reading error at 20, 35 and 50 C, at most 1.5 C      0.108 C    0.406 C    fs_cold       extracted
+Reading error at 20, 35 and 50 C, at most 1.5 C      0.018 C    0.280 C    fs_cold       extracted
 read at 1.7 and 1.9 V
-Error after trim, 20 to 50 C      at most 1.5 C      0.101 C    0.391 C    fs_cold       extracted
-Same, 40 mismatch samples         at most 1.5 C                 0.165 C    tt, sample 32 extracted
-Least slope, 0 to 70 C            at least 2.5 mV/C  3.419 mV/C 3.047 mV/C sf_hot        extracted
-Nonlinearity at code 64           at most 0.6 C      0.406 C    0.453 C    fs_cold       extracted
-Supply shift, 1.7 to 1.9 V, 37 C  at most 3 mV       0.045 mV   0.059 mV   fs_cold       extracted
-Settling onto an empty 5 pF       at most 20 us      0.633 us   1.382 us   ss_cold       extracted
-Start-up after a 10 us ramp, 0 C  at most 100 us     41.9 us    46.9 us    ss_cold       extracted
-Supply current                    at most 12 uA (tt) 5.155 uA   8.121 uA   ff_hot        extracted
-Trim residual at 35 C             at most 20 mV      0.56 mV    4.53 mV    fs_cold       extracted
-Same, 40 mismatch samples         at most 20 mV                 2.05 mV    tt, sample 28 extracted
-Mirror headroom                   at least 0 mV      630 mV     460 mV     sf_hot        extracted
-Weak inversion at code 127, 70 C  at least 0.91      0.9315     0.9271     fs_cold       extracted
-Buffer phase margin               at least 55 deg    77.9 deg   71.3 deg   fs_cold       extracted
-Model against transistors,        at most 1 mV       0.105 mV   0.113 mV   ss_cold       model
+Error after trim, 20 to 50 C      at most 1.5 C      0.012 C    0.266 C    fs_cold       extracted
+Same, 40 mismatch samples         at most 1.5 C                 0.029 C    tt, sample 28 extracted
+Least slope, 0 to 70 C            at least 2.5 mV/C  3.877 mV/C 3.528 mV/C sf_hot        extracted
+Nonlinearity at code 64           at most 0.6 C      0.067 C    0.121 C    fs_cold       extracted
+Supply shift, 1.7 to 1.9 V, 37 C  at most 3 mV       0.045 mV   0.058 mV   ff_hot        extracted
+Settling onto an empty 5 pF       at most 20 us      0.622 us   1.197 us   ss_cold       extracted
+Start-up after a 10 us ramp, 0 C  at most 100 us     39.3 us    41.5 us    ss_cold       extracted
+Supply current                    at most 12 uA (tt) 5.279 uA   6.653 uA   ff_hot        extracted
+Trim residual at 35 C             at most 20 mV      0.56 mV    2.04 mV    ss_cold       extracted
+Same, 40 mismatch samples         at most 20 mV                 1.67 mV    tt, sample 10 extracted
+Mirror headroom                   at least 0 mV      628 mV     469 mV     sf_hot        extracted
+Weak inversion at code 127, 70 C  at least 0.91      0.9344     0.9314     fs_cold       extracted
+Buffer phase margin               at least 55 deg    78.4 deg   72.2 deg   ff_hot        extracted
+Model against transistors,        at most 1 mV       MODELTT    MODELW     MODELC        model
 0 to 70 C
-Wake-up from 1 ms of power-down,  at most 100 us     35.8 us    38.4 us    ss_cold       extracted
+Wake-up from 1 ms of power-down,  at most 100 us     33.7 us    33.8 us    ff_hot        extracted
 0 and 70 C (project row)
 Supply current in power-down,     at most 100 nA     0.92 nA    19.6 nA    fs_cold       extracted
 0 and 70 C (project row)
@@ -123,26 +125,27 @@ carry. In use the chip converts each reading V as
     T = 35 C + (V - V_35) / S(code)
 
 with S(code) from newkel/slopes.csv, the least-squares slope of the typical
-model over 20 to 50 C (``make slopes``, committed in 579ed1e). It agrees with
-the transistor sweep that it replaced within 0.1 % at every code, and with
-the typical model before its supply law was mended within 0.043 %.
+model over 20 to 50 C (``make slopes``, committed in 28d61e1 with the
+composite reference resistor).
 
 Slope per code
 --------------
 
 The slope's magnitude falls by about 0.39 mV/C for each e-fold of stack
-current, from 4.10 mV/C at code 0 to 2.95 mV/C at code 127 (typical model,
-newkel/slopes.csv).
+current, from 4.46 mV/C at code 0 to 3.32 mV/C at code 127 (typical model,
+newkel/slopes.csv). The composite resistor raised every code's slope by
+about 0.37 mV/C over the single res_xhigh_po, because the stack current now
+rises more slowly with temperature.
 
 ==== ========== ==== ========== ==== ========== ==== ==========
 Code -S, mV/C   Code -S, mV/C   Code -S, mV/C   Code -S, mV/C
 ==== ========== ==== ========== ==== ========== ==== ==========
-0    4.099      25   3.517      64   3.201      96   3.052
-4    3.931      32   3.439      72   3.158      104  3.022
-8    3.813      40   3.365      80   3.120      112  2.994
-13   3.702      44   3.332      83   3.106      120  2.968
-16   3.647      48   3.303      88   3.084      127  2.946
-24   3.530      56   3.248
+0    4.464      25   3.885      64   3.572      96   3.426
+4    4.297      32   3.807      72   3.530      104  3.396
+8    4.179      40   3.734      80   3.492      112  3.369
+11   4.109      44   3.702      83   3.479      120  3.343
+16   4.014      48   3.672      88   3.457      127  3.322
+24   3.897      50   3.658      56   3.619
 ==== ========== ==== ========== ==== ========== ==== ==========
 
 .. image:: plots/slope_vs_code.png
@@ -153,19 +156,20 @@ Errors before and after trim
 
 Before trim, a part at code 25 read through the typical point (0.905 V at
 35 C) is off by the process spread of the stack and the reference. At 35 C
-that is +0.16 C at tt, -15.8 C at ss_cold, +15.3 C at ff_hot, -35.3 C at
-fs_cold and +34.9 C at sf_hot (model, records run). The trim removes this
+that is +0.14 C at tt, -17.4 C at ss_cold, +17.5 C at ff_hot, -30.6 C at
+fs_cold and +30.5 C at sf_hot (extracted, OUT at code 25 in the trim search
+of the CI run). The trim removes this
 spread. What it leaves is the curvature of the output and the difference
 between the corner's slope and the typical one.
 
 ========================== ======= ================= ==================
 After trim, 20 to 50 C     Worst   Where             Source
 ========================== ======= ================= ==================
-At the trimmed code        0.391 C fs_cold           extracted
-40 mismatch samples at tt  0.165 C tt, sample 32     extracted
-Any code the trim can pick 0.507 C fs_cold, code 127 model, records run
-Read at another supply     0.560 C fs_cold, code 127 model, records run
-Supply's share alone       0.058 C fs_cold, code 127 model, records run
+At the trimmed code        0.266 C fs_cold           extracted
+40 mismatch samples at tt  0.029 C tt, sample 28     extracted
+Any code the trim can pick 0.334 C fs_cold, code 127 model, records run
+Read at another supply     0.381 C fs_cold, code 127 model, records run
+Supply's share alone       0.052 C fs_cold, code 127 model, records run
 ========================== ======= ================= ==================
 
 The supply's share is the largest change of a reading over 20 to 50 C when
@@ -191,11 +195,11 @@ CI run, 0 C).
 ========= ==== ================ ================ ==========
 Corner    Code Peak supply      Wake-up charge   Peak of OUT
 ========= ==== ================ ================ ==========
-tt        25   54.7 uA          0.406 nC         1.275 V
-ss_cold   13   59.2 uA          0.402 nC         1.648 V
-ff_hot    44   60.3 uA          0.436 nC         1.268 V
-fs_cold   4    27.6 uA          0.307 nC         1.335 V
-sf_hot    83   80.9 uA          0.500 nC         1.669 V
+tt        25   54.1 uA          0.396 nC         1.274 V
+ss_cold   11   59.7 uA          0.385 nC         1.598 V
+ff_hot    50   63.5 uA          0.457 nC         1.296 V
+fs_cold   4    27.8 uA          0.304 nC         1.334 V
+sf_hot    80   79.5 uA          0.488 nC         1.669 V
 ========= ==== ================ ================ ==========
 
 The wake-up charge runs from the start of the ramp until OUT stays within
@@ -220,24 +224,25 @@ capacitor while it is down, and times OUT from the falling edge of PD to
 within 1 mV of its DC value, with SAMPLE held high. The wake-up charge is
 drawn from VDD over that time. Power-down current is averaged over the last
 200 us before PD falls, from the transient (extracted, wake bench,
-``signoff sim signoff/newkel.toml wake --corner C`` on commit 213507b, and
+``signoff sim signoff/newkel.toml wake --corner C`` on commit 28d61e1, and
 the same figures in the CI run).
 
 ======= ==== ======== ========= ======== ========= ========== ==========
 Corner  Code Wake-up  Wake-up   Charge   Charge    PD current PD current
              0 C (us) 70 C (us) 0 C (nC) 70 C (nC) 0 C (nA)   70 C (nA)
 ======= ==== ======== ========= ======== ========= ========== ==========
-tt      25   35.8     30.2      0.519    0.511     0.18       0.92
-ss_cold 13   38.4     32.1      0.400    0.395     0.15       0.27
-ff_hot  44   32.9     26.5      0.683    0.605     0.29       10.5
-fs_cold 4    32.4     23.1      0.372    0.315     0.36       19.6
-sf_hot  83   34.6     29.5      0.546    0.566     0.22       0.47
+tt      25   33.2     33.7      0.512    0.525     0.18       0.92
+ss_cold 11   32.8     32.9      0.376    0.391     0.15       0.26
+ff_hot  50   33.2     33.8      0.682    0.671     0.30       10.9
+fs_cold 4    31.1     29.2      0.370    0.349     0.36       19.6
+sf_hot  80   31.2     31.9      0.531    0.570     0.22       0.48
 ======= ==== ======== ========= ======== ========= ========== ==========
 
 In power-down VBUF floats up through the second stage's leakage, and the
 open switch then leaks into the ADC's capacitor. After the bench empties the
 capacitor, OUT rose to 455 mV in the last 200 us at fs_cold's models and 70
-C, an average of 11 nA of the 19.6 nA drawn then. The ADC must not sample
+C, an average of 11 nA of the 19.6 nA drawn then (wake bench, the run
+above). The ADC must not sample
 while PD is high, and should sample no earlier than the wake-up time after
 PD falls. A duty-cycled reading costs about the wake-up charge, 0.7 nC at
 most, plus the idle current for as long as the macro is kept awake after
@@ -299,7 +304,7 @@ PD rises                        7     213.6 us
 Shortest periodic interval      8     244.1 us
 =============================== ===== ========
 
-The wake-up of at most 39 us (Power-down) leaves more than 80 us of margin
+The wake-up of at most 34 us (Power-down) leaves more than 80 us of margin
 before SAMPLE rises, and the one tick of SAMPLE is twenty times the
 settling time. The ADC converts a whole tick after the switch opens, and
 the buffer stays up a tick after the conversion.
@@ -322,17 +327,17 @@ Corner  Code Sample error Charge per PD current newkel_seq Average at
              (mV)         reading    (nA)       (nA,       1/s (nA)
                           (nC)                  estimate)
 ======= ==== ============ ========== ========== ========== ==========
-tt      25   -0.071       1.481      0.23       24.4       26.1
-ss_cold 13   -0.038       1.064      2.10       21.2       24.3
-ff_hot  44   -0.180       2.168      10.7       311        324
-fs_cold 4    +0.066       1.299      2.40       25.2       28.9
-sf_hot  83   -0.164       1.827      0.48       42.5       44.8
+tt      25   -0.069       1.504      0.23       24.4       26.1
+ss_cold 11   -0.034       1.205      2.11       21.2       24.5
+ff_hot  50   -0.200       1.902      11.1       311        324
+fs_cold 4    +0.072       1.354      2.40       25.2       28.9
+sf_hot  80   -0.173       1.719      0.49       42.5       44.7
 ======= ==== ============ ========== ========== ========== ==========
 
 The average_current row asks for 100 nA at typical, and newkel_seq's own
 clock takes most of it there. At the hot corners the logic's leakage sets
-the average, 311 nA for newkel_seq at ff_hot and 70 C against 10.7 nA for
-the macro. The macro's own share at one reading a second is under 13 nA at
+the average, 311 nA for newkel_seq at ff_hot and 70 C against 11.1 nA for
+the macro. The macro's own share at one reading a second is at most 13 nA at
 every corner.
 
 .. image:: plots/average_current.png
@@ -356,24 +361,25 @@ The noise figures are estimates from .noise with the switch held on, because
 ngspice has no periodic noise analysis. They integrate OUT's noise from 1 Hz
 to 1 GHz into the 5 pF load at the trimmed code. The kit's res_xhigh_po is
 silent in .noise (its body is a behavioural resistor), so the bench adds a
-plain resistor's thermal noise across the reference resistor, with no DC
-current. The column without the resistor leaves it out. Supply rejection
+plain resistor's thermal noise across the res_xhigh_po part of the reference
+resistor, with no DC current. The n+ part makes its own. The column without
+the resistor leaves the added noise out. Supply rejection
 comes from .ac with the signal on VDD. No row judges these figures (named
-runs ``make noise CORNER=...``, noise bench, commit 235e3f6, 2026-12-25).
+runs ``make noise CORNER=...``, noise bench, commit 28d61e1, 2026-12-25).
 
 ======= ==== ======== ======= ========= =========== ======= ======= ======
 Corner  Code Noise    Noise   At 1 kHz  Without the PSRR    PSRR    PSRR
              (uV rms) (C rms) (nV/rtHz) resistor    1 kHz   100 kHz 1 MHz
                                         (uV rms)
 ======= ==== ======== ======= ========= =========== ======= ======= ======
-tt      25   164.6    0.047   368       158.6       52.4 dB 15.2 dB 2.0 dB
-ss_cold 13   148.4    0.040   391       142.0       49.4 dB 12.5 dB 3.2 dB
-ff_hot  44   187.2    0.056   349       181.8       55.2 dB 17.9 dB 2.3 dB
-fs_cold 4    160.2    0.041   347       156.1       52.3 dB 15.9 dB 1.3 dB
-sf_hot  83   175.4    0.056   402       167.8       51.9 dB 14.5 dB 2.4 dB
+tt      25   164.6    0.042   364       163.0       52.6 dB 15.3 dB 2.0 dB
+ss_cold 11   147.3    0.036   360       145.5       51.0 dB 13.7 dB 3.1 dB
+ff_hot  50   187.4    0.051   385       186.2       53.5 dB 16.4 dB 1.2 dB
+fs_cold 4    160.2    0.037   338       159.1       52.7 dB 16.3 dB 1.5 dB
+sf_hot  80   176.2    0.050   416       174.4       51.3 dB 14.0 dB 2.1 dB
 ======= ==== ======== ======= ========= =========== ======= ======= ======
 
-The noise is 0.06 C rms at worst, far below the error after trim. Supply
+The noise is 0.05 C rms at worst, far below the error after trim. Supply
 rejection is good at low frequency but falls to a few dB at 1 MHz, so ripple
 on VDD near the ADC's sampling instant reaches OUT almost unreduced. The
 chip's supply for the macro should be filtered or quiet while SAMPLE is high.
@@ -387,7 +393,7 @@ array inside a ring of dummies, and the stack's three devices are
 interleaved ABCCBA with end dummies. The core's own configuration, ``signoff
 run signoff/newkel_core.toml`` in the CI run, gave zero DRC errors in the
 kit's KLayout deck and in Magic, an LVS match in netgen, and a least slope of
-3.047 mV/C (sf_hot) on the extracted core. The other four blocks are not
+3.528 mV/C (sf_hot) on the extracted core. The other four blocks are not
 drawn, and are simulated from their schematics with estimated wire loads.
 
 .. image:: newkel_core.png
@@ -395,4 +401,4 @@ drawn, and are simulated from their schematics with estimated wire loads.
 
 The plots are made by ``make plots`` from the runs named in
 doc/plots/runs.txt (trim and startup benches at every corner, extracted core,
-commit 78ae3ca, 2026-12-25 16:54 UTC).
+commit 28d61e1, 2026-12-25 22:21 UTC).

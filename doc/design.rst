@@ -109,14 +109,92 @@ k_T as constants,
     d2V_d3/dT2 = B (k/q) [ (m - 1)/T - 2 alpha_R ]
 
 With m = 1.08 (the card's ute of -1.08), alpha_R = -2.47e-3 /C
-(res_xhigh_po at the typical sheet resistance) and T = 308 K this is
+(res_xhigh_po alone at the typical sheet resistance) and T = 308 K this is
 2.0 uV/C^2. A parabola of that curvature over 0 to 70 C sits 0.83 mV from its
-best-fit line at the ends, 0.26 C at 3.2 mV/C. The linearity bench prints
-0.41 C at code 64 at tt (*diagnostic*, linearity), so about a third of the
-bow comes from terms this form leaves out: n's drift with temperature and
-the reference pair, which runs near moderate inversion rather than in weak
-inversion. The nonlinearity row's 0.6 C is met at every corner; the stretch
-row's 0.3 C is not.
+best-fit line at the ends, 0.26 C at 3.2 mV/C. With that resistor the
+linearity bench printed 0.41 C at code 64 at tt and 0.45 C at fs_cold, against
+the stretch row's 0.3 C.
+
+The bow bench (``make bow``, records/bow_budget.md) splits the bow at code 64
+by term. It runs the linearity deck with the single res_xhigh_po of 54.4 um
+that the reference first used, under its own law, with no coefficient and
+with +3e-4/C. The resistor's term is the difference between the first two.
+With a constant resistor rtop is proportional to the branch current, so the
+reference pair's term is rtop's departure from proportional to T, carried
+through B U_T ln I. The mobility term is the equation's (m - 1)/T, and what
+is left is n's drift in the stack. Each term is the coefficient of the
+least-squares parabola, with the bow that it alone would give.
+
+======================== ======================== ========================
+Term                     tt                       fs_cold
+======================== ======================== ========================
+Resistor                 +1.038 uV/C^2, +0.261 C  +0.913 uV/C^2, +0.235 C
+Mobility                 +0.051 uV/C^2, +0.013 C  +0.051 uV/C^2, +0.013 C
+Reference pair           +0.198 uV/C^2, +0.050 C  +0.213 uV/C^2, +0.055 C
+n's drift and the rest   +0.290 uV/C^2, +0.073 C  +0.553 uV/C^2, +0.143 C
+Whole, linearity bench   0.406 C                  0.453 C
+No coefficient           0.134 C                  0.198 C
++3e-4/C                  0.106 C                  0.167 C
+======================== ======================== ========================
+
+The resistor's term is 1.04 uV/C^2 at tt against the equation's 0.96, so
+the equation holds for it. Every term bends the same way, so a resistor that
+rises with temperature can cancel more than its own term and take some of
+n's drift with it.
+
+Reference resistor
+------------------
+
+The reference resistor is res_xhigh_po in series with n+ diffusion
+(res_generic_nd), which rises by 1.42e-3/C. Three quarters of the 391 kohm
+at 35 C is n+ (w=0.5, l=1250), and the rest res_xhigh_po (w=0.35, l=13.62),
+so the sum rises by about 0.43e-3/C. The share was set on the linearity
+deck (records/composite_share.md). The bow at fs_cold falls from 0.157 C at
+a share of 0.60 to 0.121 C at 0.75 and 0.112 C at 0.80, while sf_hot turns
+up above 0.75 and the n+ grows by 83 um every 0.05. The sum at 35 C is the
+single resistor's value, so the unit current and the trim span at 35 C are
+unchanged. The n+ part sits at the bottom, where its junction is within
+about 60 mV of zero bias.
+
+The reference_resistor bench prints the composite alone at tt:
+
+============================== =========== =========================
+Quantity                       Value       Note
+============================== =========== =========================
+Resistance at 0, 35 and 70 C   385.75, 391.23, 397.66 kohm
+Mean coefficient, 0 to 70 C    +0.435e-3/C over its 35 C value
+n+ share at 35 C               0.750
+n+ junction leakage at 70 C    112 pA      0.06 % of 190 nA
+Noise in .noise at 35 C, 10 Hz 0.75 of 4kTR
+============================== =========== =========================
+
+* ngspice drops res_xhigh_po's coefficient, so its length is still scaled by
+  xhigh_tc (DR7). The n+ part needs no stand-in.
+* The combined models that signoff's header reads give the n+ card
+  ``tref = 30``, which ngspice ignores ("unrecognized parameter (tref)"), so
+  its coefficients act about ngspice's own tnom of 27 C. The resistance at
+  27 C equals rsh l / w_eff. The model's law takes the same 27 C.
+* Only the n+ part makes noise in .noise, because res_xhigh_po's body is
+  silent there (kit notes). In silicon the whole 391 kohm makes 4kTR, so the
+  simulated reference noise is still low by a quarter of the resistor's.
+* res_generic_pd is left out (DR19). res_generic_nw would take a tenth of
+  the area, but Magic's sky130A tech has no n-well resistor device and the
+  combined models have no subcircuit for it, so it could neither be drawn
+  nor simulated through signoff's header.
+* The share moves with the corner, because the n+ sheet is 108, 120 and
+  132 ohm/sq at res low, typical and high and its width grows by 45 nm at
+  ss and shrinks by 45 nm at ff, while res_xhigh_po's sheet is 1700 to
+  2300 ohm/sq. The model bench reads the share from the reference run at each
+  corner (its "n+ share" log line).
+* ``make resistor_check`` draws one res_xhigh_po segment and ten n+ segments
+  of 125 um in series, extracts them with Magic and compares them with
+  netgen. Magic writes each n+ segment as res_generic_nd with its substrate
+  terminal, w=0.5 and l=125, and netgen merges the ten into one device of
+  l=1250 and matches uniquely. Magic names a w=0.35 res_xhigh_po
+  res_xhigh_po_0p35 and writes no w, so the drawn bias's schematic must use
+  that name. Magic's DRC found no error after a p+ tap column was put beside
+  every n+ segment (latch-up rule LU.2, 15 um). This check is ours, outside
+  CI, and the drawn bias will be signed off by signoff.
 
 Trim DAC
 --------
@@ -135,11 +213,12 @@ The bit switches are pfet_01v8, not lvt: see the design failures.
 Reference
 ---------
 
-A beta multiplier with K = 8 on res_xhigh_po, cascoded so that every mirror
-unit's drain sits near the DAC drains. n U_T ln K is 67.0 mV at 35 C in weak
-inversion, which would need 419 kohm at 160 nA; the pair runs nearer moderate
-inversion, and the resistor is l=54.4 at w=0.35 (*sizing*). ngspice drops the
-resistor's temperature coefficient, so its length is scaled by xhigh_tc,
+A beta multiplier with K = 8, cascoded so that every mirror unit's drain
+sits near the DAC drains. n U_T ln K is 67.0 mV at 35 C in weak inversion,
+which would need 419 kohm at 160 nA; the pair runs nearer moderate inversion,
+and the resistor is 391 kohm at 35 C, first one res_xhigh_po of l=54.4 at
+w=0.35 (*sizing*) and now the composite of the section above. ngspice drops
+res_xhigh_po's temperature coefficient, so its length is scaled by xhigh_tc,
 which every bench sets from its temperature and the corner's sheet resistance
 and prints (DR7). A kick start-up pours current into the loop until nbias
 runs, then turns itself off.
@@ -174,9 +253,19 @@ quoted with them come from the cards of ``make records`` at commit 9599abf
 
       I_u = I_u0 exp(a x + b x^2 + (s_0 + s_1 x + s_2 x^2) (VDD - 1.8)) / r(T),   x = ln(T / 308.15 K)
 
-  with r(T) the res_xhigh_po length factor of the corner's sheet resistance
-  over its value at 35 C (DR7). a comes out near 0.95 at every corner, so the
-  current is close to U_T / R.
+  with r(T) the composite resistor over its value at 35 C,
+
+  ::
+
+      r(T) = (1 - s) x(T) / x(35 C) + s d(T) / d(35 C)
+
+  where x(T) is the res_xhigh_po length factor of the corner's sheet
+  resistance (DR7), d(T) = 1 + 1.422e-3 (T - 27 C) + 6.569e-7 (T - 27 C)^2
+  the n+ card's law, and s the n+ share at 35 C. The reference run reads s
+  at every temperature and supply from rtop and rmid, carries each reading
+  to 35 C through the two laws and takes the mean. The readings agree
+  within 7e-5 at tt, which checks the law. a comes out near 0.95 at every
+  corner, so the current is close to U_T / R.
 * Trim DAC. The base and each bit are legs of the stack current. A leg
   carries ``I_u w_k (1 + lambda u + lamv u^2 + lame / (1 + exp((V_SD -
   0.3 V) / 0.08 V)))``, with u = V_SD - 0.9 V and lambda quadratic in T. The
@@ -378,6 +467,11 @@ never closes again cannot pass on the value it held. The transient runs
 with gear integration. With trapezoidal steps the supply current rang by
 0.18 uA after the PD edge at fs_cold and 70 C, about nine times the
 power-down current, although it had died out before the averaging window.
+
+No row reads the bow bench (newkel/bow.py, ``make bow``) or the
+reference_resistor deck. The bow bench takes the linearity deck and replaces
+the reference resistor in the netlist that it runs, so it splits the bow of
+whatever bias is simulated, drawn or not.
 
 Sequencer
 ---------

@@ -207,7 +207,8 @@ extremes, and the core was drawn.
        solves each point directly instead of source stepping from zero.
        The rail check stays.
      - records/trim_extremes.md (``make extremes``: sample 18 reads code 4,
-       error_c 0.376 C; 82 runs, none failing); trim rows at every corner
+       error_c 0.270 C on the composite reference resistor; 82 runs, none
+       failing); trim rows at every corner
        and on 40 samples at tt
    * - R4
      - The wake-up overshoots. From the 10 us supply ramp at 0 C, OUT peaks
@@ -429,3 +430,50 @@ built.
        unknown values before the first reset and refuses a run that saw
        none, so the count itself is not blind.
      - logic_reset row
+
+Curvature-corrected reference
+-----------------------------
+
+The plan for the composite reference resistor was reviewed before it was
+built (DR19 came from that review). R14 was found while its extraction was
+checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - DR19
+     - res_generic_pd cannot be simulated. Its junction model reads a
+       w=1 l=100 unit as a fixed 20,971.52 ohm at 0, 35 and 70 C, and the
+       reference with it in series did not finish 1 us of transient in
+       300 s.
+     - serious
+     - The composite uses res_generic_nd (n+ diffusion) at the bottom of
+       the reference resistor, three quarters of it at 35 C. ngspice
+       ignores the card's tref of 30 C in the combined models that
+       signoff's header reads ("unrecognized parameter (tref)"), so the
+       model's law takes the n+ coefficients about 27 C. The composite
+       reads 385.75, 391.23 and 397.66 kohm at 0, 35 and 70 C at tt, the
+       n+ junction leaks 112 pA at 70 C, and the model bench's n+ share,
+       carried to 35 C from every temperature and supply, agrees within
+       1e-4 at every corner (reference_resistor bench at tt and model
+       bench at each corner, on the files of commit 28d61e1). The stretch row's nonlinearity is 0.067 C
+       at tt and 0.121 C at fs_cold (linearity bench, same commit).
+     - reference_resistor bench; model bench's n+ share line;
+       linearity bench (nonlinearity and nonlinearity_stretch rows)
+   * - R14
+     - Magic names a drawn res_xhigh_po of w=0.35 by its fixed-width model,
+       res_xhigh_po_0p35, and writes no w. Against the schematic's generic
+       res_xhigh_po w=0.35 netgen printed "Netlists do not match" (make
+       resistor_check with the generic name).
+     - serious for the drawn bias
+     - None yet, because newkel_bias is not drawn. The drawn bias's
+       schematic must name res_xhigh_po_0p35, as the check's schematic
+       does, which then matches uniquely with n+ segments merged.
+     - make resistor_check (outside CI)
+

@@ -3,15 +3,16 @@
 Newkel is a body-temperature sensor hard macro for a wearable patch chip on
 SKY130. Three diode-connected nfet_01v8_lvt, stacked in weak inversion with
 their bodies on the substrate, give a voltage that falls with temperature
-(at least 3.05 mV/C at the trimmed code at every corner, in the results
+(at least 3.53 mV/C at the trimmed code at every corner, in the results
 below).
 A 7-bit PMOS mirror DAC above a fixed base sets the stack current from a
-beta-multiplier reference, and a two-stage Miller buffer drives the chip's
+beta-multiplier reference, whose resistor of res_xhigh_po and n+ diffusion in
+series cancels most of the output's bow, and a two-stage Miller buffer drives the chip's
 ADC through a transmission gate. The specification asks that after one
 trim at 35 C the chip reads within 1.5 C from 20 to 50 C, on a 1.7 to 1.9 V
-supply, drawing at most 12 uA; the results below give 0.41 C at worst and
-5.15 uA at typical with the drawn core. A PD pin powers the macro down to
-under 20 nA at the five corners, and it wakes within 39 us. A small
+supply, drawing at most 12 uA; the results below give 0.28 C at worst and
+5.28 uA at typical with the drawn core. A PD pin powers the macro down to
+under 20 nA at the five corners, and it wakes within 34 us. A small
 sequencer, newkel_seq, runs from the chip's 32.768 kHz clock and
 duty-cycles the macro: at one reading a second the pair draws 26 nA on
 average at typical.
@@ -136,16 +137,16 @@ Runs too long for CI are kept under records/, failures included:
 
 - records/model_records.md (`make records`): every code of every corner's
   fitted model, 0 to 70 C in 0.5 C steps at 1.7, 1.8 and 1.9 V. The worst
-  error after trim is 0.507 C (fs_cold, code 127), the worst deviation from
-  the best-fit line 0.505 C (same), and the supply's share at most 0.058 C.
+  error after trim is 0.334 C (fs_cold, code 127), the worst deviation from
+  the best-fit line 0.140 C (same), and the supply's share at most 0.052 C.
   No code at any corner misses the trim_error limit.
 - records/crossings.md (`make crossings`): the crossings of the
   specification's ranges that the locked corners leave out, with the wake
   bench and two hot crossings at 1.9 V, schematic, no failure.
 - records/trim_extremes.md (`make extremes`): 40 mismatch samples of the trim
-  at fs_cold and sf_hot, extracted core, all 82 runs within every row. It
-  was made at commit 703e55c, before the PD devices, which shift the order
-  of the mismatch draw, and has not been run again.
+  at fs_cold and sf_hot, extracted core, all 82 runs within every row, on
+  the composite reference resistor. The worst error after trim is 0.278 C
+  (fs_cold, sample 33) and the least headroom 447 mV (sf_hot, sample 10).
 
 ## Set-up
 
@@ -169,8 +170,11 @@ runs one bench, here the model's fit and comparison. `make sizing` builds
 the gm/ID tables and prints how the sizes follow from them. `make slopes`
 rewrites newkel/slopes.csv, the trim's slope table, from the typical model.
 `make noise CORNER=tt` runs the noise and supply rejection bench. `make
-records`, `make crossings` and `make extremes` run outside CI and rewrite
-the records under records/. `make plots` reruns the trim and start-up
+records`, `make crossings`, `make extremes` and `make bow` run outside CI and
+rewrite the records under records/; `make bow` splits the bow of OUT at
+code 64 by term, at tt and fs_cold. `make resistor_check` draws the
+reference resistor's two kinds in series, extracts them with Magic and
+compares them with netgen, ahead of drawing the bias. `make plots` reruns the trim and start-up
 benches at every corner and redraws doc/plots/, and `make layout_png`
 redraws doc/newkel_core.png with KLayout's Python module (`$PYTHON_EXE`).
 .ci/run installs what CI uses, runs `make test` and prints signoff/pending.
@@ -188,7 +192,7 @@ doc/plots/average_current.png.
 | Path | Contents |
 |---|---|
 | spice/ | the five leaf blocks and the top level, hand-written SPICE |
-| benches/ | plain ngspice decks: linearity, inversion, and block benches |
+| benches/ | plain ngspice decks: linearity, inversion, the reference resistor alone, and block benches |
 | rtl/newkel_seq.sv | the sequencer, synthesisable SystemVerilog |
 | newkel/benches.py | command benches: trim, reading, supply, settle, startup, stability, wake |
 | newkel/cosim.py, newkel/sequencer.py, newkel/duty.py | newkel_seq in ngspice through d_cosim, its reference sequence, and the sequencer and duty benches |
@@ -196,12 +200,13 @@ doc/plots/average_current.png.
 | model/newkel.va | the Verilog-A model, with the macro's pins |
 | newkel/fit.py, newkel/model.py | the model's equations and fit, and its benches: model, slopes, records |
 | newkel/noise.py | the noise and supply rejection bench |
+| newkel/bow.py | the bow bench and `make bow`: the linearity deck with the reference resistor's law replaced |
 | newkel/longrecords.py, newkel/plots.py | `make records` and `make plots` |
 | newkel/trim.py | the production trim procedure and the reading conversion |
 | newkel/gmid.py, newkel/sizing.py | gm/ID tables from kit sweeps, and the sizing report |
 | newkel/slopes.csv | slope per code from the typical model, generated by `make slopes` |
-| layout/ | newkel_core.py, the gdstk script of the drawn core, and render.py for its picture |
-| records/ | generated records of runs too long for CI: the model at every code, crossings, and the trim extremes with mismatch |
+| layout/ | newkel_core.py, the gdstk script of the drawn core, render.py for its picture, and resistor_check.py with its schematic and Magic script |
+| records/ | generated records of runs too long for CI: the model at every code, crossings, the trim extremes with mismatch and the bow budget; and the n+ share sweep of the reference resistor |
 | flow/ | the OpenROAD flow's configuration and constraints of the sequencer, its run script, the timing and antenna scripts of the flow bench, and render.py for its picture |
 | newkel/flow.py | the flow bench: runs the flow, times the routed sequencer at the slow and fast corners, counts route and antenna violations |
 | doc/newkel_seq.png | the routed sequencer, drawn by `make flow_png` |
