@@ -96,7 +96,7 @@ Same, 40 mismatch samples         at most 20 mV                 1.67 mV    tt, s
 Mirror headroom                   at least 0 mV      628 mV     469 mV     sf_hot        extracted
 Weak inversion at code 127, 70 C  at least 0.91      0.9344     0.9314     fs_cold       extracted
 Buffer phase margin               at least 55 deg    78.4 deg   72.2 deg   ff_hot        extracted
-Model against transistors,        at most 1 mV       MODELTT    MODELW     MODELC        model
+Model against transistors,        at most 1 mV       0.100 mV   0.108 mV   ss_cold       model
 0 to 70 C
 Wake-up from 1 ms of power-down,  at most 100 us     33.7 us    33.8 us    ff_hot        extracted
 0 and 70 C (project row)
