@@ -33,12 +33,13 @@ XMN2 sense nref rtop vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 m=16 mult=16 ad=1.1
 * REFERENCE RESISTOR
 * 391 kohm at 35 C for n*U_T*ln(8), in two kinds. res_xhigh_po falls by
 * 2.5e-3/C and n+ diffusion rises by 1.4e-3/C, so with three quarters of the
-* resistance in n+ the series sum rises by about 0.45e-3/C, where the
-* linearity bench gives the least bow at every corner. ngspice drops
-* res_xhigh_po's coefficient, so its length carries it. The n+ part sits at
-* the bottom, where its junction to the substrate is near zero bias.
+* resistance in n+ the series sum rises by about 0.43e-3/C. The linearity
+* bench put the share there: more n+ gains under 0.01 C at fs_cold a step
+* and loses it at sf_hot. ngspice drops res_xhigh_po's coefficient, so its
+* length carries it. The n+ part sits at the bottom, where its junction to
+* the substrate is near zero bias.
 XR1 rtop rmid vss sky130_fd_pr__res_xhigh_po w=0.35 l={13.62*xhigh_tc} $ 98 kohm at 35 C
-XR2 rmid vss vss sky130_fd_pr__res_generic_nd w=0.5 l=1250 $ 293 kohm at 35 C
+XR2 rmid vss vss sky130_fd_pr__res_generic_nd w=0.5 l=1250 $ 293 kohm at 35 C, narrow to keep its junction area, leakage and load small
 * Clamps rtop to keep ngspice off a false root. The resistor model turns negative above a few
 * hundred volts, and a dc sweep landed there at fs and 0 C. At 70 mV the clamp leaks about 10 pA.
 XMCL rtop rtop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
