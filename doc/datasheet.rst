@@ -31,9 +31,8 @@ Every figure names its source:
 * **extracted**: transistors, with newkel_core from its Magic extraction
   (capacitance only) and the other four blocks from their schematics. Unless
   a figure says otherwise, it comes from ``signoff run signoff/newkel.toml``
-  in ``.ci/run`` on a clean clone of commit 4fed250 (2026-12-25), called
-  *CI run* below. Its figures of the rows that the CI run of commit 0d01ded
-  also judged are the same to every printed digit.
+  in ``.ci/run`` on a clean clone of commit b603f3d (2026-12-25), called
+  *CI run* below.
 * **model**: model/newkel.va fitted to block runs at the corner (see the
   design notes). Long records come from ``make records`` at commit 28d61e1
   (records/model_records.md).
@@ -223,9 +222,8 @@ The wake bench trims the part, powers it down for 1 ms, empties the ADC's
 capacitor while it is down, and times OUT from the falling edge of PD to
 within 1 mV of its DC value, with SAMPLE held high. The wake-up charge is
 drawn from VDD over that time. Power-down current is averaged over the last
-200 us before PD falls, from the transient (extracted, wake bench,
-``signoff sim signoff/newkel.toml wake --corner C`` on commit 28d61e1, and
-the same figures in the CI run).
+200 us before PD falls, from the transient (extracted, wake bench, CI
+run).
 
 ======= ==== ======== ========= ======== ========= ========== ==========
 Corner  Code Wake-up  Wake-up   Charge   Charge    PD current PD current
@@ -365,7 +363,7 @@ plain resistor's thermal noise across the res_xhigh_po part of the reference
 resistor, with no DC current. The n+ part makes its own. The column without
 the resistor leaves the added noise out. Supply rejection
 comes from .ac with the signal on VDD. No row judges these figures (named
-runs ``make noise CORNER=...``, noise bench, commit 28d61e1, 2026-12-25).
+runs ``make noise CORNER=...``, noise bench, commit 2cb6d56, 2026-12-25).
 
 ======= ==== ======== ======= ========= =========== ======= ======= ======
 Corner  Code Noise    Noise   At 1 kHz  Without the PSRR    PSRR    PSRR

@@ -71,7 +71,10 @@ takes 0.390 mV/C off that. At W/L 50 the slope would be
 3.048 - 0.390 ln 12 = 2.08 mV/C, below the 2.5 mV/C of the slope row, which
 is the fault that DR2 found. W/L must be at least 600 e^(-(3.048 - 2.5)/0.390)
 = 147 to meet the row with no margin; a 0.3 mV/C margin for mismatch and the
-drawn core's wiring asks for W/L of at least 320.
+drawn core's wiring asks for W/L of at least 320. These figures are from the
+single res_xhigh_po. The composite reference resistor slows the stack
+current's rise with temperature, and sf_hot now trims at code 80 with a
+least slope of 3.528 mV/C (CI run of commit b603f3d).
 
 Stack W/L from weak inversion (DR1)
 -----------------------------------
@@ -156,7 +159,8 @@ single resistor's value, so the unit current and the trim span at 35 C are
 unchanged. The n+ part sits at the bottom, where its junction is within
 about 60 mV of zero bias.
 
-The reference_resistor bench prints the composite alone at tt:
+The reference_resistor bench prints the composite alone at tt (``signoff
+sim``, reference_resistor, tt, commit a65556d):
 
 ============================== =========== =========================
 Quantity                       Value       Note
@@ -206,7 +210,8 @@ code 25 and 0.9 mV at code 127, and the span around code 25 is -170 mV to
 +169 mV (*sizing*). The nearest code is then within 7.1 mV of the target
 everywhere, against the 20 mV of trim_residual. The unit's saturation
 voltage is near 126 to 144 mV from 0 to 70 C (*sizing*), and the trim bench's
-least headroom above it is 460 mV at sf_hot (*diagnostic*, trim).
+least headroom above it is 469 mV at sf_hot (trim bench, CI run of commit
+b603f3d).
 
 The bit switches are pfet_01v8, not lvt: see the design failures.
 
@@ -231,8 +236,8 @@ l=4, runs at 0.375 uA each for gm 9.0 uS, which with 1.94 pF gives 736 kHz of
 GBW, and the 0.75 uA tail slews 0.39 V/us (*sizing*). The second stage,
 pfet_01v8_lvt w=30 l=1.5 at 3 uA, gives about 45 uS at 27 C and 49 uS at
 70 C (*sizing*, from the l=2 table), above the 30 uS budget. The stability
-bench prints at least 71.2 deg of phase margin (fs_cold), and the settle
-bench at most 1.38 us (ss_cold) (*diagnostic*). The transmission gate is
+bench prints at least 72.2 deg of phase margin (ff_hot), and the settle
+bench at most 1.20 us (ss_cold) (CI run of commit b603f3d). The transmission gate is
 nfet_01v8 w=4 and pfet_01v8 w=8, both l=0.15, driven through a kit inverter.
 
 Behavioural model

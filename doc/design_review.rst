@@ -461,9 +461,9 @@ checked.
        reads 385.75, 391.23 and 397.66 kohm at 0, 35 and 70 C at tt, the
        n+ junction leaks 112 pA at 70 C, and the model bench's n+ share,
        carried to 35 C from every temperature and supply, agrees within
-       1e-4 at every corner (reference_resistor bench at tt and model
-       bench at each corner, on the files of commit 28d61e1). The stretch row's nonlinearity is 0.067 C
-       at tt and 0.121 C at fs_cold (linearity bench, same commit).
+       1e-4 at every corner (reference_resistor bench at tt, commit
+       a65556d; model bench, CI run of commit b603f3d). The stretch row's
+       nonlinearity is 0.067 C at tt and 0.121 C at fs_cold (same CI run).
      - reference_resistor bench; model bench's n+ share line;
        linearity bench (nonlinearity and nonlinearity_stretch rows)
    * - R14

@@ -285,14 +285,14 @@ Bow of the single res_xhigh_po
       takes up part of n's drift. The share was set on the linearity deck
       at every corner (records/composite_share.md). The linearity bench
       then printed 0.067 C at tt and 0.121 C at fs_cold, 0.062 to 0.121 C
-      over the five corners (signoff sim, linearity, each corner, commit
-      ec3f79b). This was the first attempt at the stretch row.
+      over the five corners (signoff sim, linearity, each corner, on the
+      files of commit ec3f79b). This was the first attempt at the stretch row.
 
 Stale slope table after the resistor changed
 --------------------------------------------
 
-:Seen: trim bench at tt on the composite resistor, commit ec3f79b before
-       ``make slopes``: error_c 1.57 C and error_narrow_c 0.73 C, with the
+:Seen: trim bench at tt on the composite resistor of commit ec3f79b with
+       the slope table of commit d49b2b6: error_c 1.57 C and error_narrow_c 0.73 C, with the
        40 mismatch samples at 1.55 to 1.62 C.
 :Cause: Readings are converted with the slope of the typical model's table,
         and the table still held the single resistor's slopes, 3.52 mV/C at
@@ -303,7 +303,7 @@ Stale slope table after the resistor changed
 Reference fit on a transient op at sf_hot
 -----------------------------------------
 
-:Seen: model bench at sf_hot on the composite resistor (commit 070e8c5):
+:Seen: model bench at sf_hot on the files of commit ec3f79b:
        the fit's largest residuals were 5.6 % on the reference current,
        6.4 % on the DAC current and 60 % on the supply current, and the
        compiled model's wake-up run then failed to find its operating

@@ -41,11 +41,11 @@ K = 8, kick start-up  8 + code units       Miller, x1            gate, kit nand2
 ## Results
 
 The figures below are from `signoff run signoff/newkel.toml` in `.ci/run` on
-a clean clone of commit 4fed250 (2026-12-25). Both configurations printed
-SIGNOFF PASS. Every row was met but the stretch row nonlinearity_stretch,
-which gates nothing and stands in signoff/pending. The figures of the rows
-that the previous CI run (commit 0d01ded) also judged came out the same to
-every printed digit. The source column says what was simulated. "extracted" is the transistor macro with newkel_core from its
+a clean clone of commit b603f3d (2026-12-25), with the composite reference
+resistor. Both configurations printed SIGNOFF PASS, and every row was met,
+the stretch rows included. The CI run of commit 4fed250, with the single
+res_xhigh_po, gave 0.4531 C of nonlinearity at fs_cold against the stretch
+row's 0.3 C. The source column says what was simulated. "extracted" is the transistor macro with newkel_core from its
 Magic extraction (C only) and the other four blocks from their schematics;
 signoff's own table calls these "met on the schematic" (see
 signoff/pending). "model" is model/newkel.va, fitted at each corner to
@@ -58,28 +58,28 @@ before the core was drawn, are in this file at commit 31ef9a8.
 
 | Row | Limit | tt | Elsewhere | Source | Met |
 |---|---|---|---|---|---|
-| function_tt | at most 1.5 C | 0.1075 | tt only | extracted | yes |
-| function | at most 1.5 C | 0.1075 | 0.4058 (fs_cold) | extracted | yes |
-| slope | at least 2.5 mV/C | 3.419 | 3.047 (sf_hot) | extracted | yes |
-| nonlinearity | at most 0.6 C | 0.4061 | 0.4531 (fs_cold) | extracted | yes |
-| trim_error | at most 1.5 C | 0.1013 | 0.3909 (fs_cold) | extracted | yes |
-| trim_error_mismatch | at most 1.5 C | 0.1646 (sample 32) | tt only | extracted | yes |
-| supply_shift | at most 3 mV | 0.04513 (37 C) | 0.05850 (fs_cold, 37 C) | extracted | yes |
-| settling | at most 20 us | 0.6328 | 1.382 (ss_cold) | extracted | yes |
-| startup | at most 100 us | 41.94 (0 C) | 46.85 (ss_cold, 0 C) | extracted | yes |
-| supply_current | at most 12 uA | 5.155 | tt only | extracted | yes |
-| trim_residual | at most 20 mV | 0.5619 | 4.534 (fs_cold) | extracted | yes |
-| trim_residual_mismatch | at most 20 mV | 2.052 (sample 28) | tt only | extracted | yes |
-| mirror_headroom | at least 0 mV | 630.3 | 460.1 (sf_hot) | extracted | yes |
-| weak_inversion | at least 0.91 | 0.9315 (70 C) | 0.9271 (fs_cold, 70 C) | extracted | yes |
-| phase_margin | at least 55 deg | 77.91 | 71.26 (fs_cold) | extracted | yes |
-| model_agreement | at most 1 mV | 0.1055 | 0.1131 (ss_cold) | model against extracted | yes |
-| single_state (project row) | at most 1.01 | 1.00006 | 1.00006 (ss_cold) | extracted | yes |
-| wake_up (project row) | at most 100 us | 35.81 (0 C) | 38.40 (ss_cold, 0 C) | extracted | yes |
-| pd_current (project row) | at most 100 nA | 0.9226 (70 C) | 19.62 (fs_cold, 70 C) | extracted | yes |
-| trim_error_narrow | at most 0.5 C | 0.02462 | 0.1618 (fs_cold) | extracted | yes (stretch) |
-| trim_error_narrow_mismatch | at most 0.5 C | 0.05395 (sample 32) | tt only | extracted | yes (stretch) |
-| nonlinearity_stretch | at most 0.3 C | 0.4061 | 0.4531 (fs_cold) | extracted | no (stretch) |
+| function_tt | at most 1.5 C | 0.01815 | tt only | extracted | yes |
+| function | at most 1.5 C | 0.01815 | 0.2801 (fs_cold) | extracted | yes |
+| slope | at least 2.5 mV/C | 3.877 | 3.528 (sf_hot) | extracted | yes |
+| nonlinearity | at most 0.6 C | 0.06718 | 0.1206 (fs_cold) | extracted | yes |
+| trim_error | at most 1.5 C | 0.01242 | 0.2663 (fs_cold) | extracted | yes |
+| trim_error_mismatch | at most 1.5 C | 0.02939 (sample 28) | tt only | extracted | yes |
+| supply_shift | at most 3 mV | 0.04518 (37 C) | 0.05792 (ff_hot, 37 C) | extracted | yes |
+| settling | at most 20 us | 0.6224 | 1.197 (ss_cold) | extracted | yes |
+| startup | at most 100 us | 39.28 (0 C) | 41.45 (ss_cold, 0 C) | extracted | yes |
+| supply_current | at most 12 uA | 5.279 | tt only | extracted | yes |
+| trim_residual | at most 20 mV | 0.5617 | 2.038 (ss_cold) | extracted | yes |
+| trim_residual_mismatch | at most 20 mV | 1.672 (sample 10) | tt only | extracted | yes |
+| mirror_headroom | at least 0 mV | 628.2 | 468.6 (sf_hot) | extracted | yes |
+| weak_inversion | at least 0.91 | 0.9344 (70 C) | 0.9314 (fs_cold, 70 C) | extracted | yes |
+| phase_margin | at least 55 deg | 78.39 | 72.19 (ff_hot) | extracted | yes |
+| model_agreement | at most 1 mV | 0.09978 | 0.1080 (ss_cold) | model against extracted | yes |
+| single_state (project row) | at most 1.01 | 1.00006 | 1.00006 (ff_hot) | extracted | yes |
+| wake_up (project row) | at most 100 us | 33.75 (70 C) | 33.82 (ff_hot, 70 C) | extracted | yes |
+| pd_current (project row) | at most 100 nA | 0.9218 (70 C) | 19.62 (fs_cold, 70 C) | extracted | yes |
+| trim_error_narrow | at most 0.5 C | 0.004764 | 0.1223 (fs_cold) | extracted | yes (stretch) |
+| trim_error_narrow_mismatch | at most 0.5 C | 0.01086 (sample 1) | tt only | extracted | yes (stretch) |
+| nonlinearity_stretch | at most 0.3 C | 0.06718 | 0.1206 (fs_cold) | extracted | yes (stretch) |
 | logic_setup_slow | at least 0 ns | 68.72 | one run | routed newkel_seq, slow Liberty | yes |
 | logic_setup_fast | at least 0 ns | 76.43 | one run | routed newkel_seq, fast Liberty | yes |
 | logic_hold_slow | at least 0 ns | 0.5754 | one run | routed newkel_seq, slow Liberty | yes |
@@ -87,19 +87,19 @@ before the core was drawn, are in this file at commit 31ef9a8.
 | logic_route | at most 0 | 0 | one run | routed newkel_seq | yes |
 | logic_bench | at most 0 | 0 of 24 checks failed | tt only | newkel_seq in Icarus, model at typical | yes |
 | logic_reset | at most 0 | 0 | tt only | newkel_seq in Icarus | yes |
-| duty_sample (project row) | at most 1 mV | 0.07087 | 0.1800 (ff_hot) | extracted, newkel_seq in Icarus | yes |
-| average_current (project row) | at most 100 nA | 26.06 | tt only (324 at ff_hot) | extracted, newkel_seq estimated | yes |
+| duty_sample (project row) | at most 1 mV | 0.06872 | 0.2000 (ff_hot) | extracted, newkel_seq in Icarus | yes |
+| average_current (project row) | at most 100 nA | 26.09 | tt only (324 at ff_hot) | extracted, newkel_seq estimated | yes |
 
 The trim and reading rows convert through newkel/slopes.csv, which
-`make slopes` wrote from the typical model with its new supply law; the
-table moved by at most 0.043 %. The drawn core's own configuration, `signoff
+`make slopes` wrote from the typical model fitted to the composite
+reference. The drawn core's own configuration, `signoff
 run signoff/newkel_core.toml` in the same CI run, printed SIGNOFF PASS: zero
-DRC errors, an LVS match in netgen, a least slope of 3.047 mV/C (sf_hot)
+DRC errors, an LVS match in netgen, a least slope of 3.528 mV/C (sf_hot)
 and its layout fault caught. The core is 13,144 um2, and its ports did not
 change with PD. The planted faults of signoff/newkel.toml were all caught:
 no_startup_device (startup, 200 us), miller_tenth (phase_margin, down to
--1.1 deg), code_bits_swapped (model_agreement, 3.93 to 6.26 mV over the
-corners), kick_chain_on_vss (pd_current, 93.9 to 192.6 nA, three
+-2.1 deg), code_bits_swapped (model_agreement, 3.91 to 4.06 mV over the
+corners), kick_chain_on_vss (pd_current, 93.9 to 193.0 nA, three
 corners over the limit) and strobe_then_power_down, the sequencer's logic
 fault (logic_bench, 9 of 24 checks failed).
 
@@ -115,16 +115,19 @@ the reset synchroniser's two flops. The duty bench duty-cycles the
 transistor macro with newkel_seq at every corner. At typical the macro's
 own share of the average at one reading a second is 1.7 nA, and
 newkel_seq's estimated clock and leakage 24.4 nA. The hot corners' averages
-(44.8 nA at sf_hot and 324 nA at ff_hot) are set by the logic's leakage,
+(44.7 nA at sf_hot and 324 nA at ff_hot) are set by the logic's leakage,
 and no row judges them.
 
 The model bench prints the fit's largest residual of each block at each
 corner. Over the five corners the stack's worst is 0.163 mV (sf_hot), the
-buffer's 0.045 mV (fs_cold), the reference current's 0.006 % and the DAC
-current's 0.008 % (ss_cold). It also prints the slope of OUT against the
-supply at code 127 and 35 C, for the macro and the model: 249 to 796 uV/V
+buffer's 0.075 mV (sf_hot), the reference current's 0.007 % (sf_hot) and the
+DAC current's 0.007 % (ss_cold). The reference run reads the n+ share of
+the reference resistor, 0.726 (ss_cold) to 0.777 (ff_hot) at 35 C, and the
+shares carried to 35 C from every temperature and supply agree within
+1e-4. It also prints the slope of OUT against the
+supply at code 127 and 35 C, for the macro and the model: 246 to 787 uV/V
 for the macro, with the model within 29 uV/V of it at every corner. The
-compiled model's wake-up after PD falls is within 0.03 us of the blocks'
+compiled model's wake-up after PD falls is within 0.02 us of the blocks'
 own at every corner. doc/design.rst gives the model's equations and fit.
 
 doc/datasheet.rst gives the pins, conditions, the trim procedure, the slope
@@ -178,7 +181,7 @@ compares them with netgen, ahead of drawing the bias. `make plots` reruns the tr
 benches at every corner and redraws doc/plots/, and `make layout_png`
 redraws doc/newkel_core.png with KLayout's Python module (`$PYTHON_EXE`).
 .ci/run installs what CI uses, runs `make test` and prints signoff/pending.
-The whole CI run of commit 4fed250 took 22 min 53 s on 8 cores, with the
+The whole CI run of commit b603f3d took 22 min 31 s on 8 cores, with the
 sequencer, flow and duty benches and the logic fault (its CPU time was not
 measured). `make bench BENCH=wake` runs the power-down bench alone at one
 corner, in about 1 min 45 s, and `make bench BENCH=duty` the duty bench in
