@@ -431,17 +431,17 @@ Corners
 The corners follow the kit's parameter files: fs is slow nfet, fast pfet,
 and sf the reverse (DR15). fs_cold therefore has the slowest
 nfet_01v8_lvt, the highest Vd3 and the lowest trim codes (code 4), and
-sf_hot the fastest nfet_01v8_lvt and the highest codes (code 83)
-(*diagnostic*, trim).
+sf_hot the fastest nfet_01v8_lvt and the highest codes (code 80)
+(trim bench, CI run of commit b603f3d).
 
 ========= ======= ====== ============ ========== ==========
 Corner    Process VDD    Temperature  Passives   Trim code
 ========= ======= ====== ============ ========== ==========
 tt        tt      1.8 V  27 C         typical    25
-ss_cold   ss      1.7 V  0 C          high       13
-ff_hot    ff      1.9 V  70 C         low        44
+ss_cold   ss      1.7 V  0 C          high       11
+ff_hot    ff      1.9 V  70 C         low        50
 fs_cold   fs      1.7 V  0 C          low        4
-sf_hot    sf      1.7 V  70 C         high       83
+sf_hot    sf      1.7 V  70 C         high       80
 ========= ======= ====== ============ ========== ==========
 
 Benches
