@@ -133,8 +133,9 @@ Slope per code
 The slope's magnitude falls by about 0.39 mV/C for each e-fold of stack
 current, from 4.46 mV/C at code 0 to 3.32 mV/C at code 127 (typical model,
 newkel/slopes.csv). The composite resistor raised every code's slope by
-about 0.37 mV/C over the single res_xhigh_po, because the stack current now
-rises more slowly with temperature.
+about 0.37 mV/C over the single res_xhigh_po (slope tables of commits
+d49b2b6 and 28d61e1), because the stack current now rises more slowly with
+temperature.
 
 ==== ========== ==== ========== ==== ========== ==== ==========
 Code -S, mV/C   Code -S, mV/C   Code -S, mV/C   Code -S, mV/C

@@ -269,7 +269,8 @@ quoted with them come from the cards of ``make records`` at commit 9599abf
   the n+ card's law, and s the n+ share at 35 C. The reference run reads s
   at every temperature and supply from rtop and rmid, carries each reading
   to 35 C through the two laws and takes the mean. The readings agree
-  within 7e-5 at tt, which checks the law. a comes out near 0.95 at every
+  within 7e-5 at tt (model bench, CI run of commit b603f3d), which checks
+  the law. a comes out near 0.95 at every
   corner, so the current is close to U_T / R.
 * Trim DAC. The base and each bit are legs of the stack current. A leg
   carries ``I_u w_k (1 + lambda u + lamv u^2 + lame / (1 + exp((V_SD -

@@ -470,7 +470,8 @@ checked.
      - Magic names a drawn res_xhigh_po of w=0.35 by its fixed-width model,
        res_xhigh_po_0p35, and writes no w. Against the schematic's generic
        res_xhigh_po w=0.35 netgen printed "Netlists do not match" (make
-       resistor_check with the generic name).
+       resistor_check with the generic name in its schematic, commit
+       070e8c5's files, 2026-12-25).
      - serious for the drawn bias
      - None yet, because newkel_bias is not drawn. The drawn bias's
        schematic must name res_xhigh_po_0p35, as the check's schematic
