@@ -1,21 +1,6 @@
 """Draws newkel_core: the trim mirror array, its bit switches and the sensing stack."""
 
-import argparse
-from pathlib import Path
-
-import gdstk
-
-ROOT = Path(__file__).resolve().parent.parent
-
-# GDS LAYERS
-LAYER = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "lvtn": (125, 44),
-}
-PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
-TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+from primitives import Cell, main
 
 # Every length below is in nm, on the 5 nm grid.
 
@@ -48,53 +33,6 @@ SEGMENTS = 3
 TAP_GAP, TAP_W = 400, 400
 FINGER_NETS = {"A": ("vss", "vd1"), "B": ("vd1", "vd2"), "C": ("vd2", "vd3"), "D": ("vss", "vss")}
 STACK_TRACKS = ["vss", "vd1", "vd2", "vd3"]
-
-
-class Core:
-    def __init__(self, name="newkel_core"):
-        self.cell = gdstk.Cell(name)
-
-    def rect(self, layer, x0, y0, x1, y1):
-        if x1 <= x0 or y1 <= y0:
-            raise ValueError(f"empty {layer} rectangle at ({x0}, {y0})")
-        layer_number, datatype = LAYER[layer]
-        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
-                                      layer=layer_number, datatype=datatype))
-
-    def square(self, layer, cx, cy, size):
-        self.rect(layer, cx - size // 2, cy - size // 2, cx + size // 2, cy + size // 2)
-
-    def label(self, metal, text, x, y, port=True):
-        layer_number, datatype = (PIN if port else TEXT)[metal]
-        if port:
-            self.cell.add(gdstk.rectangle(((x - 100) / 1000, (y - 100) / 1000), ((x + 100) / 1000, (y + 100) / 1000),
-                                          layer=layer_number, datatype=datatype))
-        self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=layer_number, texttype=datatype))
-
-    # CONTACTS
-    def licon_row(self, x0, x1, cy, pitch=500):
-        """licon squares centred on cy, spread over x0..x1 (their outer edges)."""
-        count = max(1, (x1 - x0 - 170) // pitch + 1)
-        span = (count - 1) * pitch + 170
-        start = x0 + (x1 - x0 - span) // 2 + 85
-        for index in range(count):
-            self.square("licon", start + index * pitch, cy, 170)
-
-    def via1(self, cx, cy):
-        self.square("via", cx, cy, 150)
-        self.rect("met1", cx - 160, cy - 160, cx + 160, cy + 160)
-        self.rect("met2", cx - 160, cy - 160, cx + 160, cy + 160)
-
-    def via2(self, cx, cy):
-        """via2 with its met2 pad; the met3 above must be a strap of its own."""
-        self.square("via2", cx, cy, 200)
-        self.rect("met2", cx - 185, cy - 185, cx + 185, cy + 185)
-
-    def poly_contact(self, cx, cy):
-        """licon on poly, with npc, li and mcon; returns nothing, met1 is the caller's."""
-        self.square("licon", cx, cy, 170)
-        self.square("npc", cx, cy, 370)
-        self.rect("li", cx - 165, cy - 165, cx + 165, cy + 165)
 
 
 # TRIM ARRAY
@@ -435,7 +373,7 @@ def draw_stack(core):
 
 
 def build():
-    core = Core()
+    core = Cell("newkel_core")
     _, well = draw_array(core)
     bus_y, bottom_jog = draw_switches(core)
     well = (well[0], SWITCH_Y - 600, well[2], well[3])
@@ -457,17 +395,5 @@ def build():
     return core.cell
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "newkel_core.gds"))
-    args = parser.parse_args(argv)
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library("newkel", unit=1e-6, precision=1e-9)
-    library.add(build())
-    library.write_gds(out)
-    print(f"wrote {out}")
-
-
 if __name__ == "__main__":
-    main()
+    main(build, __doc__, "newkel_core")

@@ -1,19 +1,6 @@
 """Draws resistor_check: the reference resistor's two kinds in series, for extraction and LVS."""
 
-import argparse
-from pathlib import Path
-
-import gdstk
-
-ROOT = Path(__file__).resolve().parent.parent
-
-# GDS LAYERS
-LAYER = {
-    "diffres": (65, 13), "diff": (65, 20), "tap": (65, 44), "polyres": (66, 13), "poly": (66, 20),
-    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "urpm": (79, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-}
-PIN = (68, 16)  # met1 pin, which also carries the label
+from primitives import Cell, main
 
 # Every length below is in nm, on the 5 nm grid.
 
@@ -33,35 +20,6 @@ DIFF_X0, DIFF_PITCH = 3000, 2000
 # SUBSTRATE TAP
 TAP_Y0, TAP_W = -4000, 420
 COLUMN_W = 340
-
-
-class Cell:
-    def __init__(self, name):
-        self.cell = gdstk.Cell(name)
-
-    def rect(self, layer, x0, y0, x1, y1):
-        if x1 <= x0 or y1 <= y0:
-            raise ValueError(f"empty {layer} rectangle at ({x0}, {y0})")
-        if any(value % 5 for value in (x0, y0, x1, y1)):
-            raise ValueError(f"{layer} rectangle at ({x0}, {y0}) is off the 5 nm grid")
-        number, datatype = LAYER[layer]
-        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
-                                      layer=number, datatype=datatype))
-
-    def square(self, layer, cx, cy, size):
-        self.rect(layer, cx - size // 2, cy - size // 2, cx + size // 2, cy + size // 2)
-
-    def port(self, text, x, y):
-        self.cell.add(gdstk.rectangle(((x - 100) / 1000, (y - 100) / 1000), ((x + 100) / 1000, (y + 100) / 1000),
-                                      layer=PIN[0], datatype=PIN[1]))
-        self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=PIN[0], texttype=PIN[1]))
-
-    def diff_contact(self, cx, cy):
-        """licon, li, mcon and a met1 pad on one end of a diffusion segment."""
-        self.square("licon", cx, cy, 170)
-        self.rect("li", cx - 165, cy - 105, cx + 165, cy + 105)
-        self.square("mcon", cx, cy, 170)
-        self.square("met1", cx, cy, 290)
 
 
 def draw_xhigh(cell, x):
@@ -143,23 +101,11 @@ def build():
         raise ValueError("an odd segment count leaves the free end at the top, away from the tap")
     cell.rect("met1", last - 145, TAP_Y0, last + 145, -DIFF_CUT + 145)
 
-    cell.port("rtop", 0, POLY_L + HEAD // 2)
-    cell.port("rmid", segment_x(0) // 2, -DIFF_CUT)
-    cell.port("vss", segment_x(SEGMENTS // 2), TAP_Y0 + TAP_W // 2)
+    cell.label("met1", "rtop", 0, POLY_L + HEAD // 2)
+    cell.label("met1", "rmid", segment_x(0) // 2, -DIFF_CUT)
+    cell.label("met1", "vss", segment_x(SEGMENTS // 2), TAP_Y0 + TAP_W // 2)
     return cell.cell
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "resistor_check.gds"))
-    args = parser.parse_args(argv)
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library("newkel", unit=1e-6, precision=1e-9)
-    library.add(build())
-    library.write_gds(out)
-    print(f"wrote {out}")
-
-
 if __name__ == "__main__":
-    main()
+    main(build, __doc__, "resistor_check")

@@ -1,8 +1,8 @@
-.subckt newkel_buffer vdd vss nbias inp out pd_b
+.subckt newkel_buffer vdd vss nbias inp inn out pd_b
 
 * INPUT PAIR AND MIRROR LOAD
 XM1 stage1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt keeps the tail saturated at 0.6 V in, 48 um2 for offset
-XM2 mirror out tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches XM1, its gate is the only tap of out and is where a stability bench breaks the loop
+XM2 mirror inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches XM1
 XM3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long and narrow so gm is well below the pair's, which cuts its offset share
 XM4 stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM3
 XM5 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3 $ 0.75 uA tail keeps slew above 0.15 V/us at the lowest corner bias
