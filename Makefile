@@ -1,28 +1,42 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
+# signoff runs the command benches as python3, so the environment's comes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SIGNOFF ?= signoff
 CONFIG := signoff/newkel.toml
-CONFIGS := signoff/newkel.toml signoff/newkel_core.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_PYTHON ?= $(or $(PYTHON_EXE),python3)
 OPENVAF ?= openvaf
 MODEL := build/model/newkel.osdi
-GDS := build/gds/newkel_core.gds
+LEAVES := newkel_core newkel_bias newkel_buffer
+GDS := $(LEAVES:%=build/gds/%.gds)
+SIMULATED := $(LEAVES:%=build/sim/%.spice)
 CORNER ?= tt
 
-.PHONY: all sim test unit signoff layout layout_png model gmid sizing slopes records plots duty_plot bench noise \
+.PHONY: all venv sim test unit signoff layout extracted layout_png model gmid sizing slopes records plots duty_plot bench noise \
 	crossings extremes bow flow flow_png resistor_check clean
 
 all: unit
 
+# PYTHON ENVIRONMENT
+# A distribution's own python3 may refuse a system-wide pip install, so the
+# project's packages live in a virtual environment under build/.
+venv: $(VENV)/bin/python
+
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q numpy scipy pytest gdstk matplotlib
+
 # WHOLE CIRCUIT AT ONE CORNER
-sim: layout
+sim: layout extracted
 	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER) --samples 0
 	$(PYTHON) -m newkel.report curve build/signoff/newkel.sim.trim/spec/trim/$(CORNER)/sweep.log
 
-bench: layout model
+bench: layout extracted model
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Output noise, estimated from .noise, and supply rejection at the trimmed code
-noise: layout
+noise: layout extracted
 	$(SIGNOFF) sim $(CONFIG) noise --corner $(CORNER) --out build/noise/$(CORNER)
 
 # BEHAVIOURAL MODEL
@@ -40,24 +54,24 @@ sizing: gmid
 	$(PYTHON) -m newkel.sizing --tables build/gmid
 
 # Rewrites the committed table from the typical model, so review its diff before committing
-slopes: layout model
+slopes: layout extracted model
 	$(SIGNOFF) sim $(CONFIG) slopes --corner tt --out build/slopes
 
 # Every code of every corner's model, 0 to 70 C in 0.5 C steps; rewrites the committed record
-records: layout model
+records: layout extracted model
 	$(PYTHON) -m newkel.longrecords
 
 # Rewrites the committed plots from the named runs
-plots: layout model
+plots: layout extracted model
 	$(PYTHON) -m newkel.plots
 
 # Runs the duty bench at every corner and rewrites the committed plot of
 # average current against reading interval
-duty_plot: layout
+duty_plot: layout extracted
 	$(PYTHON) -m newkel.dutyplot
 
 # The bow at code 64 split by term, at tt and fs_cold; rewrites the committed record
-bow: layout
+bow: layout extracted
 	rm -rf build/bow
 	$(SIGNOFF) sim $(CONFIG) bow --corner tt --out build/bow/tt & typical=$$!; \
 	$(SIGNOFF) sim $(CONFIG) bow --corner fs_cold --out build/bow/fs_cold; cold=$$?; \
@@ -71,18 +85,31 @@ crossings:
 
 # 40 mismatch samples of the trim at fs_cold and sf_hot, about half an hour;
 # rewrites the committed record
-extremes: layout
+extremes: layout extracted
 	$(PYTHON) -m newkel.extremes -j 4
 
 # LAYOUT
 layout: $(GDS)
 
-$(GDS): layout/newkel_core.py
-	$(PYTHON) layout/newkel_core.py --out $@
+build/gds/%.gds: layout/%.py layout/primitives.py
+	$(PYTHON) $< --out $@
+
+# The netlists that the configurations simulate for the drawn leaves:
+# signoff's extraction, with the bias's res_xhigh_po lengths scaled by xhigh_tc
+extracted: $(SIMULATED)
+
+build/sim/newkel_bias.spice: build/gds/newkel_bias.gds spice/newkel_bias.spice newkel/extracted.py
+	$(SIGNOFF) extract signoff/newkel_bias.toml newkel_bias
+	$(PYTHON) -m newkel.extracted newkel_bias build/extracted/newkel_bias.spice $@
+
+build/sim/%.spice: build/gds/%.gds spice/%.spice
+	$(SIGNOFF) extract signoff/$*.toml $*
+	mkdir -p $(dir $@)
+	cp build/extracted/$*.spice $@
 
 # Rewrites the committed picture from the GDS, with KLayout's Python module
 layout_png: layout
-	$(PDK_PYTHON) layout/render.py $(GDS) doc/newkel_core.png
+	for leaf in $(LEAVES); do $(PDK_PYTHON) layout/render.py build/gds/$$leaf.gds doc/$$leaf.png || exit 1; done
 
 # SEQUENCER FLOW
 # The stock OpenROAD flow on newkel_seq, RTL to routed GDS, under build/flow
@@ -99,11 +126,21 @@ flow_png: $(SEQ_GDS)
 	$(PDK_PYTHON) flow/render.py $(SEQ_GDS) doc/newkel_seq.png
 
 # CHECKS
-unit:
+unit: layout extracted
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout model
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+# Every configuration side by side, each in its own folder under build/signoff
+signoff: layout model extracted
+	mkdir -p build/logs
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait
+	status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo; echo "== signoff run $$config"; cat build/logs/$$name.log; \
+		test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
+	done; exit $$status
 
 test: unit signoff
 

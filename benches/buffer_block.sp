@@ -28,7 +28,7 @@ Vsample drive 0 dc 0 pulse(0 {vdd} 2u 5n 5n 100u 200u)
 Rsample drive sample 1k
 
 * DEVICE UNDER TEST
-XBUF vdd 0 nbias inp buf vdd newkel_buffer
+XBUF vdd 0 nbias inp buf buf vdd newkel_buffer
 XSW vdds 0 sample vdds buf out newkel_switch
 XCL out 0 sky130_fd_pr__cap_mim_m3_1 w=49.3 l=49.3
 .ic v(out)=0

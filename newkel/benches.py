@@ -435,6 +435,8 @@ def startup_bench(corner, stop=200e-6):
 # WAKE-UP FROM POWER-DOWN
 
 WAKE_TEMPS = (0.0, 70.0)
+FULL_CODE = 127
+PD_HOT_C = 70.0
 WAKE_BAND_V = 1e-3
 
 
@@ -450,7 +452,7 @@ def adc_reset_lines(start, stop):
     ])
 
 
-def wake_run(corner, code, seed, temp, start=20e-6, hold=1e-3, after=200e-6, window=200e-6):
+def wake_run(corner, code, seed, temp, start=20e-6, hold=1e-3, after=200e-6, window=200e-6, name=None):
     """PD high from start for hold, then low; returns wake-up time, power-down current and wake-up charge.
 
     The time and charge are None when the run never reaches its DC state.
@@ -459,7 +461,7 @@ def wake_run(corner, code, seed, temp, start=20e-6, hold=1e-3, after=200e-6, win
     """
     fall = start + hold
     stop = fall + after
-    name = f"wake_{temp:g}c"
+    name = name or f"wake_{temp:g}c"
     fixture = harness.fixture(code, supply_ramp=False, seed=seed, power_down=[(start, fall)],
                               extra=adc_reset_lines(start + 0.2 * hold, fall - 0.2 * hold))
     control = walk_lines(corner, temp) + final_lines()
@@ -530,6 +532,14 @@ def wake_bench(corner):
         results.append(wake_run(corner, code, seeds[code], temp))
     latest, current, charge = worst_wake(results)
     figure("pd_na", current * 1e9)
+
+    # Closed bit switches let the DAC's units leak into the stack in
+    # power-down, so the current is also read with every bit on, where it
+    # leaks most.
+    note(f"code {FULL_CODE} at {PD_HOT_C:g} C, for the power-down current against code")
+    _, full_current, _ = wake_run(corner, FULL_CODE, seeds[FULL_CODE], PD_HOT_C,
+                                  name=f"wake_code{FULL_CODE}_{PD_HOT_C:g}c")
+    figure(f"pd_na_code{FULL_CODE}", full_current * 1e9)
     if latest is None:
         note("no wake_us or wake_charge_nc, because a run never reached its DC state")
         return
@@ -539,43 +549,29 @@ def wake_bench(corner):
 
 # STABILITY
 
-def open_buffer(netlist_text):
-    """Copy of newkel_buffer with the inverting gate on a new port inn.
-
-    The inverting input is the one device whose gate is the output net.
-    """
-    match = re.search(r"^\.subckt\s+newkel_buffer\s+(.*?)$(.*?)^\.ends", netlist_text,
-                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
-        raise SimulationError("newkel_buffer is not in the netlist")
-    ports = match.group(1).split()
-    if len(ports) != 6:
-        raise SimulationError(f"newkel_buffer has ports {ports}, expected vdd vss nbias inp out pd_b")
-    out = ports[4]
-    body = match.group(2).replace("\n+", " ")
-    lines, found = [], 0
-    for line in body.splitlines():
-        fields = line.split()
-        if fields and fields[0][0] in "xXmM" and len(fields) > 5 and fields[2] == out \
-                and "nfet" in " ".join(fields[5:6]).lower():
-            fields[2] = "inn"
-            found += 1
-            line = " ".join(fields)
-        lines.append(line)
-    if found != 1:
-        raise SimulationError(f"found {found} devices with the output on their gate, expected one")
-    header = ".subckt newkel_buffer_open " + " ".join(ports) + " inn"
-    return header + "\n".join(lines) + "\n.ends newkel_buffer_open\n"
-
-
 def open_top(top_text):
-    top = re.sub(r"^\.subckt\s+newkel\s+(.*)$", r".subckt newkel_open \1 INN", top_text,
-                 count=1, flags=re.MULTILINE)
-    top = re.sub(r"^(Xbuffer\s.*?)\s+newkel_buffer\s*$", r"\1 INN newkel_buffer_open", top,
-                 count=1, flags=re.MULTILINE)
-    top = top.replace(".ends newkel", ".ends newkel_open")
-    if "newkel_buffer_open" not in top or "newkel_open" not in top:
-        raise SimulationError("the top level could not be opened at the buffer")
+    """Copy of the top level with the buffer's inverting input inn on a new port INN.
+
+    The top ties inn to the buffer's output, and that strap is the one
+    place where the loop can be broken, whatever the buffer is drawn as.
+    """
+    match = re.search(r"^Xbuffer[ \t]+(.*?)[ \t]+newkel_buffer[ \t]*$", top_text, re.MULTILINE)
+    if not match:
+        raise SimulationError("the top level has no Xbuffer line")
+    nodes = match.group(1).split()
+    if len(nodes) != 7:
+        raise SimulationError(f"Xbuffer has nodes {nodes}, expected vdd vss nbias inp inn out pd_b")
+    if nodes[4] != nodes[5]:
+        raise SimulationError(f"the buffer's inverting input {nodes[4]} is not tied to its output {nodes[5]}")
+    nodes[4] = "INN"
+    top = top_text[:match.start()] + "Xbuffer " + " ".join(nodes) + " newkel_buffer" + top_text[match.end():]
+    top, count = re.subn(r"^\.subckt\s+newkel\s+(.*)$", r".subckt newkel_open \1 INN", top, count=1,
+                         flags=re.MULTILINE)
+    if count != 1:
+        raise SimulationError("the top level has no .subckt newkel line")
+    top, count = re.subn(r"^\.ends[ \t]+newkel[ \t]*$", ".ends newkel_open", top, count=1, flags=re.MULTILINE)
+    if count != 1:
+        raise SimulationError("the top level has no .ends newkel line")
     return top
 
 
@@ -583,7 +579,7 @@ def stability_bench(corner):
     print_corner(corner, corner.temp)
     seeds = {}
     code, _, _ = trimmed(corner, "stability trim", seeds=seeds)
-    copies = open_buffer(corner.netlist.read_text()) + open_top(harness.TOP_NETLIST.read_text())
+    copies = open_top(harness.TOP_NETLIST.read_text())
     fixture = harness.fixture(code, seed=seeds[code]).replace(
         "Xdut VDD 0 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 SAMPLE PD OUT VBUF VD1 VD2 newkel",
         "Xdut VDD 0 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 SAMPLE PD OUT VBUF VD1 VD2 INN newkel_open")
@@ -608,7 +604,6 @@ def stability_bench(corner):
             f"wrdata loop_{state}.txt gain_re gain_im",
         ]
     text = harness.deck(corner, "* stability", copies + fixture, "\n".join(control))
-    # the copies carry their own subcircuits, so the deck includes the top after them
     output = harness.run(corner, "stability", text)
     note(f"stability: {harness.fallbacks(output)} operating points left Newton for a fallback")
     final_state(output, "stability", corner.vdd)

@@ -359,7 +359,9 @@ def deck(corner, title, body, control):
         ".endc",
         ".end",
     ]
-    return "\n".join(parts) + "\n"
+    text = "\n".join(parts) + "\n"
+    check_probes(text, [corner.netlist.read_text(), TOP_NETLIST.read_text()])
+    return text
 
 
 ERROR_PATTERNS = [
@@ -413,3 +415,89 @@ def records(output, tag):
             raise SimulationError(f"bad {tag} line: {line!r}")
         rows.append(values)
     return rows
+
+
+# PROBED NETS
+# A drawn leaf keeps only the nets that its top cell labels, so every
+# hierarchical net that a deck reads or seeds must exist in the netlist it
+# runs: a missing one would read as zero or seed nothing, silently.
+
+PROBE = re.compile(r"\bv\(\s*([A-Za-z_][\w#]*(?:\.[\w#]+)+)\s*\)", re.IGNORECASE)
+
+
+def subcircuits(text):
+    """Each subcircuit of a netlist by lower-case name: its ports and the nets of its instances."""
+    cells, name = {}, None
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if line.startswith("+") and name and cells[name]["lines"]:
+            cells[name]["lines"][-1] += " " + line[1:]
+            continue
+        fields = line.split()
+        if not fields:
+            continue
+        head = fields[0].lower()
+        if head == ".subckt":
+            name = fields[1].lower()
+            ports = [field.lower() for field in fields[2:] if "=" not in field]
+            cells[name] = {"ports": ports, "lines": []}
+        elif head == ".ends":
+            name = None
+        elif name and head[0] in "xmrclvibdq":
+            cells[name]["lines"].append(line)
+    result = {}
+    for cell, content in cells.items():
+        nets, instances = set(content["ports"]), {}
+        for line in content["lines"]:
+            fields = [field for field in line.split() if "=" not in field]
+            if fields[0][0].lower() == "x":
+                nets.update(field.lower() for field in fields[1:-1])
+                instances[fields[0].lower()] = fields[-1].lower()
+            elif fields[0][0].lower() == "m":
+                nets.update(field.lower() for field in fields[1:5])
+            else:
+                nets.update(field.lower() for field in fields[1:3])
+        result[cell] = {"nets": nets, "instances": instances}
+    return result
+
+
+def top_instances(text):
+    """Instances of a deck's own top level, by lower-case name, with their subcircuit."""
+    instances, depth = {}, 0
+    for raw in text.splitlines():
+        fields = [field for field in raw.split("$")[0].split() if "=" not in field]
+        if not fields:
+            continue
+        head = fields[0].lower()
+        if head == ".subckt":
+            depth += 1
+        elif head == ".ends":
+            depth -= 1
+        elif depth == 0 and head[0] == "x" and len(fields) > 2:
+            instances[head] = fields[-1].lower()
+    return instances
+
+
+def missing_probes(deck_text, netlists):
+    """Hierarchical nets that a deck reads or seeds and that its netlists do not hold."""
+    cells = {}
+    for text in [*netlists, deck_text]:
+        cells.update(subcircuits(text))
+    top = top_instances(deck_text)
+    missing = []
+    for probe in sorted({match.group(1) for match in PROBE.finditer(deck_text)}):
+        parts = probe.lower().split(".")
+        cell = top.get(parts[0])
+        for instance in parts[1:-1]:
+            if cell is None or cell not in cells:
+                break
+            cell = cells[cell]["instances"].get(instance)
+        if cell is None or cell not in cells or parts[-1] not in cells[cell]["nets"]:
+            missing.append(probe)
+    return missing
+
+
+def check_probes(deck_text, netlists):
+    missing = missing_probes(deck_text, netlists)
+    if missing:
+        raise SimulationError("the deck probes nets that its netlist lacks: " + ", ".join(missing))

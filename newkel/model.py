@@ -38,7 +38,9 @@ UNIT_CURRENT_RANGE = (2e-9, 100e-9)
 def block_deck(corner, title, body, control):
     parts = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}",
              ".param xhigh_tc = 1", *harness.SOLVER_LINES, body, ".control", "\n".join(control), ".endc", ".end"]
-    return "\n".join(parts) + "\n"
+    text = "\n".join(parts) + "\n"
+    harness.check_probes(text, [corner.netlist.read_text()])
+    return text
 
 
 def at(corner, temp, vdd=None):
@@ -162,7 +164,7 @@ def buffer_run(corner, reference, inputs):
         "Vdd vdd 0 {vdd}",
         "Vnbias nbias 0 dc 0.6",
         "Vin inp 0 dc 0.9",
-        "Xbuffer vdd 0 nbias inp vbuf vdd newkel_buffer",
+        "Xbuffer vdd 0 nbias inp vbuf vbuf vdd newkel_buffer",
         "Xswitch vdd 0 vdd vdd vbuf out newkel_switch",
         "Xload out 0 sky130_fd_pr__cap_mim_m3_1 w=49.3 l=49.3",
     ])
@@ -233,7 +235,7 @@ def power_down_body(code=WAKE_CODE):
         "Xcode vdd 0 code0 code1 code2 code3 code4 code5 code6 pd sw0 sw1 sw2 sw3 sw4 sw5 sw6 down down_b newkel_code",
         "Xbias vdd 0 pbias nbias down down_b newkel_bias",
         "Xcore vdd 0 pbias sw0 sw1 sw2 sw3 sw4 sw5 sw6 vd1 vd2 vd3 newkel_core",
-        "Xbuffer vdd 0 nbias vd3 vbuf down_b newkel_buffer",
+        "Xbuffer vdd 0 nbias vd3 vbuf vbuf down_b newkel_buffer",
         "Xswitch vdd 0 sample down_b vbuf out newkel_switch",
         "Xload out 0 sky130_fd_pr__cap_mim_m3_1 w=49.3 l=49.3",
         "* the top level's wire estimates",

@@ -128,36 +128,37 @@ def test_records_garbled(line):
 
 # LOOP BREAK FOR THE STABILITY BENCH
 
-BUFFER = """.subckt newkel_buffer vdd vss nbias inp out pd_b
-XMP1 n1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2
-XMP2 n2 out tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2
-XM7 out n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1
-.ends newkel_buffer
+TOP = """.subckt newkel VDD VSS SAMPLE OUT VBUF
+Xbias VDD VSS pbias nbias down down_b newkel_bias
+Xbuffer VDD VSS nbias vd3 VBUF VBUF down_b newkel_buffer
+Xswitch VDD VSS SAMPLE down_b VBUF OUT newkel_switch
+.ends newkel
 """
 
 
-def test_open_buffer_moves_the_inverting_gate_alone():
-    text = benches.open_buffer(BUFFER)
-    assert ".subckt newkel_buffer_open vdd vss nbias inp out pd_b inn" in text
-    assert "XMP2 n2 inn tail vss" in text
-    assert "XMP1 n1 inp tail vss" in text
-    assert "XM7 out n2 vdd vdd" in text
+def test_open_top_moves_the_inverting_input_alone():
+    text = benches.open_top(TOP)
+    assert ".subckt newkel_open VDD VSS SAMPLE OUT VBUF INN" in text
+    assert "Xbuffer VDD VSS nbias vd3 INN VBUF down_b newkel_buffer" in text
+    assert "Xswitch VDD VSS SAMPLE down_b VBUF OUT newkel_switch" in text
+    assert text.endswith(".ends newkel_open\n")
 
 
-@pytest.mark.parametrize("netlist", [
-    BUFFER.replace("XMP2 n2 out", "XMP2 n2 n1"),
-    BUFFER.replace("XMP1 n1 inp", "XMP1 n1 out"),
+@pytest.mark.parametrize("top", [
+    TOP.replace("vd3 VBUF VBUF", "vd3 VD2 VBUF"),
+    TOP.replace("vd3 VBUF VBUF down_b", "vd3 VBUF down_b"),
+    TOP.replace("Xbuffer", "Xbuf"),
     "",
 ])
-def test_open_buffer_fails_without_exactly_one_inverting_gate(netlist):
+def test_open_top_fails_without_the_inverting_strap(top):
     with pytest.raises(SimulationError):
-        benches.open_buffer(netlist)
+        benches.open_top(top)
 
 
-def test_open_top():
-    top = harness.TOP_NETLIST.read_text()
-    text = benches.open_top(top)
-    assert "newkel_buffer_open" in text and ".ends newkel_open" in text
+def test_open_top_of_the_macro():
+    text = benches.open_top(harness.TOP_NETLIST.read_text())
+    assert "VBUF INN" not in text and " INN VBUF down_b newkel_buffer" in text
+    assert ".ends newkel_open" in text
 
 
 # DECK POST-PROCESSING
