@@ -13,7 +13,7 @@ GDS := $(LEAVES:%=build/gds/%.gds)
 SIMULATED := $(LEAVES:%=build/sim/%.spice)
 CORNER ?= tt
 
-.PHONY: all venv sim test unit signoff layout extracted layout_png model gmid sizing slopes records plots duty_plot bench noise \
+.PHONY: all venv sim test unit signoff layout extracted layout_png leaf_table model gmid sizing slopes records plots duty_plot bench noise \
 	crossings extremes bow flow flow_png resistor_check clean
 
 all: unit
@@ -110,6 +110,10 @@ build/sim/%.spice: build/gds/%.gds spice/%.spice
 # Rewrites the committed picture from the GDS, with KLayout's Python module
 layout_png: layout
 	for leaf in $(LEAVES); do $(PDK_PYTHON) layout/render.py build/gds/$$leaf.gds doc/$$leaf.png || exit 1; done
+
+# Rewrites the leaf table of the design notes (sizes, port sides and metals) from the GDS
+leaf_table: layout
+	$(PYTHON) layout/ports.py
 
 # SEQUENCER FLOW
 # The stock OpenROAD flow on newkel_seq, RTL to routed GDS, under build/flow
