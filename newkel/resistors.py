@@ -99,10 +99,16 @@ def chain_ends(devices):
 
 
 def network_lines(tag, devices, ends):
-    """The kind's resistors alone, the probe current into the first end and the second at ground."""
+    """The kind's resistors alone, the probe current into the first end and the second at ground.
+
+    Resistors with both ends on one net are left out, since they would
+    float on a node of their own.
+    """
     rename = {ends[0]: f"{tag}_a", ends[1]: "0"}
     lines = [f"I{tag} 0 {tag}_a dc {PROBE_A:g}"]
     for device in devices:
+        if device.first == device.second:
+            continue
         first, second = (rename.get(net, f"{tag}_{net}") for net in (device.first, device.second))
         lines.append(f"X{tag}_{device.name} {first} {second} 0 {device.model} {device.parameters}")
     return lines

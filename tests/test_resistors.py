@@ -36,7 +36,7 @@ def test_a_bridged_segment_drops_out_of_the_chain():
     assert ends == ["rmid", "rtop"]
     lines = resistors.network_lines("t", devices, ends)
     assert "Xt_X0 0 t_a 0 sky130_fd_pr__res_xhigh_po_0p35 l=6.81" in lines
-    assert "Xt_X1 t_a t_a 0 sky130_fd_pr__res_xhigh_po_0p35 l=6.81" in lines
+    assert not any(line.startswith(("Xt_X1 ", "Xt_X2 ")) for line in lines)
 
 
 @pytest.mark.parametrize("text", [
