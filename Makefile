@@ -14,7 +14,7 @@ SIMULATED := $(LEAVES:%=build/sim/%.spice)
 CORNER ?= tt
 
 .PHONY: all venv sim test unit signoff layout extracted layout_png leaf_table model gmid sizing slopes records plots duty_plot bench noise \
-	crossings extremes bow flow flow_png resistor_check clean
+	crossings extremes bow share flow flow_png resistor_check clean
 
 all: unit
 
@@ -78,6 +78,11 @@ bow: layout extracted
 	wait $$typical && test $$cold -eq 0
 	$(PYTHON) -m newkel.bow --record records/bow_budget.md --commit $$(git rev-parse --short HEAD) \
 		build/bow/tt build/bow/fs_cold
+
+# The linearity deck at six n+ shares of the reference resistor at every
+# corner, on the schematic, about 4 minutes; rewrites the committed record
+share:
+	$(PYTHON) -m newkel.share -j 2
 
 # Runs outside CI and rewrites the committed record, so review its diff before committing
 crossings:

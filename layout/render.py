@@ -14,8 +14,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=700)
-    parser.add_argument("--height", type=int, default=900)
+    parser.add_argument("--width", type=int, default=700, help="largest width in pixels")
+    parser.add_argument("--height", type=int, default=900, help="largest height in pixels")
     args = parser.parse_args(argv)
     if not Path(args.gds).exists():
         raise SystemExit(f"no layout at {args.gds}")
@@ -30,7 +30,11 @@ def main(argv=None):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    view.save_image(args.png, args.width, args.height)
+
+    # The picture keeps the cell's own aspect within the largest size.
+    box = view.active_cellview().layout().top_cell().dbbox()
+    scale = min(args.width / box.width(), args.height / box.height())
+    view.save_image(args.png, max(100, round(box.width() * scale)), max(100, round(box.height() * scale)))
     print(f"wrote {args.png}")
 
 

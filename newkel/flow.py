@@ -1,4 +1,4 @@
-"""Flow bench: the stock OpenROAD flow on newkel_seq, and the routed block timed at the slow and fast corners."""
+"""Flow bench: the stock OpenROAD flow on newkel_seq, and the routed block's timing and power."""
 
 import argparse
 import math
@@ -10,8 +10,11 @@ import sys
 import time
 from pathlib import Path
 
+from newkel import duty
 from newkel.benches import figure, note
+from newkel.cosim import TICK_S
 from newkel.harness import ROOT, SimulationError
+from newkel.measure import MeasureError
 
 FLOW_DIR = ROOT / "flow"
 DESIGN = "newkel_seq"
@@ -21,6 +24,8 @@ LIBERTY = {
     "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
     "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
 }
+POWER_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
+POWER_SUPPLY_V = 1.8
 FLOW_TIMEOUT_S = 900
 STA_TIMEOUT_S = 120
 THREADS = 2
@@ -104,6 +109,62 @@ def check_sta_log(text):
     errors = re.findall(r"^\[ERROR [^\]]+\].*$", text, re.MULTILINE)
     if errors:
         raise ReportError(errors[0])
+
+
+# POWER REPORT
+
+POWER_HEADER = re.compile(r"^Group\s+Internal\s+Switching\s+Leakage\s+Total$")
+POWER_RULE = re.compile(r"^-{20,}$")
+POWER_GROUP = re.compile(rf"^([A-Za-z]\w*)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+{NUMBER}%$")
+
+
+def power_table(text):
+    """Total power and the power of each group from report_power's table, in watts.
+
+    duty.parse_power reads the Total row. Each group row must add up across,
+    and the groups' dynamic and leakage power must each come to the Total
+    row's.
+    """
+    lines = [line.strip() for line in text.splitlines()]
+    heads = [index for index, line in enumerate(lines) if POWER_HEADER.match(line)]
+    if len(heads) != 1:
+        raise ReportError(f"{len(heads)} power tables in the report, not one")
+    rules = [index for index in range(heads[0] + 1, len(lines)) if POWER_RULE.match(lines[index])][:2]
+    if len(rules) != 2 or rules[0] != heads[0] + 2:
+        raise ReportError("the power table is not ruled above and below its groups")
+    top, bottom = rules
+    if bottom + 1 >= len(lines) or not lines[bottom + 1].startswith("Total "):
+        raise ReportError("the power table has no Total row under its groups")
+
+    groups, columns = {}, []
+    for line in lines[top + 1:bottom]:
+        match = POWER_GROUP.match(line)
+        if not match:
+            raise ReportError(f"unparsed row of the power table: {line!r}")
+        name = match.group(1)
+        internal, switching, leakage, total = (finite(value, f"power of {name}") for value in match.groups()[1:])
+        if min(internal, switching, leakage, total) < 0:
+            raise ReportError(f"negative power in the {name} row")
+        if not math.isclose(internal + switching + leakage, total, rel_tol=0.02):
+            raise ReportError(f"the {name} row's parts do not add up to its total")
+        if name in groups:
+            raise ReportError(f"the power table lists {name} twice")
+        groups[name] = total
+        columns.append((internal + switching, leakage))
+    if not groups:
+        raise ReportError("the power table has no group rows")
+
+    try:
+        dynamic, leakage = duty.parse_power("\n".join(lines[bottom + 1:bottom + 2]))
+    except MeasureError as error:
+        raise ReportError(str(error)) from error
+    total = dynamic + leakage
+    sums = {"dynamic": sum(part for part, _ in columns), "leakage": sum(part for _, part in columns)}
+    for column, value in (("dynamic", dynamic), ("leakage", leakage)):
+        if not math.isclose(sums[column], value, rel_tol=0.02, abs_tol=1e-3 * total):
+            raise ReportError(f"the groups' {column} power adds up to {sums[column]:.3g} W, "
+                              f"the Total row's is {value:.3g} W")
+    return total, groups
 
 
 # ROUTE AND ANTENNA REPORTS
@@ -204,6 +265,7 @@ def bench(threads=THREADS):
         raise SimulationError("PDK_ROOT is not set")
     libs = {corner: required(Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/lib" / name)
             for corner, name in LIBERTY.items()}
+    power_lib = required(Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/lib" / POWER_LIBERTY)
     work = work_home()
     if work.exists():
         shutil.rmtree(work)
@@ -228,6 +290,13 @@ def bench(threads=THREADS):
         check_sta_log(text)
         slacks[corner] = (worst_slack(text, "max"), worst_slack(text, "min"))
 
+    text = openroad(FLOW_DIR / "power.tcl", work / "power.log",
+                    {"NEWKEL_LIBERTY": str(power_lib), "NEWKEL_ODB": str(odb), "NEWKEL_SPEF": str(spef),
+                     "NEWKEL_PERIOD": f"{TICK_S * 1e9:.3f}"})
+    power, groups = power_table(text)
+    note("routed power at " + ", ".join(f"{name} {value * 1e9:.2f} nW" for name, value in groups.items())
+         + f", with {POWER_LIBERTY} at 32.768 kHz and the inputs still")
+
     drc = route_violations(required(logs / "5_2_route.log").read_text(errors="replace"),
                            required(reports / "5_route_drc.rpt").read_text(errors="replace"))
     text = openroad(FLOW_DIR / "antennas.tcl", work / "antennas.log",
@@ -240,6 +309,12 @@ def bench(threads=THREADS):
     for corner in LIBERTY:
         figure(f"hold_slack_{corner}_ns", slacks[corner][1])
     figure("violations", drc + antennas)
+    figure("routed_power_nw", power * 1e9)
+    if "Clock" in groups:
+        figure("routed_clock_tree_nw", groups["Clock"] * 1e9)
+    else:
+        note("report_power gave no Clock group, so the clock tree has no figure of its own")
+    figure("routed_current_na", power / POWER_SUPPLY_V * 1e9)
     note(f"bench: {time.monotonic() - start:.0f} s")
 
 

@@ -145,3 +145,46 @@ def test_a_missing_or_garbled_antenna_log_fails(old, new):
 def test_the_antenna_log_of_two_runs_fails():
     with pytest.raises(ReportError):
         flow.antenna_violations(case("antennas_clean.log") + case("antennas_two.log"))
+
+
+# POWER
+
+def test_routed_power_of_a_known_report():
+    total, groups = flow.power_table(case("power_routed.log"))
+    assert total == pytest.approx(8.06e-08 + 1.75e-08 + 2.07e-09)
+    assert groups == {"Sequential": pytest.approx(4.26e-08), "Combinational": pytest.approx(1.63e-09),
+                      "Clock": pytest.approx(5.60e-08), "Macro": 0.0, "Pad": 0.0}
+
+
+@pytest.mark.parametrize("old, new", [
+    ("8.08e-11   5.60e-08", "8.08e-11   1.12e-07"),
+    ("8.08e-11   5.60e-08", "8.08e-11  -5.60e-08"),
+    ("Clock                  3.83e-08", "Clock                  n/a"),
+    ("Clock                  3.83e-08   1.75e-08   8.08e-11   5.60e-08  55.9%\n", ""),
+    ("Macro ", "Pad "),
+    ("3.59e-10   4.26e-08", "3.59e-10   4.26e-07"),
+    ("2.07e-09   1.00e-07", "2.07e-09   2.00e-07"),
+    ("8.06e-08   1.75e-08   2.07e-09", "8.06e-08   2.07e-09   1.75e-08"),
+    ("1.75e-08   2.07e-09   1.00e-07", "1.75e-08   0.00e+00   1.00e-07"),
+    ("Total                  8.06e-08", "Sum                    8.06e-08"),
+])
+def test_a_garbled_power_report_fails(old, new):
+    text = case("power_routed.log")
+    assert old in text
+    with pytest.raises(ReportError):
+        flow.power_table(text.replace(old, new, 1))
+
+
+@pytest.mark.parametrize("cut", ["Group ", "----", "Total "])
+def test_a_power_report_without_its_table_fails(cut):
+    text = case("power_routed.log")
+    kept = "\n".join(line for line in text.splitlines() if not line.startswith(cut))
+    with pytest.raises(ReportError):
+        flow.power_table(kept)
+
+
+def test_a_log_with_no_power_report_or_two_fails():
+    with pytest.raises(ReportError):
+        flow.power_table(case("sta_good.log"))
+    with pytest.raises(ReportError):
+        flow.power_table(case("power_routed.log") + case("power_routed.log"))
