@@ -104,11 +104,11 @@ build/gds/%.gds: layout/%.py layout/primitives.py
 extracted: $(SIMULATED)
 
 build/sim/newkel_bias.spice: build/gds/newkel_bias.gds spice/newkel_bias.spice newkel/extracted.py
-	$(SIGNOFF) extract signoff/newkel_bias.toml newkel_bias
+	$(SIGNOFF) extract layout/leaves.toml newkel_bias
 	$(PYTHON) -m newkel.extracted newkel_bias build/extracted/newkel_bias.spice $@
 
 build/sim/%.spice: build/gds/%.gds spice/%.spice
-	$(SIGNOFF) extract signoff/$*.toml $*
+	$(SIGNOFF) extract layout/leaves.toml $*
 	mkdir -p $(dir $@)
 	cp build/extracted/$*.spice $@
 

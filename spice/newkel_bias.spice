@@ -1,3 +1,7 @@
+* The reference resistor's length carries xhigh_tc (see below). This default
+* lets LVS size it; every bench sets its own value with alterparam.
+.param xhigh_tc = 1
+
 .subckt newkel_bias vdd vss pbias nbias pd pd_b
 
 * PMOS UNITS
@@ -38,7 +42,7 @@ XMN2 sense nref rtop vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 m=16 mult=16 ad=1.1
 * and loses it at sf_hot. ngspice drops res_xhigh_po's coefficient, so its
 * length carries it. The n+ part sits at the bottom, where its junction to
 * the substrate is near zero bias.
-XR1 rtop rmid vss sky130_fd_pr__res_xhigh_po w=0.35 l={13.62*xhigh_tc} $ 98 kohm at 35 C
+XR1 rtop rmid vss sky130_fd_pr__res_xhigh_po_0p35 l={13.62*xhigh_tc} $ 98 kohm at 35 C
 XR2 rmid vss vss sky130_fd_pr__res_generic_nd w=0.5 l=1250 $ 293 kohm at 35 C, narrow to keep its junction area, leakage and load small
 * Clamps rtop to keep ngspice off a false root. The resistor model turns negative above a few
 * hundred volts, and a dc sweep landed there at fs and 0 C. At 70 mV the clamp leaks about 10 pA.
@@ -86,29 +90,5 @@ XMPN nbias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42
 XMPR nref pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ beta multiplier off
 XMPC vcas pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascodes off
 XMPK kick pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ start-up device off, ready to kick on release
-
-* WIRE LOADS
-* wire estimate
-Cwkick kick vss 5f
-* wire estimate
-Cwpbias pbias vss 20f
-* wire estimate
-Cwnbias nbias vss 10f
-* wire estimate
-Cwnref nref vss 10f
-* wire estimate
-Cwsense sense vss 5f
-* wire estimate
-Cwrtop rtop vss 5f
-* wire estimate, the joins of the n+ segments
-Cwrmid rmid vss 10f
-* wire estimate
-Cwvcas vcas vss 10f
-* wire estimate
-Cwpdrain_a pdrain_a vss 5f
-* wire estimate
-Cwpdrain_b pdrain_b vss 5f
-* wire estimate
-Cwpdrain_n pdrain_n vss 5f
 
 .ends newkel_bias
