@@ -3,7 +3,9 @@
 Magic writes each res_xhigh_po with its drawn length, and ngspice drops that
 resistor's temperature coefficient, so the length is scaled by the
 parameter xhigh_tc that every bench sets for its temperature. Nothing else
-in the extraction changes.
+in the extraction changes, apart from one line ahead of it that gives
+xhigh_tc its default of 1: signoff sizes the netlist against the schematic
+with that default, and every bench sets its own value with alterparam.
 """
 
 import argparse
@@ -13,6 +15,9 @@ from pathlib import Path
 
 XHIGH_MODEL = re.compile(r"sky130_fd_pr__res_xhigh_po(?:_\w+)?", re.IGNORECASE)
 LENGTH = re.compile(r"(?<=\s)l\s*=\s*([0-9.]+(?:[eE][-+]?\d+)?)(?=\s|$)", re.IGNORECASE)
+
+
+DEFAULT_LINE = ".param xhigh_tc = 1"
 
 
 class ExtractionError(ValueError):
@@ -55,7 +60,7 @@ def scale_xhigh(text, cell):
         raise ExtractionError(f"no subcircuit {cell} in the extraction")
     if not scaled:
         raise ExtractionError(f"no res_xhigh_po in {cell}")
-    return "\n".join(result) + "\n", scaled
+    return "\n".join([DEFAULT_LINE, *result]) + "\n", scaled
 
 
 def main(argv=None):

@@ -26,7 +26,8 @@ def test_every_xhigh_length_of_the_cell_is_scaled():
 def test_nothing_else_changes():
     text, _ = extracted.scale_xhigh(case(), "newkel_bias")
     before = extracted.logical_lines(case())
-    after = text.splitlines()
+    default, *after = text.splitlines()
+    assert default == ".param xhigh_tc = 1"
     assert len(before) == len(after)
     changed = [(old, new) for old, new in zip(before, after) if old != new]
     assert len(changed) == 3
