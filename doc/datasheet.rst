@@ -247,6 +247,16 @@ PD falls. A duty-cycled reading costs about the wake-up charge, 0.7 nC at
 most, plus the idle current for as long as the macro is kept awake after
 that.
 
+If SAMPLE is already high when PD falls, the switch closes at once onto
+VBUF, which has floated to VDD, and the buffer's output stage drives OUT to
+about 1.55 to 1.65 V before its sink comes up. OUT stays near the rail for
+about 20 us and then slews back, settling within the wake-up time, with a
+supply spike of about 300 uA at the edge (wake bench waveforms at ss_cold, 0
+C, and fs_cold, 70 C, in the review of the power-down pin). newkel_seq raises
+SAMPLE only after its wake time, so a duty-cycled reading never sees this,
+but a chip that drives the pins itself must not sample before the wake-up
+time either.
+
 Duty-cycled sampling
 --------------------
 

@@ -426,6 +426,111 @@ run); the largest share is the parallel drain
 tracks, which couple the drain nets to each other by up to 40 fF and do not
 matter at DC.
 
+Layout of the reference and the buffer
+--------------------------------------
+
+layout/newkel_bias.py and layout/newkel_buffer.py draw the two leaves that
+carry matching and resistors, with the same primitives as the core
+(layout/primitives.py). signoff/newkel_bias.toml and newkel_buffer.toml
+check each one's DRC and LVS and run its locked row on the whole macro with
+that leaf extracted and the other four from their schematics.
+
+.. image:: newkel_bias.png
+   :width: 320
+
+.. image:: newkel_buffer.png
+   :width: 480
+
+The reference's 18 beta-multiplier units (nfet_01v8_lvt w=4 l=2) are two
+rows of 11 with a dummy at each end. XMN1's two units take the centre
+column, one in each row, so XMN1 and XMN2 share one centroid exactly. The 34
+pbias units are a 3 by 12 array of the DAC's unit inside a ring of dummies,
+dealt about the centre as the core's array is: branch b is exact, branch a
+and the nbias branch sit 111 nm and 67 nm off the centre, and the diode and
+the cascode-bias unit 3 um either side of it. The three cascodes each have
+their own n-well, tied to their sources.
+
+The reference resistor sits at the foot of the cell inside a vss tap ring.
+The res_xhigh_po part is one segment of 0.35 by 13.62 um between two dummy
+segments. The n+ part is 20 segments of 0.5 by 62.5 um, 2,500 squares,
+joined alternately at the right and the left in met1, with a dummy segment
+at each end. Every dummy has both ends on vss, so LVS drops it.
+
+The buffer's input pair and mirror load are each two fingers a side in the
+order ABBA between end dummies (XM1 and XM2 w=6 l=4, XM3 and XM4 w=2 l=10).
+The tail's three units and the twelve sink units share one row of nfet_01v8
+w=2 l=4. XM6 is six fingers of w=5 l=1.5 beside the load. The Miller
+capacitor is one 31 by 31 um MIM, and the nulling resistor three segments
+of res_high_po 0.35 by 29.36 um with a dummy segment at each end. Three
+segments with their heads give 90.9 kohm at 35 C, which is the
+value of the schematic's former single res_high_po of l=90.
+
+Magic extracts a fixed-width poly resistor under its fixed-width name
+(sky130_fd_pr__res_xhigh_po_0p35 and sky130_fd_pr__res_high_po_0p35, with no
+w), so both schematics use those names. In the combined models that signoff
+reads, each is the generic device at w=0.35.
+
+The reference's res_xhigh_po keeps l={13.62*xhigh_tc} in the schematic,
+with a default of 1 for xhigh_tc ahead of the subcircuit, because signoff's
+LVS must size it. Magic writes the drawn length, so ``make extracted`` runs
+``signoff extract`` and newkel/extracted.py scales every res_xhigh_po length
+of the extraction by xhigh_tc, adding only the default line, into
+build/sim/newkel_bias.spice, which the configurations simulate.
+
+The resistor bench (newkel/resistors.py) takes each resistor kind of the
+simulated leaf and of its schematic, finds the two ends of each kind's chain,
+and drives 100 nA through each chain alone at 35 C. It prints the simulated
+value over the schematic's for each kind, and the project row resistor_match
+holds the largest departure within 1 %.
+
+The table below gives each drawn leaf's box and every port label of its top
+cell, with the nearest edge of the box and the centre from the box's lower
+left corner. The core's bit-switch gates lie inside its area, under the
+array, where the code drivers will reach them.
+
+.. Leaf table: written by make leaf_table (layout/ports.py) from the built GDS of each drawn leaf.
+
+======================  ========  =========  ==========
+Leaf                    Width um  Height um  Area um2
+======================  ========  =========  ==========
+newkel_core             73.25     179.44     13144
+newkel_bias             73.25     90.83      6653
+newkel_buffer           119.94    34.56      4146
+======================  ========  =========  ==========
+
+==============  ========  =====  ======  ================
+Leaf            Port      Side   Metal   Centre, um
+==============  ========  =====  ======  ================
+newkel_core     pbias     north  met3    9.35, 177.85
+newkel_core     sw0       west   met2    20.30, 60.75
+newkel_core     sw1       west   met2    23.30, 60.75
+newkel_core     sw2       west   met2    26.30, 60.75
+newkel_core     sw3       west   met2    29.30, 60.75
+newkel_core     sw4       west   met2    32.30, 60.75
+newkel_core     sw5       west   met2    35.30, 60.75
+newkel_core     sw6       east   met2    38.30, 60.75
+newkel_core     vd1       west   met2    4.03, 53.69
+newkel_core     vd2       west   met2    4.03, 54.39
+newkel_core     vd3       east   met3    39.85, 58.54
+newkel_core     vdd       north  met2    3.45, 178.55
+newkel_core     vss       west   met1    0.33, 28.64
+newkel_bias     nbias     east   met2    72.83, 36.29
+newkel_bias     pbias     east   met2    72.83, 38.69
+newkel_bias     pd        east   met2    72.83, 36.88
+newkel_bias     pd_b      east   met2    72.83, 37.48
+newkel_bias     vdd       west   met2    0.83, 59.93
+newkel_bias     vss       east   met2    72.83, 33.29
+newkel_buffer   inn       west   met2    0.20, 12.96
+newkel_buffer   inp       west   met2    0.20, 6.09
+newkel_buffer   nbias     west   met2    0.20, 1.39
+newkel_buffer   out       east   met3    119.74, 1.93
+newkel_buffer   pd_b      north  met2    80.25, 34.37
+newkel_buffer   vdd       west   met1    2.00, 22.62
+newkel_buffer   vss       south  met1    1.00, 0.33
+==============  ========  =====  ======  ================
+
+.. End of the leaf table.
+
 Corners
 -------
 

@@ -45,7 +45,7 @@ def table(gds_dir):
               "Leaf                    Width um  Height um  Area um2",
               "======================  ========  =========  =========="]
     for leaf, width, height, _ in rows:
-        lines.append(f"{leaf:<22}  {width:<8.2f}  {height:<9.2f}  {width * height:<10.0f}")
+        lines.append(f"{leaf:<22}  {width:<8.2f}  {height:<9.2f}  {width * height:.0f}")
     lines += ["======================  ========  =========  ==========", ""]
     lines += ["==============  ========  =====  ======  ================",
               "Leaf            Port      Side   Metal   Centre, um",

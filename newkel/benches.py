@@ -23,6 +23,8 @@ SLOPE_TABLE = harness.ROOT / "newkel" / "slopes.csv"
 READ_TEMPS = (20.0, 35.0, 50.0)
 READ_SUPPLIES = (1.7, 1.9)
 SWEEP_TEMPS = [float(t) for t in range(0, 71)]
+# A mismatch sample is judged only on the trim rows, over 20 to 50 C
+SAMPLE_TEMPS = [float(t) for t in range(20, 51)]
 REMEASURE_LIMIT_V = 10e-6
 
 
@@ -193,15 +195,22 @@ def trim_bench(corner):
     code, v35, _ = trimmed(corner, seeds=seeds)
     slopes = trim.load_slopes(SLOPE_TABLE)
 
+    # A mismatch sample feeds only the rows of the error after trim and the
+    # residual, so its sweep covers 20 to 50 C and it skips the slope,
+    # headroom and supply current, which the corners' runs judge. That
+    # halves the cost of the 40 samples.
+    sample = bool(corner.seed)
+    temps_run = SAMPLE_TEMPS if sample else SWEEP_TEMPS
+
     # The sweep starts from the search's operating point at the code and
     # walks out from 35 C both ways, so each point is seeded by its
     # neighbour. The 35 C and corner temperature points are kept for the
     # re-measure and the headroom.
-    if trim.TRIM_TEMP_C not in SWEEP_TEMPS:
+    if trim.TRIM_TEMP_C not in temps_run:
         raise SimulationError("the sweep does not pass through the trim temperature")
-    home = min(SWEEP_TEMPS, key=lambda temp: abs(temp - corner.temp))
-    down = [temp for temp in SWEEP_TEMPS if temp <= trim.TRIM_TEMP_C][::-1]
-    up = [temp for temp in SWEEP_TEMPS if temp > trim.TRIM_TEMP_C]
+    home = min(temps_run, key=lambda temp: abs(temp - corner.temp))
+    down = [temp for temp in temps_run if temp <= trim.TRIM_TEMP_C][::-1]
+    up = [temp for temp in temps_run if temp > trim.TRIM_TEMP_C]
     control = []
     for leg in (down, up):
         if leg is up:
@@ -216,17 +225,18 @@ def trim_bench(corner):
     lines, out = harness.precise_lines("v(OUT)", "out")
     control += harness.restore_lines("trim") + at_temperature(corner, trim.TRIM_TEMP_C) + harness.TIGHT_OP_LINES
     control += ["op", *lines, f"echo again {out}"]
-    control += harness.restore_lines("home") + at_temperature(corner, corner.temp) + harness.TIGHT_OP_LINES
-    lines, nets = headroom_lines(code)
-    control += lines
-    control += at_temperature(corner, corner.temp) + tail_current_lines(200e-6, 20e-6)
+    if not sample:
+        control += harness.restore_lines("home") + at_temperature(corner, corner.temp) + harness.TIGHT_OP_LINES
+        lines, nets = headroom_lines(code)
+        control += lines
+        control += at_temperature(corner, corner.temp) + tail_current_lines(200e-6, 20e-6)
     text = harness.deck(corner, "* trim sweep", harness.fixture(code, seed=seeds[code]), "\n".join(control))
     output = harness.run(corner, "sweep", text)
     note(f"sweep: {harness.fallbacks(output)} operating points left Newton for a fallback")
 
     sweep = sorted(harness.records(output, "sweep"))
-    if [row[0] for row in sweep] != SWEEP_TEMPS:
-        raise SimulationError(f"sweep returned {len(sweep)} of {len(SWEEP_TEMPS)} points")
+    if [row[0] for row in sweep] != temps_run:
+        raise SimulationError(f"sweep returned {len(sweep)} of {len(temps_run)} points")
     for row in sweep:
         harness.check_rails(row[3:], corner.vdd, f"sweep at {row[0]:g} C")
     temps = np.array([row[0] for row in sweep])
@@ -245,6 +255,9 @@ def trim_bench(corner):
     slope = slopes[code]
     figure("error_c", measure.trim_error(temps, volts, v35, slope, 20.0, 50.0))
     figure("error_narrow_c", measure.trim_error(temps, volts, v35, slope, 30.0, 42.0))
+    if sample:
+        note(f"mismatch sample {corner.seed}: swept 20 to 50 C, no slope, headroom or supply current")
+        return
     figure("slope_mv_per_c", measure.least_slope(temps, volts) * 1e3)
 
     rows = harness.records(output, "headroom")
