@@ -478,3 +478,138 @@ checked.
        does, which then matches uniquely with n+ segments merged.
      - make resistor_check (outside CI)
 
+
+Review of the drawing plan
+--------------------------
+
+One reviewer read the circuits, the core's layout script, the
+configurations and the sign-off tool's help, by reading only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - DR22
+     - Once a leaf is drawn, a circuit fault that patches its schematic alone
+       either changes nothing that is simulated or breaks LVS.
+     - serious
+     - no_startup_device and kick_chain_on_vss patch spice/newkel_bias.spice
+       and layout/newkel_bias.py alike, miller_tenth spice/newkel_buffer.spice
+       and layout/newkel_buffer.py, each built with ``make layout
+       extracted``. code_bits_swapped stays on the schematic, because
+       newkel_code is not drawn.
+     - the faults of signoff/newkel.toml (CIRUN)
+   * - DR23
+     - The stability bench broke the loop at the one nfet whose gate was the
+       output, which fails on a pair drawn in two fingers.
+     - serious
+     - newkel_buffer has its inverting input as a port, inn, tied to out in
+       spice/newkel.spice. The bench moves that tie to a new port of a copy
+       of the top level.
+     - phase_margin on the extracted buffer; unit tests of the loop break
+   * - DR24
+     - The macro's flat extraction renames inner nets and loses the
+       resistor's coefficient.
+     - serious for the assembled macro
+     - Partly done: newkel/extracted.py scales every res_xhigh_po length of
+       an extraction by xhigh_tc, and every command bench checks that each
+       net it reads or seeds exists in the netlist it runs. The flat
+       macro's netlist comes with its assembly.
+     - test_probes (every bench's probes on the schematic and on the drawn
+       leaves' netlists); pending newkel_macro
+   * - DR25
+     - With every leaf drawn, CI would take 35 to 40 minutes.
+     - minor
+     - The configurations run side by side, each in its own folder. A
+       mismatch sample of the trim bench sweeps 20 to 50 C only, the range
+       of the rows it feeds, which halves its sweep.
+     - CI time in the README (CIRUN)
+   * - DR26
+     - Nothing judges a drawn resistor, because LVS does not compare
+       resistor bodies and the trim absorbs a wrong value.
+     - serious
+     - The premise holds only in part here: signoff's LVS merges series
+       segments and compares the merged w and l of both res_generic_nd and
+       res_xhigh_po_0p35 (a bridged n+ segment printed "XR2 is
+       res_generic_nd W=0.5 L=1250 in the schematic and W=0.5 L=1187.5 in
+       the layout"). The resistor bench still compares each kind's
+       simulated value with the schematic's at 35 C, which also sees what
+       LVS cannot, such as the heads of extra segments, and the project row
+       resistor_match holds it within 1 %. The planted
+       bridged_reference_segment is caught by LVS, so its extraction never
+       reaches the resistor bench.
+     - resistor_match in signoff/newkel_bias.toml and newkel_buffer.toml;
+       the bridged_reference_segment fault (lvs)
+
+Review of the landed power-down pin
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R-PD1
+     - The power-down current is judged at the trimmed code only, while the
+       closed bit switches let the DAC's units leak into the stack.
+     - minor
+     - The wake bench also powers the part down at code 127 and 70 C and
+       prints pd_na_code127. The datasheet gives the power-down current at
+       the trimmed code and at code 127.
+     - wake bench (pd_na_code127, printed, no row)
+   * - R-PD2
+     - OUT rails for about 20 us when PD falls with SAMPLE already high.
+     - minor
+     - The datasheet states it beside the rule to sample no earlier than the
+       wake-up time. newkel_seq raises SAMPLE only after its wake time.
+     - datasheet, Power-down
+
+Review of the landed duty cycle and composite reference
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R-DC1
+     - .ci/run stops where the system's python3 refuses a system-wide pip
+       install.
+     - serious
+     - .ci/run installs apt's python3-venv and runs ``make venv``, which
+       puts the project's packages into build/venv. make puts that
+       environment first on PATH, so the benches that signoff starts as
+       python3 run it too.
+     - the CI run (CIRUN)
+   * - R-DC2
+     - The sequencer's share of the average leaves out its clock tree.
+     - minor
+     - The flow bench runs report_power on the routed netlist with its SPEF
+       at tt, 25 C, 32.768 kHz, and prints routed_power_nw,
+       routed_clock_tree_nw and routed_current_na. The README and datasheet
+       give the average with the routed figure beside the synthesis
+       estimate.
+     - flow bench (printed, no row)
+   * - R-DC4
+     - records/composite_share.md was written by a script that was not
+       kept.
+     - minor
+     - ``make share`` (newkel/share.py) reruns the linearity deck at six n+
+       shares at every corner on the schematic and writes the record, which
+       names it in its first lines. The runs of the old record used the
+       single-resistor bias and cannot be repeated as they were, so the
+       record is regenerated at the present design.
+     - make share (outside CI), tests/test_share.py

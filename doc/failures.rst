@@ -317,10 +317,87 @@ Reference fit on a transient op at sf_hot
       (up the temperatures at 1.8 V, down at 1.7 V, up at 1.9 V), and the
       run stops if ngspice falls back on a transient op.
 
+Nulling resistor sized on the wrong model
+-----------------------------------------
+
+:Seen: First cut of the drawn buffer: three segments of
+       sky130_fd_pr__res_high_po_0p35, l=26.665 each, sized for 91.0 kohm
+       in a deck that read the kit's sky130.lib. In the combined models that
+       signoff's header reads, the same three segments gave 82.5 kohm at
+       27 C, against 90.5 kohm for the schematic's former generic
+       res_high_po w=0.35 l=90 (a deck of our own on those models).
+:Cause: sky130.lib gives the fixed-width name a model of its own (sheet
+        1112 ohm), while the combined models make it the generic device at
+        w=0.35. The segments were sized on the model that is never
+        simulated.
+:Fix: Segments of l=29.36, 90.9 kohm at 35 C with their heads in the
+      combined models, the value of the former single resistor.
+
+Reference resistor's length refused by LVS
+------------------------------------------
+
+:Seen: ``signoff extract`` on the drawn bias: "cannot work out the size
+       {13.62*xhigh_tc}: it needs plain arithmetic on parameters set in the
+       schematic's files".
+:Cause: xhigh_tc had no value in the schematic's file. Every bench sets it,
+        but LVS reads the schematic alone.
+:Fix: A default of 1 ahead of the subcircuit in spice/newkel_bias.spice,
+      and the same line at the head of the scaled extraction, which signoff
+      also sizes against the schematic. Every bench still sets its own value
+      with alterparam, which wins over either line.
+
+Extraction refused before its own output existed
+------------------------------------------------
+
+:Seen: ``make extracted`` with signoff/newkel_bias.toml: "extracted of
+       newkel_bias: there is no file build/sim/newkel_bias.spice".
+:Cause: That configuration names the scaled extraction as the netlist to
+        simulate, and signoff extract checks it before extracting.
+:Fix: make extracted runs signoff extract on layout/leaves.toml, which
+      lists the drawn leaves with no simulated netlist of their own.
+
+Trim search as one DC sweep of the code
+---------------------------------------
+
+:Seen: trim bench at tt on the three drawn leaves: the search took 4 min 9 s
+       against 73 s, and its outputs above code 65 jumped by up to 150 mV
+       from code to code (code 75 the highest), so the bench stopped on its
+       order check. Trial, not committed.
+:Cause: The code pins were driven from one swept source through behavioural
+        bit sources, to save the reset before each code, which costs as much
+        as the operating point itself. The sweep's points after each carry
+        left Newton for gmin and source stepping (122 fallbacks), which
+        solved from zero and landed anywhere.
+:Fix: None taken: the search keeps a reset and a seeded operating point for
+      each code. The mismatch samples' sweep was shortened instead.
+
+Resistor bench on dummy segments
+--------------------------------
+
+:Seen: resistor bench on the extracted buffer: "singular matrix: check node
+       high_drawn_vss".
+:Cause: The bench copied every resistor of a kind, and the dummy segments,
+        with both ends on vss, floated on a node of their own once the
+        kind's chain was cut out of the cell.
+:Fix: Resistors with both ends on one net are left out, since they carry
+      no current.
+
 Bench faults
 ------------
 
 These broke benches, not the circuit, and are kept because they cost runs.
+
+- The linearity deck's points can land about 1 mV off at ngspice's default
+  tolerance, which ``make share`` met as single outliers of the n+ share
+  sweep. Tightening the deck to reltol 1e-6 after every reset made it worse:
+  15.7 C of nonlinearity at tt on the three drawn leaves, because source
+  stepping from the nodesets then left the running state at some points
+  (trial, not committed). The deck keeps the default, and the share record
+  marks its outliers.
+- The noise bench read the reference current at the device XR1, which the
+  drawn bias's extraction renames, and which the fixed-width model wraps as
+  x0. It now finds the res_xhigh_po between rtop and rmid in the netlist
+  that it runs.
 
 - ngspice drops a ``let`` vector once the next analysis runs, so a later
   ``echo`` printed nothing. Values that outlive an analysis are now copied

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from newkel import benches, harness, measure, trim
+from newkel import benches, harness, measure, resistors, trim
 from newkel.harness import SimulationError
 
 START_HZ = 1.0
@@ -29,7 +29,22 @@ SILENT_RATIO = 0.5  # below this share of 4kTR a resistor counts as silent
 # carries all of it. The n+ part below rmid makes its own noise.
 REFERENCE_TOP = "xdut.xbias.rtop"
 REFERENCE_BOTTOM = "xdut.xbias.rmid"
-REFERENCE_CURRENT = "@r.xdut.xbias.xr1.rend1[i]"
+
+def reference_current(netlist_text):
+    """Probe of the current through the reference's res_xhigh_po, named as in the netlist that runs.
+
+    A drawn bias's extraction renames the device, and in the combined models
+    the fixed-width name wraps the generic resistor as x0.
+    """
+    devices, ends = resistors.kinds_of(netlist_text, "newkel_bias")["xhigh"]
+    if ends != sorted([REFERENCE_TOP.split(".")[-1], REFERENCE_BOTTOM.split(".")[-1]]):
+        raise SimulationError(f"the res_xhigh_po part runs between {ends}, not rtop and rmid")
+    active = [device for device in devices if device.first != device.second]
+    if len(active) != 1:
+        raise SimulationError(f"{len(active)} res_xhigh_po segments carry the current, expected one")
+    wrapper = ".x0" if active[0].model.lower().endswith("_0p35") else ""
+    return f"@r.xdut.xbias.{active[0].name.lower()}{wrapper}.rend1[i]"
+
 BOLTZMANN = 1.380649e-23
 ZERO_C_K = 273.15
 LOOP_CURRENT_LIMIT_A = 1e-12
@@ -232,13 +247,13 @@ def sweep_text():
     return f"dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}"
 
 
-def state_lines(tag, extra=""):
+def state_lines(tag, probe, extra=""):
     """An operating point, echoed as the fields of STATE_FIELDS and then extra."""
     out_lines, out = harness.precise_lines("v(OUT)", "out")
     return [
         "op",
         *out_lines,
-        f"let reference_amps = {REFERENCE_CURRENT}",
+        f"let reference_amps = {probe}",
         f"let across = v({REFERENCE_TOP}) - v({REFERENCE_BOTTOM})",
         "let reference_ohms = across/reference_amps",
         f"echo {tag} {out} $&i(Vnoise) $&across $&reference_amps{extra}",
@@ -255,7 +270,8 @@ def analysis_lines(corner):
 
     # WITHOUT THE COPY
     control += benches.at_temperature(corner, corner.temp) + harness.TIGHT_OP_LINES
-    control += state_lines("silent")
+    probe = reference_current(corner.netlist.read_text())
+    control += state_lines("silent", probe)
     control += ['set reference_ohms = "$&reference_ohms"']
     control += benches.at_temperature(corner, corner.temp) + harness.TIGHT_OP_LINES
     control += noise_lines("silent_total", "silent_density.txt")
@@ -263,7 +279,7 @@ def analysis_lines(corner):
     # WITH THE COPY
     copy_on = ["alterparam noise_ohms = $reference_ohms", "alterparam noise_gain = 1"]
     control += benches.at_temperature(corner, corner.temp, before=copy_on) + harness.TIGHT_OP_LINES
-    control += state_lines("injected", " $&@rnoise[resistance] $&@rnoise[temp]")
+    control += state_lines("injected", probe, " $&@rnoise[resistance] $&@rnoise[temp]")
     control += benches.at_temperature(corner, corner.temp) + harness.TIGHT_OP_LINES
     control += noise_lines("total", "noise_density.txt")
 

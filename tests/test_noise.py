@@ -8,6 +8,8 @@ from newkel import harness, noise
 from newkel.harness import SimulationError
 from newkel.noise import NoiseError
 
+ROOT = harness.ROOT
+
 CASES = Path(__file__).parent / "cases" / "noise"
 BOLTZMANN = 1.380649e-23
 
@@ -272,6 +274,7 @@ def test_noise_loop_has_no_dc_path_and_starts_off():
 
 
 def test_silent_run_comes_before_the_copy_is_switched_on(tmp_path):
+    (tmp_path / "cells.spice").write_text((ROOT / "spice" / "newkel_bias.spice").read_text())
     control = noise.analysis_lines(corner_in(tmp_path))
     echoes = [line.split()[1] for line in control if line.startswith("echo ") and "walk" not in line]
     assert echoes == ["silent", "silent_total", "injected", "total"]
@@ -279,3 +282,32 @@ def test_silent_run_comes_before_the_copy_is_switched_on(tmp_path):
     assert control.index("echo silent_total $&onoise_total") < switch
     assert switch < control.index("echo total $&onoise_total")
     assert control.count("alterparam noise_gain = 1") == 1
+
+
+# REFERENCE CURRENT PROBE
+
+EXTRACTED_BIAS = """.subckt newkel_bias vdd vss pbias nbias pd pd_b
+X26 vss vss vss sky130_fd_pr__res_xhigh_po_0p35 l={13.62*xhigh_tc}
+X112 rtop rmid vss sky130_fd_pr__res_xhigh_po_0p35 l={13.62*xhigh_tc}
+X7 rmid vss vss sky130_fd_pr__res_generic_nd w=0.5 l=1250
+.ends
+"""
+
+
+def test_reference_current_probe_follows_the_netlist():
+    assert noise.reference_current(EXTRACTED_BIAS) == "@r.xdut.xbias.x112.x0.rend1[i]"
+    schematic = EXTRACTED_BIAS.replace("X112 rtop rmid vss sky130_fd_pr__res_xhigh_po_0p35",
+                                       "XR1 rtop rmid vss sky130_fd_pr__res_xhigh_po w=0.35")
+    assert noise.reference_current(schematic) == "@r.xdut.xbias.xr1.rend1[i]"
+    assert noise.reference_current((ROOT / "spice" / "newkel_bias.spice").read_text()) == \
+        "@r.xdut.xbias.xr1.x0.rend1[i]"
+
+
+@pytest.mark.parametrize("text", [
+    EXTRACTED_BIAS.replace("X112 rtop rmid", "X112 rtop nref"),
+    EXTRACTED_BIAS.replace("X26 vss vss vss", "X26 rtop a_1_1# vss").replace("X112 rtop", "X112 a_1_1#"),
+    "",
+])
+def test_reference_current_probe_fails_off_its_resistor(text):
+    with pytest.raises(SimulationError):
+        noise.reference_current(text)
