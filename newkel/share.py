@@ -10,7 +10,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from newkel import records
+import numpy as np
+
+from newkel import post, records
 from newkel.harness import ROOT, SimulationError
 
 CONFIG = "signoff/newkel.toml"
@@ -21,6 +23,10 @@ CORNERS = ("tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot")
 SHARES = (0.60, 0.65, 0.70, 0.75, 0.80, 0.85)
 CHOSEN_SHARE = 0.75
 MAX_JOBS = 2
+# A smooth run's second difference of OUT over 1 C steps stays under half a
+# millivolt at every corner here, the solver's default tolerance included.
+# A point that landed off the running state jumps by a millivolt or more.
+ROUGH_LIMIT_V = 1e-3
 SIGNOFF_TIMEOUT_S = 900
 NGSPICE_TIMEOUT_S = 900
 POST_TIMEOUT_S = 120
@@ -173,6 +179,17 @@ def nonlinearity(text, where):
     return value
 
 
+def roughness(folder):
+    """Largest second difference of OUT between neighbouring 1 C points of a linearity run, in volts."""
+    try:
+        data = post.read_points(folder / "linearity.txt", 3)
+    except post.measure.MeasureError as error:
+        raise ShareError(f"{folder}: {error}") from error
+    if len(data) < 3:
+        raise ShareError(f"{folder}: {len(data)} points, too few for a second difference")
+    return float(np.max(np.abs(np.diff(data[:, 2], 2))))
+
+
 def base_run(corner, out):
     """signoff's own linearity run of the schematic at a corner.
 
@@ -194,7 +211,8 @@ def base_run(corner, out):
             raise ShareError(f"signoff left no {name} in {deck}")
     if not re.search(r"^\.include\s+cells\.spice\s*$", (deck / "run.sp").read_text(), re.MULTILINE | re.IGNORECASE):
         raise ShareError(f"{deck}/run.sp does not include cells.spice")
-    return deck, startups[0], nonlinearity((deck / "post.log").read_text(errors="replace"), f"{corner} as committed")
+    value = nonlinearity((deck / "post.log").read_text(errors="replace"), f"{corner} as committed")
+    return deck, startups[0], (value, roughness(deck))
 
 
 def share_run(deck, startup, folder, share):
@@ -214,11 +232,11 @@ def share_run(deck, startup, folder, share):
         raise ShareError(f"{folder}/run.log: {errors[0].strip()}")
     text = run([sys.executable, "-m", "newkel.post", BENCH], folder / "post.log", POST_TIMEOUT_S, ROOT,
                env=os.environ | {"SIGNOFF_DIR": str(folder)})
-    return nonlinearity(text, str(folder.relative_to(ROOT)))
+    return nonlinearity(text, str(folder.relative_to(ROOT))), roughness(folder)
 
 
 def sweep(out, jobs, corners=CORNERS, shares=SHARES):
-    """Figures at every share and corner, at every corner as committed, and the resistor lines.
+    """Figures and roughness at every share and corner, at every corner as committed, and the resistor lines.
 
     The lines are newkel_bias's two cards as committed and at the chosen
     share, from the first corner's netlist.
@@ -238,16 +256,33 @@ def sweep(out, jobs, corners=CORNERS, shares=SHARES):
 
 # RECORD
 
+def rough(value):
+    """Whether a run's (nonlinearity, roughness) pair comes from a run with a point off the running state."""
+    if not (math.isfinite(value[1]) and value[1] >= 0):
+        raise ShareError(f"roughness {value[1]!r} is not a number")
+    return value[1] > ROUGH_LIMIT_V
+
+
 def worst(values, corners):
-    """The largest figure and its corner; every corner must have one."""
+    """The largest figure of the smooth runs and its corner, or None where every run is rough.
+
+    Every corner must have a (nonlinearity, roughness) pair.
+    """
     missing = [corner for corner in corners if corner not in values]
     if missing:
         raise ShareError(f"no figure at {', '.join(missing)}")
     for corner in corners:
-        if not math.isfinite(values[corner]):
-            raise ShareError(f"the figure at {corner} is {values[corner]!r}")
-    corner = max(corners, key=lambda name: values[name])
-    return values[corner], corner
+        if not math.isfinite(values[corner][0]):
+            raise ShareError(f"the figure at {corner} is {values[corner][0]!r}")
+    smooth = [corner for corner in corners if not rough(values[corner])]
+    if not smooth:
+        return None
+    corner = max(smooth, key=lambda name: values[name][0])
+    return values[corner][0], corner
+
+
+def cell(value):
+    return f"{value[0]:.4f}" + (" *" if rough(value) else "")
 
 
 def table(results, corners=CORNERS, shares=SHARES):
@@ -255,16 +290,18 @@ def table(results, corners=CORNERS, shares=SHARES):
              "|---|---|---|" + "---|" * len(corners) + "---|"]
     for share in shares:
         figures = {corner: results[(share, corner)] for corner in corners if (share, corner) in results}
-        value, corner = worst(figures, corners)
+        found = worst(figures, corners)
         xhigh, nd = lengths(share)
-        cells = [f"{figures[name]:.4f}" for name in corners]
-        lines.append(f"| {share:.2f} | {xhigh:.3f} | {nd:.1f} | " + " | ".join(cells) + f" | {value:.4f} {corner} |")
+        cells = [cell(figures[name]) for name in corners]
+        last = "none smooth" if found is None else f"{found[0]:.4f} {found[1]}"
+        lines.append(f"| {share:.2f} | {xhigh:.3f} | {nd:.1f} | " + " | ".join(cells) + f" | {last} |")
     return lines
 
 
 def record(results, committed, lines, header, corners=CORNERS, shares=SHARES):
-    committed_value, committed_corner = worst(committed, corners)
-    committed_text = ", ".join(f"{committed[corner]:.4f} C at {corner}" for corner in corners)
+    found = worst(committed, corners)
+    committed_text = ", ".join(f"{cell(committed[corner])} C at {corner}" for corner in corners)
+    committed_worst = "no smooth run" if found is None else f"{found[0]:.4f} C at {found[1]} at worst"
     text = [
         "# Share of n+ in the reference resistor",
         "",
@@ -290,8 +327,12 @@ def record(results, committed, lines, header, corners=CORNERS, shares=SHARES):
         "",
         *table(results, corners, shares),
         "",
+        f"A figure marked * comes from a run whose OUT jumped between neighbouring 1 C points by more than "
+        f"{ROUGH_LIMIT_V * 1e3:g} mV in its second difference: a point that landed off the running state at "
+        "ngspice's default tolerance (see the design failures). The worst column leaves such runs out.",
+        "",
         f"The design takes {CHOSEN_SHARE:.2f}. The lines as committed, which the base run at each corner "
-        f"reads, gave {committed_text}, so {committed_value:.4f} C at {committed_corner} at worst.",
+        f"reads, gave {committed_text}, so {committed_worst}.",
         "",
         f"Command at each corner: `signoff sim {CONFIG} {BENCH} --corner CORNER --schematic --samples 0 -j 1 "
         f"--out {header['out']}/CORNER`, then `ngspice -b run.sp` on each copy of its deck folder, at most "
