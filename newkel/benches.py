@@ -46,36 +46,46 @@ def at_temperature(corner, temp, before=()):
 
 # TRIM SEARCH
 
-def search(corner, title="trim search", seeds=None):
-    """Output at every code at 35 C, on the corner's part and supply.
+def step_codes(corner, name, title, codes, seeds=None, start=None):
+    """Output at each of codes in turn at 35 C, on the corner's part and supply.
 
-    Fills seeds, where given, with each code's operating point as a seed.
+    The first code starts from the kick, or from start, a seed of that
+    code, and every later code from the code before. The reset before each
+    code applies the seed, and the mismatch sample holds through it. Fills
+    seeds, where given, with each code's operating point as a seed.
     """
-    # Code 0 starts from the kick, and every later code from the code before.
-    # The reset before each code applies the seed, and the mismatch sample
-    # holds through it.
-    control = at_temperature(corner, trim.TRIM_TEMP_C) + harness.kick_lines()
-    for code in trim.CODES:
+    codes = list(codes)
+    control = [] if start else at_temperature(corner, trim.TRIM_TEMP_C) + harness.kick_lines()
+    for code in codes:
         control += at_temperature(corner, trim.TRIM_TEMP_C) + harness.TIGHT_OP_LINES
         control += harness.alter_code_lines(code, corner.vdd)
         lines, out = harness.precise_lines("v(OUT)", "out")
         control += ["op", *lines, f"echo search {code} {out} $&i(Vsupply) {harness.state_echo()}",
                     f"echo seed {code} {harness.seed_echo()}", *harness.carry_lines()]
-    fixture = harness.fixture(0, supply_ramp=False, seed=harness.FIRST_SEED, extra=harness.KICK_IC)
-    text = harness.deck(corner, f"* {title}", fixture, "\n".join(control))
-    output = harness.run(corner, "search", text)
+    if start:
+        fixture = harness.fixture(codes[0], supply_ramp=False, seed=start)
+    else:
+        fixture = harness.fixture(0, supply_ramp=False, seed=harness.FIRST_SEED, extra=harness.KICK_IC)
+    output = harness.run(corner, name, harness.deck(corner, f"* {title}", fixture, "\n".join(control)))
     rows = harness.records(output, "search")
-    if [int(row[0]) for row in rows] != list(trim.CODES):
-        raise SimulationError(f"search returned {len(rows)} of 128 codes")
+    if [int(row[0]) for row in rows] != codes:
+        raise SimulationError(f"{name} returned {len(rows)} of {len(codes)} codes")
     for row in rows:
-        harness.check_rails(row[4:], corner.vdd, f"search at code {int(row[0])}")
+        harness.check_rails(row[4:], corner.vdd, f"{name} at code {int(row[0])}")
     if seeds is not None:
+        found = {}
         for row in harness.records(output, "seed"):
-            seeds[int(row[0])] = harness.seed_from_row(row[1:], corner.vdd, f"seed of code {int(row[0])}")
-        if sorted(seeds) != list(trim.CODES):
-            raise SimulationError(f"search returned seeds for {len(seeds)} of 128 codes")
-    note(f"search: {harness.fallbacks(output)} operating points left Newton for a fallback")
-    pairs = [(int(row[0]), harness.join_precise(row[1], row[2])) for row in rows]
+            found[int(row[0])] = harness.seed_from_row(row[1:], corner.vdd, f"seed of code {int(row[0])}")
+        if sorted(found) != sorted(codes):
+            raise SimulationError(f"{name} returned seeds for {len(found)} of {len(codes)} codes")
+        seeds.update(found)
+    note(f"{name}: {harness.fallbacks(output)} operating points left Newton for a fallback")
+    return [(int(row[0]), harness.join_precise(row[1], row[2])) for row in rows]
+
+
+def search(corner, title="trim search", seeds=None):
+    """Output at every code at 35 C, on the corner's part and supply."""
+    pairs = step_codes(corner, "search", title, trim.CODES, seeds)
     lowest = min(pairs, key=lambda pair: pair[1])[0]
     highest = max(pairs, key=lambda pair: pair[1])[0]
     if lowest != 0 or highest != 127:
@@ -84,9 +94,88 @@ def search(corner, title="trim search", seeds=None):
     return pairs
 
 
+# A mismatch sample steps every eighth code first, then every code around
+# the pair of them that brackets the target. A DAC step back at a carry
+# would have to span more than FINE_MARGIN codes to hide a nearer code.
+COARSE_CODES = list(range(0, 128, 8)) + [127]
+FINE_MARGIN = 8
+
+
+def fine_codes(coarse, target=trim.TARGET_V, margin=FINE_MARGIN):
+    """Every code that the second pass steps, from the first pass's (code, volts) pairs.
+
+    The first pass must rise from code to code, or there is no bracket.
+    """
+    codes = [code for code, _ in coarse]
+    volts = [value for _, value in coarse]
+    if codes != sorted(codes) or len(codes) < 2 or codes[0] != 0 or codes[-1] != 127:
+        raise SimulationError(f"the first pass stepped codes {codes}, not 0 to 127 in order")
+    if any(later <= earlier for earlier, later in zip(volts, volts[1:])):
+        raise SimulationError("the output does not rise with the code over the first pass")
+    below = [index for index, value in enumerate(volts) if value <= target]
+    index = below[-1] if below else 0
+    upper = min(index + 1, len(codes) - 1)
+    return list(range(max(0, codes[index] - margin), min(127, codes[upper] + margin) + 1))
+
+
+def sample_search(corner, title="trim search", seeds=None):
+    """The search of a mismatch sample: every eighth code, then every code near the target.
+
+    The trim picks the same code as from all 128, because the output rises
+    with the code everywhere but at carries, where it steps back far less
+    than FINE_MARGIN codes. Only the trim rows read a mismatch sample.
+    """
+    coarse_seeds = {}
+    coarse = step_codes(corner, "coarse", f"{title}, every eighth code", COARSE_CODES, coarse_seeds)
+    codes = fine_codes(coarse)
+    fine_seeds = {}
+    nearest = max(code for code in COARSE_CODES if code <= codes[0])
+    fine = step_codes(corner, "fine", f"{title}, codes {codes[0]} to {codes[-1]}", codes, fine_seeds,
+                      start=coarse_seeds[nearest])
+    if seeds is not None:
+        seeds.update(coarse_seeds)
+        seeds.update(fine_seeds)
+    merged = dict(coarse)
+    merged.update(fine)
+    note(f"mismatch sample {corner.seed}: {len(merged)} codes stepped, {codes[0]} to {codes[-1]} in full")
+    return sorted(merged.items())
+
+
+def at_code(corner, code, title="fixed code"):
+    """The operating point at one code and 35 C, from the kick, as a seed; no trim search.
+
+    For a leaf's own configuration, whose row holds at any code, so the
+    128 operating points of the search are saved.
+    """
+    control = at_temperature(corner, trim.TRIM_TEMP_C) + harness.kick_lines()
+    control += at_temperature(corner, trim.TRIM_TEMP_C) + harness.TIGHT_OP_LINES
+    control += harness.alter_code_lines(code, corner.vdd)
+    control += ["op", f"echo state {harness.state_echo()}", f"echo seed {code} {harness.seed_echo()}"]
+    fixture = harness.fixture(0, supply_ramp=False, seed=harness.FIRST_SEED, extra=harness.KICK_IC)
+    output = harness.run(corner, "fixed", harness.deck(corner, f"* {title}", fixture, "\n".join(control)))
+    states = harness.records(output, "state")
+    rows = harness.records(output, "seed")
+    if len(states) != 1 or len(rows) != 1 or int(rows[0][0]) != code:
+        raise SimulationError(f"no operating point at code {code}")
+    harness.check_rails(states[0], corner.vdd, f"code {code}")
+    figure("code", code)
+    note(f"fixed code {code}, no trim search: {harness.fallbacks(output)} operating points left Newton "
+         "for a fallback")
+    return {code: harness.seed_from_row(rows[0][1:], corner.vdd, f"seed of code {code}")}
+
+
+def code_and_seeds(corner, code, title):
+    """The trimmed code and its seeds, or the fixed code where one is given."""
+    if code is None:
+        seeds = {}
+        code, _, _ = trimmed(corner, title, seeds=seeds)
+        return code, seeds
+    return code, at_code(corner, code)
+
+
 def trimmed(corner, title="trim search", seeds=None):
     """Searches and picks. An untrimmable part keeps its nearest code, so its rows still print."""
-    pairs = search(corner, title, seeds)
+    pairs = (sample_search if corner.seed else search)(corner, title, seeds)
     try:
         code, volts = trim.pick_code(pairs)
     except trim.UntrimmableError as error:
@@ -434,12 +523,11 @@ def settle_bench(corner, sample_at=1e-6, stop=41e-6):
     figure("settle_us", settle * 1e6)
 
 
-def startup_bench(corner, stop=200e-6):
+def startup_bench(corner, code=None, stop=200e-6):
     # twice the startup row's limit, so a circuit that never starts prints a
     # lower bound that fails the row
     print_corner(corner, corner.temp)
-    seeds = {}
-    code, _, _ = trimmed(corner, "startup trim", seeds=seeds)
+    code, seeds = code_and_seeds(corner, code, "startup trim")
     fixture = harness.fixture(code, seed=seeds[code])
     startup = timed_run(corner, "startup", code, fixture, waveform_lines(stop, 100e-9), 0.0, wake=True)
     figure("startup_us", startup * 1e6)
@@ -465,7 +553,7 @@ def adc_reset_lines(start, stop):
     ])
 
 
-def wake_run(corner, code, seed, temp, start=20e-6, hold=1e-3, after=200e-6, window=200e-6, name=None):
+def wake_run(corner, code, seed, temp, start=20e-6, hold=1e-3, after=200e-6, window=200e-6):
     """PD high from start for hold, then low; returns wake-up time, power-down current and wake-up charge.
 
     The time and charge are None when the run never reaches its DC state.
@@ -474,7 +562,7 @@ def wake_run(corner, code, seed, temp, start=20e-6, hold=1e-3, after=200e-6, win
     """
     fall = start + hold
     stop = fall + after
-    name = name or f"wake_{temp:g}c"
+    name = f"wake_{temp:g}c"
     fixture = harness.fixture(code, supply_ramp=False, seed=seed, power_down=[(start, fall)],
                               extra=adc_reset_lines(start + 0.2 * hold, fall - 0.2 * hold))
     control = walk_lines(corner, temp) + final_lines()
@@ -514,6 +602,28 @@ def wake_run(corner, code, seed, temp, start=20e-6, hold=1e-3, after=200e-6, win
     return seconds, pd_current, coulombs
 
 
+def power_down_run(corner, code, seed, temp, start=20e-6, hold=1e-3, window=200e-6):
+    """Supply current over the last window of hold in power-down, as wake_run() takes it, without the wake-up."""
+    fall = start + hold
+    name = f"power_down_code{code}_{temp:g}c"
+    fixture = harness.fixture(code, supply_ramp=False, seed=seed, power_down=[(start, fall + 10e-6)],
+                              extra=adc_reset_lines(start + 0.2 * hold, fall - 0.2 * hold))
+    control = walk_lines(corner, temp) + at_temperature(corner, temp) + [
+        "option method=gear",
+        f"tran 100n {fall:g}",
+        f"meas tran pd_current avg i(Vsupply) from={fall - window:g} to={fall:g}",
+        "echo transient $&pd_current",
+    ]
+    output = harness.run(corner, name, harness.deck(corner, f"* power-down at code {code}, {temp:g} C", fixture,
+                                                    "\n".join(control)))
+    rows = harness.records(output, "transient")
+    if len(rows) != 1 or len(rows[0]) != 1:
+        raise SimulationError(f"{name}: the power-down current is missing")
+    current = -rows[0][0]
+    note(f"code {code}, {temp:g} C: {current * 1e9:.4f} nA in power-down")
+    return current
+
+
 def worst_wake(results):
     """Latest wake-up, largest power-down current and largest charge over the runs.
 
@@ -550,8 +660,7 @@ def wake_bench(corner):
     # power-down, so the current is also read with every bit on, where it
     # leaks most.
     note(f"code {FULL_CODE} at {PD_HOT_C:g} C, for the power-down current against code")
-    _, full_current, _ = wake_run(corner, FULL_CODE, seeds[FULL_CODE], PD_HOT_C,
-                                  name=f"wake_code{FULL_CODE}_{PD_HOT_C:g}c")
+    full_current = power_down_run(corner, FULL_CODE, seeds[FULL_CODE], PD_HOT_C)
     figure(f"pd_na_code{FULL_CODE}", full_current * 1e9)
     if latest is None:
         note("no wake_us or wake_charge_nc, because a run never reached its DC state")
@@ -588,10 +697,9 @@ def open_top(top_text):
     return top
 
 
-def stability_bench(corner):
+def stability_bench(corner, code=None):
     print_corner(corner, corner.temp)
-    seeds = {}
-    code, _, _ = trimmed(corner, "stability trim", seeds=seeds)
+    code, seeds = code_and_seeds(corner, code, "stability trim")
     copies = open_top(harness.TOP_NETLIST.read_text())
     fixture = harness.fixture(code, seed=seeds[code]).replace(
         "Xdut VDD 0 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 SAMPLE PD OUT VBUF VD1 VD2 newkel",
@@ -631,6 +739,9 @@ def stability_bench(corner):
         margins.append(margin)
     figure("pm_deg", min(margins))
 
+
+# Benches whose rows hold at any code, so a leaf's configuration may skip the search
+FIXED_CODE_BENCHES = ("startup", "stability")
 
 BENCHES = {
     "trim": trim_bench,
@@ -687,13 +798,16 @@ def bench_parser(doc):
     return parser
 
 
-def run_bench(name, bench, blocks="", errors=()):
+def run_bench(name, bench, blocks="", errors=(), code=None):
     """Runs one command bench on signoff's corner; returns the exit status."""
     try:
         corner = harness.corner_from_env()
         if blocks:
             corner = with_blocks(corner, [block for block in blocks.split(",") if block])
-        bench(corner)
+        if code is None:
+            bench(corner)
+        else:
+            bench(corner, code=code)
     except BENCH_ERRORS + tuple(errors) as error:
         print(f"{name} failed: {error}".replace("=", ":"), file=sys.stderr)
         return 1
@@ -703,8 +817,12 @@ def run_bench(name, bench, blocks="", errors=()):
 def main(argv=None):
     parser = bench_parser(__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--code", type=int, choices=range(128), metavar="CODE",
+                        help="run at this code with no trim search (startup and stability)")
     args = parser.parse_args(argv)
-    return run_bench(args.bench, BENCHES[args.bench], args.blocks)
+    if args.code is not None and args.bench not in FIXED_CODE_BENCHES:
+        parser.error(f"--code serves only {', '.join(FIXED_CODE_BENCHES)}")
+    return run_bench(args.bench, BENCHES[args.bench], args.blocks, code=args.code)
 
 
 if __name__ == "__main__":

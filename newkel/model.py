@@ -27,8 +27,13 @@ COMPARE_CODES = [0, 25, 64, 127]
 STACK_CURRENTS = (0.09e-6, 3.8e-6)
 
 UNIT_LINE = ("sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58")
-REFERENCE_NETS = ["pbias", "nbias", "xbias.nref", "xbias.vcas"]
-REFERENCE_SEED = {"pbias": "{vdd-0.52}", "nbias": 0.6, "xbias.nref": 0.39, "xbias.vcas": 0.6}
+# The drawn reference's extraction has a node at every join of its resistor
+# segments, and from four seeded nets Newton failed at three corners. The
+# resistor's ends, sense and kick are seeded too.
+REFERENCE_NETS = ["pbias", "nbias", "xbias.nref", "xbias.vcas", "xbias.rtop", "xbias.rmid", "xbias.sense",
+                  "xbias.kick"]
+REFERENCE_SEED = {"pbias": "{vdd-0.52}", "nbias": 0.6, "xbias.nref": 0.39, "xbias.vcas": 0.6, "xbias.rtop": 0.06,
+                  "xbias.rmid": 0.045, "xbias.sense": 0.24, "xbias.kick": 0.03}
 
 # A running reference gives its probe unit some 10 to 30 nA. The second state
 # that the crossings record found gave 1.2 uA, and a dead one gives nothing.
@@ -58,9 +63,16 @@ def reference_run(corner):
         f"Vprobe probe 0 {{vdd-{fit.VSD_PROBE:g}}}",
         f"Xprobe probe pbias vdd vdd {UNIT_LINE}",
         *harness.seed_lines(REFERENCE_SEED, REFERENCE_NETS),
+        ".ic v(vdd)={vdd}",
     ])
     temps = sorted(set(FIT_TEMPS) | set(DAC_TEMPS))
-    control = []
+    # The first point starts from a kick, a transient from the fixed seed
+    # with the supply up, as the macro's benches do. From the seed alone
+    # Newton and source stepping failed at sf_hot's models, 1.8 V and 0 C, on
+    # the drawn reference, and the transient op behind them held half the
+    # current.
+    control = at(corner, temps[0], fit.VDD_NOM) + [f"tran 100n {harness.KICK_S:g} uic",
+                                                  *harness.carry_lines(transient=True, nets=REFERENCE_NETS)]
     # Each point starts from its neighbour's solution, up the temperatures at
     # 1.8 V, back down at 1.7 V and up again at 1.9 V. From the fixed
     # nodesets Newton failed at sf_hot's models, 1.7 V and 0 C, and the
