@@ -10,12 +10,13 @@ beta-multiplier reference, whose resistor of res_xhigh_po and n+ diffusion in
 series cancels most of the output's bow, and a two-stage Miller buffer drives the chip's
 ADC through a transmission gate. The specification asks that after one
 trim at 35 C the chip reads within 1.5 C from 20 to 50 C, on a 1.7 to 1.9 V
-supply, drawing at most 12 uA; the results below give 0.28 C at worst and
-5.28 uA at typical with the drawn core. A PD pin powers the macro down to
-under 20 nA at the five corners, and it wakes within 34 us. A small
-sequencer, newkel_seq, runs from the chip's 32.768 kHz clock and
-duty-cycles the macro: at one reading a second the pair draws 26 nA on
-average at typical.
+supply, drawing at most 12 uA; the results below give 0.29 C at worst and
+5.28 uA at typical with the core, the reference and the buffer drawn. A PD
+pin powers the macro down to under 21 nA at the five corners, and it wakes
+within 42 us. A small sequencer, newkel_seq, runs from the chip's 32.768
+kHz clock and duty-cycles the macro: at one reading a second the pair draws
+57 nA on average at typical with the routed sequencer's clock tree counted,
+26 nA with the synthesis estimate that the duty bench adds.
 
 ```
             VDD
@@ -40,46 +41,46 @@ K = 8, kick start-up  8 + code units       Miller, x1            gate, kit nand2
 
 ## Results
 
-The figures below are from `signoff run signoff/newkel.toml` in `.ci/run` on
-a clean clone of commit b603f3d (2026-12-25), with the composite reference
-resistor. Both configurations printed SIGNOFF PASS, and every row was met,
-the stretch rows included. The CI run of commit 4fed250, with the single
-res_xhigh_po, gave 0.4531 C of nonlinearity at fs_cold against the stretch
-row's 0.3 C. The source column says what was simulated. "extracted" is the transistor macro with newkel_core from its
-Magic extraction (C only) and the other four blocks from their schematics;
-signoff's own table calls these "met on the schematic" (see
-signoff/pending). "model" is model/newkel.va, fitted at each corner to
-block runs of the same netlists, against the extracted macro. tt is the
-typical corner, or the worst of 40 fixed-seed samples for a mismatch row;
-"elsewhere" is the worst of ss_cold, ff_hot, fs_cold and sf_hot. Rows at a
-fixed temperature name it. Every row is judged with PD low, and the wake
-bench runs at 0 C and 70 C at every corner. The schematic's own figures,
-before the core was drawn, are in this file at commit 31ef9a8.
+The figures below are from `.ci/run` on a clean clone of commit 28ee491
+(2026-12-26), with newkel_core, newkel_bias and newkel_buffer drawn. Every
+configuration printed SIGNOFF PASS and every row was met, the stretch rows
+included. The source column says what was simulated. "extracted" is the
+transistor macro with the three drawn leaves from their Magic extractions
+(capacitance only, the reference's res_xhigh_po lengths scaled by xhigh_tc)
+and newkel_code and newkel_switch from their schematics; signoff's own table
+calls these "met on the schematic" (see signoff/pending). "model" is
+model/newkel.va, fitted at each corner to block runs of the same netlists,
+against the extracted macro. tt is the typical corner, or the worst of 40
+fixed-seed samples for a mismatch row; "elsewhere" is the worst of ss_cold,
+ff_hot, fs_cold and sf_hot. Rows at a fixed temperature name it. Every row
+is judged with PD low, and the wake bench runs at 0 C and 70 C at every
+corner. The figures with the core alone drawn are in this file at commit
+c577f0a, and the schematic's own at commit 31ef9a8.
 
 | Row | Limit | tt | Elsewhere | Source | Met |
 |---|---|---|---|---|---|
-| function_tt | at most 1.5 C | 0.01815 | tt only | extracted | yes |
-| function | at most 1.5 C | 0.01815 | 0.2801 (fs_cold) | extracted | yes |
-| slope | at least 2.5 mV/C | 3.877 | 3.528 (sf_hot) | extracted | yes |
-| nonlinearity | at most 0.6 C | 0.06718 | 0.1206 (fs_cold) | extracted | yes |
-| trim_error | at most 1.5 C | 0.01242 | 0.2663 (fs_cold) | extracted | yes |
-| trim_error_mismatch | at most 1.5 C | 0.02939 (sample 28) | tt only | extracted | yes |
-| supply_shift | at most 3 mV | 0.04518 (37 C) | 0.05792 (ff_hot, 37 C) | extracted | yes |
-| settling | at most 20 us | 0.6224 | 1.197 (ss_cold) | extracted | yes |
-| startup | at most 100 us | 39.28 (0 C) | 41.45 (ss_cold, 0 C) | extracted | yes |
+| function_tt | at most 1.5 C | 0.01977 | tt only | extracted | yes |
+| function | at most 1.5 C | 0.01977 | 0.2905 (fs_cold) | extracted | yes |
+| slope | at least 2.5 mV/C | 3.877 | 3.529 (sf_hot) | extracted | yes |
+| nonlinearity | at most 0.6 C | 0.06714 | 0.1373 (fs_cold) | extracted | yes |
+| trim_error | at most 1.5 C | 0.01456 | 0.2773 (fs_cold) | extracted | yes |
+| trim_error_mismatch | at most 1.5 C | 0.04012 (sample 25) | tt only | extracted | yes |
+| supply_shift | at most 3 mV | 0.04220 (37 C) | 0.05547 (ff_hot and fs_cold, 37 C) | extracted | yes |
+| settling | at most 20 us | 0.5467 | 1.251 (ss_cold) | extracted | yes |
+| startup | at most 100 us | 46.11 (0 C) | 48.46 (ss_cold, 0 C) | extracted | yes |
 | supply_current | at most 12 uA | 5.279 | tt only | extracted | yes |
-| trim_residual | at most 20 mV | 0.5617 | 2.038 (ss_cold) | extracted | yes |
-| trim_residual_mismatch | at most 20 mV | 1.672 (sample 10) | tt only | extracted | yes |
+| trim_residual | at most 20 mV | 0.4170 | 2.199 (ss_cold) | extracted | yes |
+| trim_residual_mismatch | at most 20 mV | 2.014 (sample 11) | tt only | extracted | yes |
 | mirror_headroom | at least 0 mV | 628.2 | 468.6 (sf_hot) | extracted | yes |
 | weak_inversion | at least 0.91 | 0.9344 (70 C) | 0.9314 (fs_cold, 70 C) | extracted | yes |
-| phase_margin | at least 55 deg | 78.39 | 72.19 (ff_hot) | extracted | yes |
-| model_agreement | at most 1 mV | 0.09978 | 0.1080 (ss_cold) | model against extracted | yes |
-| single_state (project row) | at most 1.01 | 1.00006 | 1.00006 (ff_hot) | extracted | yes |
-| wake_up (project row) | at most 100 us | 33.75 (70 C) | 33.82 (ff_hot, 70 C) | extracted | yes |
-| pd_current (project row) | at most 100 nA | 0.9218 (70 C) | 19.62 (fs_cold, 70 C) | extracted | yes |
-| trim_error_narrow | at most 0.5 C | 0.004764 | 0.1223 (fs_cold) | extracted | yes (stretch) |
-| trim_error_narrow_mismatch | at most 0.5 C | 0.01086 (sample 1) | tt only | extracted | yes (stretch) |
-| nonlinearity_stretch | at most 0.3 C | 0.06718 | 0.1206 (fs_cold) | extracted | yes (stretch) |
+| phase_margin | at least 55 deg | 77.76 | 71.54 (fs_cold) | extracted | yes |
+| model_agreement | at most 1 mV | 0.09893 | 0.1078 (ss_cold) | model against extracted | yes |
+| single_state (project row) | at most 1.01 | 1.0000 | 1.0000 | extracted | yes |
+| wake_up (project row) | at most 100 us | 41.57 (70 C) | 41.68 (ff_hot) | extracted | yes |
+| pd_current (project row) | at most 100 nA | 0.9904 (70 C) | 20.96 (fs_cold, 70 C) | extracted | yes |
+| trim_error_narrow | at most 0.5 C | 0.005735 | 0.1265 (fs_cold) | extracted | yes (stretch) |
+| trim_error_narrow_mismatch | at most 0.5 C | 0.01772 (sample 25) | tt only | extracted | yes (stretch) |
+| nonlinearity_stretch | at most 0.3 C | 0.06714 | 0.1373 (fs_cold) | extracted | yes (stretch) |
 | logic_setup_slow | at least 0 ns | 68.72 | one run | routed newkel_seq, slow Liberty | yes |
 | logic_setup_fast | at least 0 ns | 76.43 | one run | routed newkel_seq, fast Liberty | yes |
 | logic_hold_slow | at least 0 ns | 0.5754 | one run | routed newkel_seq, slow Liberty | yes |
@@ -87,21 +88,42 @@ before the core was drawn, are in this file at commit 31ef9a8.
 | logic_route | at most 0 | 0 | one run | routed newkel_seq | yes |
 | logic_bench | at most 0 | 0 of 24 checks failed | tt only | newkel_seq in Icarus, model at typical | yes |
 | logic_reset | at most 0 | 0 | tt only | newkel_seq in Icarus | yes |
-| duty_sample (project row) | at most 1 mV | 0.06872 | 0.2000 (ff_hot) | extracted, newkel_seq in Icarus | yes |
-| average_current (project row) | at most 100 nA | 26.09 | tt only (324 at ff_hot) | extracted, newkel_seq estimated | yes |
+| duty_sample (project row) | at most 1 mV | 0.07090 | 0.2065 (ff_hot) | extracted, newkel_seq in Icarus | yes |
+| average_current (project row) | at most 100 nA | 26.14 | tt only (326 at ff_hot) | extracted, newkel_seq estimated | yes |
+
+Each drawn leaf has its own configuration of kind analog, with its DRC,
+LVS and extraction and its locked row on the whole macro with that leaf
+extracted and the other four from their schematics. All three printed
+SIGNOFF PASS in the same CI run.
+
+| Configuration | Leaf area | Row | Worst | Project row resistor_match | Faults caught |
+|---|---|---|---|---|---|
+| signoff/newkel_core.toml | 13,144 um2 | slope at the trimmed code, at least 2.5 mV/C | 3.527 (sf_hot) | no resistor | centre_unit_on_bit1 (lvs) |
+| signoff/newkel_bias.toml | 6,653 um2 | startup at 0 C, code 25, at most 100 us | 46.66 (ss_cold) | 0.000 % at every corner but ss_cold, 0.0003 % there | no_startup_device (startup, 200 us), bridged_reference_segment (lvs) |
+| signoff/newkel_buffer.toml | 4,146 um2 | phase_margin at code 25, at least 55 deg | 70.98 (fs_cold) | 0.000 % at every corner | miller_tenth (phase_margin) |
+
+resistor_match compares each resistor kind of the drawn leaf, as
+simulated, with the schematic's at 35 C. Both the drawn and the schematic
+resistors are the kit's fixed-width devices at the same total length, so
+the two agree to the printed digit: at tt 97.792 kohm of res_xhigh_po and
+293.443 kohm of n+ in the reference, and 90.890 kohm of res_high_po in the
+buffer. A bridged n+ segment never reaches this row, because signoff's LVS
+compares the merged length of the segments ("W=0.5 L=1187.5 in the
+layout" against L=1250).
 
 The trim and reading rows convert through newkel/slopes.csv, which
 `make slopes` wrote from the typical model fitted to the composite
-reference. The drawn core's own configuration, `signoff
-run signoff/newkel_core.toml` in the same CI run, printed SIGNOFF PASS: zero
-DRC errors, an LVS match in netgen, a least slope of 3.528 mV/C (sf_hot)
-and its layout fault caught. The core is 13,144 um2, and its ports did not
-change with PD. The planted faults of signoff/newkel.toml were all caught:
-no_startup_device (startup, 200 us), miller_tenth (phase_margin, down to
--2.1 deg), code_bits_swapped (model_agreement, 3.91 to 4.06 mV over the
-corners), kick_chain_on_vss (pd_current, 93.9 to 193.0 nA, three
-corners over the limit) and strobe_then_power_down, the sequencer's logic
-fault (logic_bench, 9 of 24 checks failed).
+reference; the drawn leaves did not move it. Every planted fault was
+caught in the same CI run. In signoff/newkel.toml: code_bits_swapped
+(model_agreement, 3.91 to 4.06 mV over the corners), kick_chain_on_vss
+(pd_current, 93.9 to 195.1 nA, three corners over the limit) and strobe_then_power_down, the sequencer's
+logic fault (logic_bench, 9 of 24 checks failed). In the leaves' own
+configurations: no_startup_device (startup, 200 us at every corner),
+miller_tenth (phase_margin, down to -3.1 deg at ff_hot), and the layout
+faults centre_unit_on_bit1 and bridged_reference_segment (lvs). The three
+faults in the reference and the buffer make the same slip in the schematic
+and in the layout script, so LVS still matches and the extraction carries
+the slip.
 
 The sequencer's rows come from three command benches that run once. The
 sequencer bench runs the reset test in Icarus (4,996 output samples over 12
@@ -113,22 +135,27 @@ and times the routed block at the slow and the fast Liberty corner with a
 5 % derate. The least hold slack, 0.157 ns at the fast corner, lies between
 the reset synchroniser's two flops. The duty bench duty-cycles the
 transistor macro with newkel_seq at every corner. At typical the macro's
-own share of the average at one reading a second is 1.7 nA, and
-newkel_seq's estimated clock and leakage 24.4 nA. The hot corners' averages
-(44.7 nA at sf_hot and 324 nA at ff_hot) are set by the logic's leakage,
-and no row judges them.
+own share of the average at one reading a second is 1.8 nA, and
+newkel_seq's synthesis estimate 24.4 nA, which leaves out the clock tree.
+The flow bench also runs report_power on the routed block with its SPEF
+(tt, 25 C, 32.768 kHz, inputs still): 100.2 nW, 56.0 nW of it in the clock
+tree, or 55.7 nA at 1.8 V. With the routed figure in place of the estimate,
+the average at typical is 57.4 nA, still within the project row's 100 nA,
+until the sequencer is clock-gated. The hot corners' averages (44.7 nA at
+sf_hot and 326 nA at ff_hot, synthesis estimate) are set by the logic's
+leakage, and no row judges them.
 
 The model bench prints the fit's largest residual of each block at each
 corner. Over the five corners the stack's worst is 0.163 mV (sf_hot), the
-buffer's 0.075 mV (sf_hot), the reference current's 0.007 % (sf_hot) and the
-DAC current's 0.007 % (ss_cold). The reference run reads the n+ share of
+buffer's 0.090 mV (sf_hot), the reference current's 0.006 % (sf_hot) and the
+DAC current's 0.008 % (ss_cold). The reference run reads the n+ share of
 the reference resistor, 0.726 (ss_cold) to 0.777 (ff_hot) at 35 C, and the
 shares carried to 35 C from every temperature and supply agree within
-1e-4. It also prints the slope of OUT against the
-supply at code 127 and 35 C, for the macro and the model: 246 to 787 uV/V
-for the macro, with the model within 29 uV/V of it at every corner. The
-compiled model's wake-up after PD falls is within 0.02 us of the blocks'
-own at every corner. doc/design.rst gives the model's equations and fit.
+1e-4. It also prints the slope of OUT against the supply at code 127 and
+35 C, for the macro and the model: 236 to 786 uV/V for the macro, with the
+model within 28 uV/V of it at every corner. The compiled model's wake-up
+after PD falls is within 0.02 us of the blocks' own at every corner.
+doc/design.rst gives the model's equations and fit.
 
 doc/datasheet.rst gives the pins, conditions, the trim procedure, the slope
 per code, errors before and after trim, start-up, power-down and wake-up,
@@ -192,11 +219,15 @@ the leaves' sizes and ports from their GDS. `make share` reruns the
 linearity deck at six n+ shares of the reference resistor at every corner,
 on the schematic, and rewrites records/composite_share.md.
 .ci/run installs what CI uses, runs `make test` and prints signoff/pending.
-The whole CI run of commit b603f3d took 22 min 31 s on 8 cores, with the
-sequencer, flow and duty benches and the logic fault (its CPU time was not
-measured). `make bench BENCH=wake` runs the power-down bench alone at one
-corner, in about 1 min 45 s, and `make bench BENCH=duty` the duty bench in
-about 80 s. `make flow` runs the sequencer from its RTL to the routed GDS
+The whole CI run of commit 28ee491 took 29 min 18 s on 8 cores and 180
+CPU minutes (10,802 s of user and system time from /usr/bin/time), with the
+four configurations side by side. The 40 mismatch samples of the trim
+bench step every eighth code and then every code near the target, and
+sweep 20 to 50 C only, the range of the rows they feed; in that run a
+sample took 32 s on average, against 123 to 212 s for a corner's trim run. The leaves' own
+configurations run their rows at code 25 with no trim search. `make bench
+BENCH=wake` runs the power-down bench alone at one corner, in about 3 min,
+and `make bench BENCH=duty` the duty bench in about 2 min 30 s. `make flow` runs the sequencer from its RTL to the routed GDS
 under build/flow in about 75 s, `make flow_png` redraws doc/newkel_seq.png,
 and `make duty_plot` reruns the duty bench at every corner and redraws
 doc/plots/average_current.png.
