@@ -16,23 +16,26 @@ capacitor, through a transmission gate.
 The part is trimmed once, at 35 C, by choosing the code whose output is
 nearest 0.905 V. Later readings are converted through that measured point
 with the slope of the chosen code from the typical model. The macro then
-reads within 0.28 C of the true temperature from 20 to 50 C at every corner,
+reads within 0.29 C of the true temperature from 20 to 50 C at every corner,
 against the specification's 1.5 C, and draws 5.3 uA at typical (extracted,
-CI run, both defined below). A PD pin powers it down to under 20 nA, and it
-wakes within 34 us (same source and run). Duty-cycled by its sequencer,
-newkel_seq, at one reading a second, the pair draws 26 nA on average at
-typical, most of it the sequencer's clock.
+CI run, both defined below). A PD pin powers it down to under 21 nA, and it
+wakes within 42 us (same source and run). Duty-cycled by its sequencer,
+newkel_seq, at one reading a second, the pair draws 57 nA on average at
+typical with the routed sequencer's clock tree, most of it the sequencer's
+clock.
 
 Sources of the figures
 ----------------------
 
 Every figure names its source:
 
-* **extracted**: transistors, with newkel_core from its Magic extraction
-  (capacitance only) and the other four blocks from their schematics. Unless
-  a figure says otherwise, it comes from ``signoff run signoff/newkel.toml``
-  in ``.ci/run`` on a clean clone of commit b603f3d (2026-12-25), called
-  *CI run* below.
+* **extracted**: transistors, with newkel_core, newkel_bias and
+  newkel_buffer from their Magic extractions (capacitance only, the
+  reference's res_xhigh_po lengths scaled by xhigh_tc) and newkel_code and
+  newkel_switch from their schematics. Unless a figure says otherwise, it
+  comes from ``signoff run signoff/newkel.toml`` in ``.ci/run`` on a clean
+  clone of commit 28ee491 (2026-12-26), called *CI run* below. Figures from
+  earlier CI runs, with the core alone drawn, name their commit.
 * **model**: model/newkel.va fitted to block runs at the corner (see the
   design notes). Long records come from ``make records`` at commit 28d61e1
   (records/model_records.md).
@@ -80,26 +83,26 @@ but the model's is extracted, CI run.
 ================================= ================== ========== ========== ============= =========
 Parameter                         Limit              Typical    Worst      Corner        Source
 ================================= ================== ========== ========== ============= =========
-Reading error at 20, 35 and 50 C, at most 1.5 C      0.018 C    0.280 C    fs_cold       extracted
+Reading error at 20, 35 and 50 C, at most 1.5 C      0.020 C    0.291 C    fs_cold       extracted
 read at 1.7 and 1.9 V
-Error after trim, 20 to 50 C      at most 1.5 C      0.012 C    0.266 C    fs_cold       extracted
-Same, 40 mismatch samples         at most 1.5 C                 0.029 C    tt, sample 28 extracted
-Least slope, 0 to 70 C            at least 2.5 mV/C  3.877 mV/C 3.528 mV/C sf_hot        extracted
-Nonlinearity at code 64           at most 0.6 C      0.067 C    0.121 C    fs_cold       extracted
-Supply shift, 1.7 to 1.9 V, 37 C  at most 3 mV       0.045 mV   0.058 mV   ff_hot        extracted
-Settling onto an empty 5 pF       at most 20 us      0.622 us   1.197 us   ss_cold       extracted
-Start-up after a 10 us ramp, 0 C  at most 100 us     39.3 us    41.5 us    ss_cold       extracted
-Supply current                    at most 12 uA (tt) 5.279 uA   6.653 uA   ff_hot        extracted
-Trim residual at 35 C             at most 20 mV      0.56 mV    2.04 mV    ss_cold       extracted
-Same, 40 mismatch samples         at most 20 mV                 1.67 mV    tt, sample 10 extracted
+Error after trim, 20 to 50 C      at most 1.5 C      0.015 C    0.277 C    fs_cold       extracted
+Same, 40 mismatch samples         at most 1.5 C                 0.040 C    tt, sample 25 extracted
+Least slope, 0 to 70 C            at least 2.5 mV/C  3.877 mV/C 3.529 mV/C sf_hot        extracted
+Nonlinearity at code 64           at most 0.6 C      0.067 C    0.137 C    fs_cold       extracted
+Supply shift, 1.7 to 1.9 V, 37 C  at most 3 mV       0.042 mV   0.055 mV   ff_hot        extracted
+Settling onto an empty 5 pF       at most 20 us      0.547 us   1.251 us   ss_cold       extracted
+Start-up after a 10 us ramp, 0 C  at most 100 us     46.1 us    48.5 us    ss_cold       extracted
+Supply current                    at most 12 uA (tt) 5.279 uA   6.656 uA   ff_hot        extracted
+Trim residual at 35 C             at most 20 mV      0.42 mV    2.20 mV    ss_cold       extracted
+Same, 40 mismatch samples         at most 20 mV                 2.01 mV    tt, sample 11 extracted
 Mirror headroom                   at least 0 mV      628 mV     469 mV     sf_hot        extracted
 Weak inversion at code 127, 70 C  at least 0.91      0.9344     0.9314     fs_cold       extracted
-Buffer phase margin               at least 55 deg    78.4 deg   72.2 deg   ff_hot        extracted
-Model against transistors,        at most 1 mV       0.100 mV   0.108 mV   ss_cold       model
+Buffer phase margin               at least 55 deg    77.8 deg   71.5 deg   fs_cold       extracted
+Model against transistors,        at most 1 mV       0.099 mV   0.108 mV   ss_cold       model
 0 to 70 C
-Wake-up from 1 ms of power-down,  at most 100 us     33.7 us    33.8 us    ff_hot        extracted
+Wake-up from 1 ms of power-down,  at most 100 us     41.6 us    41.7 us    ff_hot        extracted
 0 and 70 C (project row)
-Supply current in power-down,     at most 100 nA     0.92 nA    19.6 nA    fs_cold       extracted
+Supply current in power-down,     at most 100 nA     0.99 nA    21.0 nA    fs_cold       extracted
 0 and 70 C (project row)
 ================================= ================== ========== ========== ============= =========
 
@@ -156,7 +159,7 @@ Errors before and after trim
 
 Before trim, a part at code 25 read through the typical point (0.905 V at
 35 C) is off by the process spread of the stack and the reference. At 35 C
-that is +0.14 C at tt, -17.4 C at ss_cold, +17.5 C at ff_hot, -30.6 C at
+that is +0.11 C at tt, -17.4 C at ss_cold, +17.4 C at ff_hot, -30.7 C at
 fs_cold and +30.5 C at sf_hot (extracted, OUT at code 25 in the trim search
 of the CI run). The trim removes this
 spread. What it leaves is the curvature of the output and the difference
@@ -165,8 +168,8 @@ between the corner's slope and the typical one.
 ========================== ======= ================= ==================
 After trim, 20 to 50 C     Worst   Where             Source
 ========================== ======= ================= ==================
-At the trimmed code        0.266 C fs_cold           extracted
-40 mismatch samples at tt  0.029 C tt, sample 28     extracted
+At the trimmed code        0.277 C fs_cold           extracted
+40 mismatch samples at tt  0.040 C tt, sample 25     extracted
 Any code the trim can pick 0.334 C fs_cold, code 127 model, records run
 Read at another supply     0.381 C fs_cold, code 127 model, records run
 Supply's share alone       0.052 C fs_cold, code 127 model, records run
@@ -195,11 +198,11 @@ CI run, 0 C).
 ========= ==== ================ ================ ==========
 Corner    Code Peak supply      Wake-up charge   Peak of OUT
 ========= ==== ================ ================ ==========
-tt        25   54.1 uA          0.396 nC         1.274 V
-ss_cold   11   59.7 uA          0.385 nC         1.598 V
-ff_hot    50   63.5 uA          0.457 nC         1.296 V
-fs_cold   4    27.8 uA          0.304 nC         1.334 V
-sf_hot    80   79.5 uA          0.488 nC         1.669 V
+tt        25   56.6 uA          0.445 nC         1.281 V
+ss_cold   11   59.5 uA          0.448 nC         1.661 V
+ff_hot    50   61.2 uA          0.513 nC         1.304 V
+fs_cold   4    35.8 uA          0.387 nC         1.401 V
+sf_hot    80   82.5 uA          0.543 nC         1.668 V
 ========= ==== ================ ================ ==========
 
 The wake-up charge runs from the start of the ramp until OUT stays within
@@ -224,26 +227,30 @@ capacitor while it is down, and times OUT from the falling edge of PD to
 within 1 mV of its DC value, with SAMPLE held high. The wake-up charge is
 drawn from VDD over that time. Power-down current is averaged over the last
 200 us before PD falls, from the transient (extracted, wake bench, CI
-run).
+run). The closed bit switches let the DAC's units leak into the stack while
+the macro is down, so the current grows with the code: the last column
+powers the part down at code 127 and 70 C, where it leaks most.
 
-======= ==== ======== ========= ======== ========= ========== ==========
-Corner  Code Wake-up  Wake-up   Charge   Charge    PD current PD current
-             0 C (us) 70 C (us) 0 C (nC) 70 C (nC) 0 C (nA)   70 C (nA)
-======= ==== ======== ========= ======== ========= ========== ==========
-tt      25   33.2     33.7      0.512    0.525     0.18       0.92
-ss_cold 11   32.8     32.9      0.376    0.391     0.15       0.26
-ff_hot  50   33.2     33.8      0.682    0.671     0.30       10.9
-fs_cold 4    31.1     29.2      0.370    0.349     0.36       19.6
-sf_hot  80   31.2     31.9      0.531    0.570     0.22       0.48
-======= ==== ======== ========= ======== ========= ========== ==========
+======= ==== ======== ========= ======== ========= ========== ========== ==========
+Corner  Code Wake-up  Wake-up   Charge   Charge    PD current PD current PD current
+             0 C (us) 70 C (us) 0 C (nC) 70 C (nC) 0 C (nA)   70 C (nA)  code 127,
+                                                                         70 C (nA)
+======= ==== ======== ========= ======== ========= ========== ========== ==========
+tt      25   40.3     41.6      0.587    0.602     0.20       0.99       2.52
+ss_cold 11   40.0     41.0      0.441    0.470     0.16       0.29       0.55
+ff_hot  50   40.6     41.7      0.787    0.757     0.32       12.9       18.3
+fs_cold 4    39.2     38.9      0.444    0.426     0.39       21.0       51.7
+sf_hot  80   38.1     39.6      0.592    0.662     0.23       0.50       0.51
+======= ==== ======== ========= ======== ========= ========== ========== ==========
 
 In power-down VBUF floats up through the second stage's leakage, and the
 open switch then leaks into the ADC's capacitor. After the bench empties the
-capacitor, OUT rose to 455 mV in the last 200 us at fs_cold's models and 70
-C, an average of 11 nA of the 19.6 nA drawn then (wake bench, the run
-above). The ADC must not sample
+capacitor, OUT rose to 516 mV by the time PD fell at fs_cold's models and
+70 C (wake bench, CI run). In the CI run of commit b603f3d the same rise
+was 455 mV in the last 200 us, an average of 11 nA of the 19.6 nA drawn
+then. The ADC must not sample
 while PD is high, and should sample no earlier than the wake-up time after
-PD falls. A duty-cycled reading costs about the wake-up charge, 0.7 nC at
+PD falls. A duty-cycled reading costs about the wake-up charge, 0.8 nC at
 most, plus the idle current for as long as the macro is kept awake after
 that.
 
@@ -313,7 +320,7 @@ PD rises                        7     213.6 us
 Shortest periodic interval      8     244.1 us
 =============================== ===== ========
 
-The wake-up of at most 34 us (Power-down) leaves more than 80 us of margin
+The wake-up of at most 42 us (Power-down) leaves more than 80 us of margin
 before SAMPLE rises, and the one tick of SAMPLE is twenty times the
 settling time. The ADC converts a whole tick after the switch opens, and
 the buffer stays up a tick after the conversion.
@@ -328,26 +335,36 @@ is the mean over the two ticks before the next reading and still falling
 there. The sequencer's current is an estimate from OpenSTA's report_power on
 its synthesised netlist with the kit's Liberty, interpolated to the corner's
 temperature, without the clock tree's buffers. The average is at one
-reading a second (extracted, duty bench, CI run, and the same figures in
-the runs of ``make duty_plot`` named in doc/plots/average_current_runs.txt).
+reading a second (extracted, duty bench, CI run). The plot below is from the
+runs of ``make duty_plot`` named in doc/plots/average_current_runs.txt, with
+the core alone drawn, whose averages lie within 3 % of these.
 
 ======= ==== ============ ========== ========== ========== ==========
 Corner  Code Sample error Charge per PD current newkel_seq Average at
              (mV)         reading    (nA)       (nA,       1/s (nA)
                           (nC)                  estimate)
 ======= ==== ============ ========== ========== ========== ==========
-tt      25   -0.069       1.504      0.23       24.4       26.1
-ss_cold 11   -0.034       1.205      2.11       21.2       24.5
-ff_hot  50   -0.200       1.902      11.1       311        324
-fs_cold 4    +0.072       1.354      2.40       25.2       28.9
-sf_hot  80   -0.173       1.719      0.49       42.5       44.7
+tt      25   -0.071       1.541      0.24       24.4       26.1
+ss_cold 11   -0.023       1.227      2.74       21.2       25.1
+ff_hot  50   -0.207       1.945      13.2       311        326
+fs_cold 4    +0.080       1.378      3.05       25.2       29.6
+sf_hot  80   -0.177       1.756      0.51       42.5       44.7
 ======= ==== ============ ========== ========== ========== ==========
 
 The average_current row asks for 100 nA at typical, and newkel_seq's own
 clock takes most of it there. At the hot corners the logic's leakage sets
-the average, 311 nA for newkel_seq at ff_hot and 70 C against 11.1 nA for
-the macro. The macro's own share at one reading a second is at most 13 nA at
-every corner.
+the average, 311 nA for newkel_seq at ff_hot and 70 C against 15.1 nA for
+the macro. The macro's own share at one reading a second is at most 15.1 nA
+at every corner.
+
+The sequencer's estimate from synthesis leaves out its clock tree. The flow
+bench runs report_power on the routed block with its SPEF at tt, 25 C,
+32.768 kHz, with the inputs still: 100.2 nW in all, of which 56.0 nW is the
+clock tree and net, 42.6 nW the flops and 1.6 nW the rest, so 55.7 nA at
+1.8 V against the estimate's 24.4 nA (flow bench, CI run). With that figure
+the average at typical is 57.4 nA at one reading a second, 1.8 nA of it the
+macro's. The estimate stays in the duty bench's row until the sequencer is
+clock-gated.
 
 .. image:: plots/average_current.png
    :width: 480
@@ -396,17 +413,34 @@ chip's supply for the macro should be filtered or quiet while SAMPLE is high.
 Layout
 ------
 
-newkel_core, the trim mirror array and the stack, is drawn in 13,144 um2
-(layout/newkel_core.py). The 135 active mirror units form a common-centroid
-array inside a ring of dummies, and the stack's three devices are
-interleaved ABCCBA with end dummies. The core's own configuration, ``signoff
-run signoff/newkel_core.toml`` in the CI run, gave zero DRC errors in the
-kit's KLayout deck and in Magic, an LVS match in netgen, and a least slope of
-3.528 mV/C (sf_hot) on the extracted core. The other four blocks are not
-drawn, and are simulated from their schematics with estimated wire loads.
+Three leaves are drawn, each checked by its own configuration in the CI
+run: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match in
+netgen, and its locked row on the whole macro with that leaf extracted.
+
+============== ========== ============================================= ======================
+Leaf           Area       What is matched                               Row, worst
+============== ========== ============================================= ======================
+newkel_core    13,144 um2 trim array common-centroid in a dummy ring,   slope 3.527 mV/C
+                          stack ABCCBA with end dummies                 (sf_hot)
+newkel_bias    6,653 um2  beta-multiplier and pbias arrays              startup 46.7 us
+                          common-centroid with dummies, the composite   (ss_cold)
+                          resistor in segments with dummies
+newkel_buffer  4,146 um2  pairs ABBA with dummies, the MIM, the nulling phase margin 71.0 deg
+                          resistor in segments with dummies             (fs_cold)
+============== ========== ============================================= ======================
+
+newkel_code and newkel_switch are not drawn yet, and are simulated from
+their schematics with estimated wire loads. The design notes give each
+drawn leaf's size and the side and metal of every port.
 
 .. image:: newkel_core.png
-   :width: 320
+   :width: 240
+
+.. image:: newkel_bias.png
+   :width: 240
+
+.. image:: newkel_buffer.png
+   :width: 360
 
 The plots are made by ``make plots`` from the runs named in
 doc/plots/runs.txt (trim and startup benches at every corner, extracted core,

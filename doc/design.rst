@@ -162,15 +162,15 @@ about 60 mV of zero bias.
 The reference_resistor bench prints the composite alone at tt (``signoff
 sim``, reference_resistor, tt, commit a65556d):
 
-============================== =========== =========================
-Quantity                       Value       Note
-============================== =========== =========================
+============================== =========================== =========================
+Quantity                       Value                       Note
+============================== =========================== =========================
 Resistance at 0, 35 and 70 C   385.75, 391.23, 397.66 kohm
-Mean coefficient, 0 to 70 C    +0.435e-3/C over its 35 C value
+Mean coefficient, 0 to 70 C    +0.435e-3/C                 over its 35 C value
 n+ share at 35 C               0.750
-n+ junction leakage at 70 C    112 pA      0.06 % of 190 nA
+n+ junction leakage at 70 C    112 pA                      0.06 % of 190 nA
 Noise in .noise at 35 C, 10 Hz 0.75 of 4kTR
-============================== =========== =========================
+============================== =========================== =========================
 
 * ngspice drops res_xhigh_po's coefficient, so its length is still scaled by
   xhigh_tc (DR7). The n+ part needs no stand-in.
@@ -445,9 +445,10 @@ The reference's 18 beta-multiplier units (nfet_01v8_lvt w=4 l=2) are two
 rows of 11 with a dummy at each end. XMN1's two units take the centre
 column, one in each row, so XMN1 and XMN2 share one centroid exactly. The 34
 pbias units are a 3 by 12 array of the DAC's unit inside a ring of dummies,
-dealt about the centre as the core's array is: branch b is exact, branch a
-and the nbias branch sit 111 nm and 67 nm off the centre, and the diode and
-the cascode-bias unit 3 um either side of it. The three cascodes each have
+dealt about the centre as the core's array is: branch b's centroid is
+exact, branch a's and the nbias branch's sit 111 nm and 67 nm off the
+centre, and the diode and the cascode-bias unit 3 um either side of it (from
+the script's dealing of the units). The three cascodes each have
 their own n-well, tied to their sources.
 
 The reference resistor sits at the foot of the cell inside a vss tap ring.
@@ -462,8 +463,9 @@ The tail's three units and the twelve sink units share one row of nfet_01v8
 w=2 l=4. XM6 is six fingers of w=5 l=1.5 beside the load. The Miller
 capacitor is one 31 by 31 um MIM, and the nulling resistor three segments
 of res_high_po 0.35 by 29.36 um with a dummy segment at each end. Three
-segments with their heads give 90.9 kohm at 35 C, which is the
-value of the schematic's former single res_high_po of l=90.
+segments with their heads give 90.9 kohm at 35 C at tt (resistor bench, CI
+run of commit 28ee491), the value of the schematic's former single
+res_high_po of l=90.
 
 Magic extracts a fixed-width poly resistor under its fixed-width name
 (sky130_fd_pr__res_xhigh_po_0p35 and sky130_fd_pr__res_high_po_0p35, with no
@@ -481,7 +483,11 @@ The resistor bench (newkel/resistors.py) takes each resistor kind of the
 simulated leaf and of its schematic, finds the two ends of each kind's chain,
 and drives 100 nA through each chain alone at 35 C. It prints the simulated
 value over the schematic's for each kind, and the project row resistor_match
-holds the largest departure within 1 %.
+holds the largest departure within 1 %. In the CI run of commit 28ee491 it
+read 0.000 % for every kind at every corner but one (0.0003 % for the n+
+part at ss_cold), because the drawn segments add up to the schematic's
+lengths exactly. A bridged segment is caught earlier, by LVS, which
+compares the merged length of a chain of segments.
 
 The table below gives each drawn leaf's box and every port label of its top
 cell, with the nearest edge of the box and the centre from the box's lower

@@ -503,7 +503,7 @@ configurations and the sign-off tool's help, by reading only.
        and layout/newkel_buffer.py, each built with ``make layout
        extracted``. code_bits_swapped stays on the schematic, because
        newkel_code is not drawn.
-     - the faults of signoff/newkel.toml (CIRUN)
+     - the faults of signoff/newkel.toml (CI run of commit 28ee491)
    * - DR23
      - The stability bench broke the loop at the one nfet whose gate was the
        output, which fails on a pair drawn in two fingers.
@@ -528,7 +528,7 @@ configurations and the sign-off tool's help, by reading only.
      - The configurations run side by side, each in its own folder. A
        mismatch sample of the trim bench sweeps 20 to 50 C only, the range
        of the rows it feeds, which halves its sweep.
-     - CI time in the README (CIRUN)
+     - CI time in the README (CI run of commit 28ee491)
    * - DR26
      - Nothing judges a drawn resistor, because LVS does not compare
        resistor bodies and the trim absorbs a wrong value.
@@ -593,7 +593,7 @@ Review of the landed duty cycle and composite reference
        puts the project's packages into build/venv. make puts that
        environment first on PATH, so the benches that signoff starts as
        python3 run it too.
-     - the CI run (CIRUN)
+     - the CI run (CI run of commit 28ee491)
    * - R-DC2
      - The sequencer's share of the average leaves out its clock tree.
      - minor
