@@ -502,8 +502,12 @@ configurations and the sign-off tool's help, by reading only.
        and layout/newkel_bias.py alike, miller_tenth spice/newkel_buffer.spice
        and layout/newkel_buffer.py, each built with ``make layout
        extracted``. code_bits_swapped stays on the schematic, because
-       newkel_code is not drawn.
-     - the faults of signoff/newkel.toml (CI run of commit 28ee491)
+       newkel_code is not drawn. In the CI run of commit 28ee491 each was
+       caught: startup 200 us, phase margin down to -3.1 deg, pd_current
+       93.9 to 195.1 nA, model_agreement 3.91 to 4.06 mV.
+     - kick_chain_on_vss and code_bits_swapped in signoff/newkel.toml,
+       no_startup_device in newkel_bias.toml, miller_tenth in
+       newkel_buffer.toml
    * - DR23
      - The stability bench broke the loop at the one nfet whose gate was the
        output, which fails on a pair drawn in two fingers.
@@ -526,8 +530,12 @@ configurations and the sign-off tool's help, by reading only.
      - With every leaf drawn, CI would take 35 to 40 minutes.
      - minor
      - The configurations run side by side, each in its own folder. A
-       mismatch sample of the trim bench sweeps 20 to 50 C only, the range
-       of the rows it feeds, which halves its sweep.
+       mismatch sample of the trim bench steps every eighth code and then
+       every code near the target, and sweeps 20 to 50 C only, the range of
+       the rows it feeds: 32 s a sample against about 100 s. The leaves'
+       own configurations run their rows at code 25 with no trim search,
+       and carry their own leaf's faults. The CI run of commit 28ee491 took
+       29 min 18 s on 8 cores and 180 CPU minutes.
      - CI time in the README (CI run of commit 28ee491)
    * - DR26
      - Nothing judges a drawn resistor, because LVS does not compare
