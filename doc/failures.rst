@@ -369,7 +369,12 @@ Trim search as one DC sweep of the code
         left Newton for gmin and source stepping (122 fallbacks), which
         solved from zero and landed anywhere.
 :Fix: None taken: the search keeps a reset and a seeded operating point for
-      each code. The mismatch samples' sweep was shortened instead.
+      each code. A mismatch sample now steps every eighth code and then every
+      code near the target, which picked the same code as the full search
+      for the three samples compared at tt, and its sweep covers 20 to 50 C
+      only. A trial of alter and op with no reset between the codes was
+      slower still (71 of 128 points fell back on source stepping at tt)
+      and moved the residual by 9 uV.
 
 Resistor bench on dummy segments
 --------------------------------
@@ -381,6 +386,22 @@ Resistor bench on dummy segments
         kind's chain was cut out of the cell.
 :Fix: Resistors with both ends on one net are left out, since they carry
       no current.
+
+Model's reference run on the drawn reference
+--------------------------------------------
+
+:Seen: CI run of commit 28ee491's parent (2026-12-26, clean clone of
+       6f03f87): model_agreement gave no value at ss_cold and sf_hot ("the
+       reference run fell back on a transient op") and at fs_cold ("an n+
+       share lies outside 0 to 1"). At sf_hot the first point, 1.8 V and 0
+       C, held 7.4 nA in the probe against 14.5 nA at its neighbours.
+:Cause: The block run of the reference seeded four nets. The drawn
+        reference's extraction has a node at every join of its 22 resistor
+        segments, and from that seed Newton and then source stepping failed
+        at the first point.
+:Fix: The run seeds the resistor's ends, sense and kick too, and its first
+      point starts from a 100 us kick transient with the supply up, as the
+      macro's benches do. The same corners then gave 0.080 to 0.108 mV.
 
 Bench faults
 ------------
