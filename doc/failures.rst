@@ -390,8 +390,8 @@ Resistor bench on dummy segments
 Model's reference run on the drawn reference
 --------------------------------------------
 
-:Seen: CI run of commit 28ee491's parent (2026-12-26, clean clone of
-       6f03f87): model_agreement gave no value at ss_cold and sf_hot ("the
+:Seen: CI run on a clean clone of commit 6f03f87 (2026-12-26):
+       model_agreement gave no value at ss_cold and sf_hot ("the
        reference run fell back on a transient op") and at fs_cold ("an n+
        share lies outside 0 to 1"). At sf_hot the first point, 1.8 V and 0
        C, held 7.4 nA in the probe against 14.5 nA at its neighbours.
