@@ -543,9 +543,11 @@ configurations and the sign-off tool's help, by reading only.
      - serious
      - The premise holds only in part here: signoff's LVS merges series
        segments and compares the merged w and l of both res_generic_nd and
-       res_xhigh_po_0p35 (a bridged n+ segment printed "XR2 is
+       res_xhigh_po_0p35. The bridged n+ segment printed "XR2 is
        res_generic_nd W=0.5 L=1250 in the schematic and W=0.5 L=1187.5 in
-       the layout"). The resistor bench still compares each kind's
+       the layout" (bridged_reference_segment, CI run of commit 28ee491),
+       and a schematic res_xhigh_po_0p35 of half its drawn length failed
+       the same way (signoff extract on the files of commit a63ea36). The resistor bench still compares each kind's
        simulated value with the schematic's at 35 C, which also sees what
        LVS cannot, such as the heads of extra segments, and the project row
        resistor_match holds it within 1 %. The planted

@@ -325,7 +325,8 @@ Nulling resistor sized on the wrong model
        in a deck that read the kit's sky130.lib. In the combined models that
        signoff's header reads, the same three segments gave 82.5 kohm at
        27 C, against 90.5 kohm for the schematic's former generic
-       res_high_po w=0.35 l=90 (a deck of our own on those models).
+       res_high_po w=0.35 l=90 (a deck of the two on those models, run on
+       the files before commit 69588a6).
 :Cause: sky130.lib gives the fixed-width name a model of its own (sheet
         1112 ohm), while the combined models make it the generic device at
         w=0.35. The segments were sized on the model that is never
@@ -359,7 +360,8 @@ Extraction refused before its own output existed
 Trim search as one DC sweep of the code
 ---------------------------------------
 
-:Seen: trim bench at tt on the three drawn leaves: the search took 4 min 9 s
+:Seen: trim bench at tt on the files of commit 8d083aa with the trial
+       applied (three drawn leaves): the search took 4 min 9 s
        against 73 s, and its outputs above code 65 jumped by up to 150 mV
        from code to code (code 75 the highest), so the bench stopped on its
        order check. Trial, not committed.
@@ -372,9 +374,9 @@ Trim search as one DC sweep of the code
       each code. A mismatch sample now steps every eighth code and then every
       code near the target, which picked the same code as the full search
       for the three samples compared at tt, and its sweep covers 20 to 50 C
-      only. A trial of alter and op with no reset between the codes was
-      slower still (71 of 128 points fell back on source stepping at tt)
-      and moved the residual by 9 uV.
+      only. A trial of alter and op with no reset between the codes, on the
+      files of commit 6f03f87, was slower still (71 of 128 points fell back
+      on source stepping at tt) and moved the residual by 9 uV.
 
 Resistor bench on dummy segments
 --------------------------------
@@ -401,7 +403,8 @@ Model's reference run on the drawn reference
         at the first point.
 :Fix: The run seeds the resistor's ends, sense and kick too, and its first
       point starts from a 100 us kick transient with the supply up, as the
-      macro's benches do. The same corners then gave 0.080 to 0.108 mV.
+      macro's benches do. The same corners then gave 0.080 to 0.108 mV
+      (CI run of commit 28ee491).
 
 Bench faults
 ------------
@@ -411,7 +414,8 @@ These broke benches, not the circuit, and are kept because they cost runs.
 - The linearity deck's points can land about 1 mV off at ngspice's default
   tolerance, which ``make share`` met as single outliers of the n+ share
   sweep. Tightening the deck to reltol 1e-6 after every reset made it worse:
-  15.7 C of nonlinearity at tt on the three drawn leaves, because source
+  15.7 C of nonlinearity at tt, with the core drawn and the other leaves from
+  their schematics (files of commit 1ec2100), because source
   stepping from the nodesets then left the running state at some points
   (trial, not committed). The deck keeps the default, and the share record
   marks its outliers.

@@ -95,8 +95,10 @@ def search(corner, title="trim search", seeds=None):
 
 
 # A mismatch sample steps every eighth code first, then every code around
-# the pair of them that brackets the target. A DAC step back at a carry
-# would have to span more than FINE_MARGIN codes to hide a nearer code.
+# the pair of them that brackets the target. A code outside that window
+# could be nearer only if the output stepped back by more than FINE_MARGIN
+# codes' worth. In the full searches of the five corners (CI run of commit
+# 28ee491) every step rose by at least 0.90 mV.
 COARSE_CODES = list(range(0, 128, 8)) + [127]
 FINE_MARGIN = 8
 
@@ -121,9 +123,9 @@ def fine_codes(coarse, target=trim.TARGET_V, margin=FINE_MARGIN):
 def sample_search(corner, title="trim search", seeds=None):
     """The search of a mismatch sample: every eighth code, then every code near the target.
 
-    The trim picks the same code as from all 128, because the output rises
-    with the code everywhere but at carries, where it steps back far less
-    than FINE_MARGIN codes. Only the trim rows read a mismatch sample.
+    It picks the code that all 128 would give wherever the output rises with
+    the code over the window's margin (see FINE_MARGIN). Only the trim rows
+    read a mismatch sample.
     """
     coarse_seeds = {}
     coarse = step_codes(corner, "coarse", f"{title}, every eighth code", COARSE_CODES, coarse_seeds)
@@ -286,8 +288,7 @@ def trim_bench(corner):
 
     # A mismatch sample feeds only the rows of the error after trim and the
     # residual, so its sweep covers 20 to 50 C and it skips the slope,
-    # headroom and supply current, which the corners' runs judge. That
-    # halves the cost of the 40 samples.
+    # headroom and supply current, which the corners' runs judge.
     sample = bool(corner.seed)
     temps_run = SAMPLE_TEMPS if sample else SWEEP_TEMPS
 

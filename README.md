@@ -107,7 +107,7 @@ simulated, with the schematic's at 35 C. Both the drawn and the schematic
 resistors are the kit's fixed-width devices at the same total length, so
 the two agree to the printed digit: at tt 97.792 kohm of res_xhigh_po and
 293.443 kohm of n+ in the reference, and 90.890 kohm of res_high_po in the
-buffer. A bridged n+ segment never reaches this row, because signoff's LVS
+buffer (resistor bench, same CI run). A bridged n+ segment never reaches this row, because signoff's LVS
 compares the merged length of the segments ("W=0.5 L=1187.5 in the
 layout" against L=1250).
 
